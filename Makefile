@@ -1,0 +1,49 @@
+# Lasvo build
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
+TCLSH := tclsh
+CELL := vgs_pair
+
+# Run a target and print its wall time, also when it fails. The time line
+# goes to stdout so that a log taken with a plain pipe keeps it.
+timed = TIMEFORMAT='time $(1): %1R s'; { time $(MAKE) --no-print-directory $(1) 2>&3; } 3>&2 2>&1
+
+.PHONY: all netlist layout render test signoff pending rebuild check clean
+
+all: netlist layout
+
+netlist: netlist/$(CELL).spice
+
+layout:
+	$(TCLSH) bin/lasvo layout $(CELL)
+	@test -s build/gds/$(CELL).gds || { echo "layout: build/gds/$(CELL).gds was not written" >&2; exit 1; }
+
+render:
+	$(TCLSH) bin/lasvo render $(CELL)
+
+test:
+	$(TCLSH) tests/all.tcl
+
+signoff:
+	signoff run signoff/sc_vref.toml
+
+pending:
+	@test -f signoff/pending || { echo "pending: signoff/pending is missing" >&2; exit 1; }
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Remove generated output first so that nothing stale survives
+rebuild:
+	rm -rf build/gds build/netlist
+	$(MAKE) --no-print-directory all
+
+check:
+	@$(call timed,test)
+	@$(call timed,rebuild)
+	@$(call timed,signoff)
+	@$(call timed,pending)
+
+clean:
+	rm -rf build

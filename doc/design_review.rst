@@ -1,0 +1,148 @@
+Design review
+=============
+
+Lasvo sizes a nanopower switched-capacitor sub-bandgap reference on SKY130,
+biased by a subthreshold beta multiplier. Before any design work was done,
+the plan was checked for failures in ordinary operation at the typical
+corner, at the limits and mode changes, and against the budgets. These
+checks are recorded in the design review of the plan. Each of its eight
+findings changed the plan. The table gives the failing case behind each
+finding, the fix, and the test or run that will catch the failure if it
+returns. Use it to see which of those checks you can already run and which
+part of the tool will add the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 7 24 17
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - A 10 nA copy cannot recharge C1 within a phase
+     - A trim LSB of one unit at 0.6 % forced C1 up to 167 units (5.8 pF).
+       Phase 1 then has to move 2.7 pC (5.8 pF at 0.47 V), while a 10 nA
+       copy delivers 0.5 pC in 50 us. At tt the MTK node reached only
+       0.44 V by the end of phase 1 instead of its DC value of 0.82 V, and
+       V1 came out near 0.2 V.
+     - high
+     - C1 is about 1.5 pF and the trim uses 2 um units. Each device carries
+       100 nA, mirrored by about 4 from a 25 nA core. The solver refuses a
+       sizing that breaks (C1 + C_p) ΔV_GS ≤ I_pair T_phase / 5 at the
+       slowest corner.
+     - Not built yet. The solver tests will add a case just past the
+       recharge inequality. The signoff benches will add a transient at
+       ss_cold that prints the error of the C1 plate at the end of each
+       phase, which must stay under 0.2 mV.
+   * - 2
+     - The sampler passes the amplifier's slew to the filter
+     - With S6 closed for the whole of phase 2, the filter sees V1 ramp up
+       from 0 V and loads the stage. VREF settled at 0.872 V at 27 C, which
+       is 12.6 % low and beyond the trim range, and moved by 23 mV over
+       temperature (160 ppm/C). With S6 closed for the last 10 us only,
+       VREF was 1.0133 V against 1.0134 V at V1.
+     - high
+     - The clock generator adds a late sampling phase that covers the last
+       10 us of phase 2.
+     - Not built yet. The clock generator bench will show the sampling
+       phase inside phase 2, with non-overlap, at every corner. The tc row
+       of signoff covers the output.
+   * - 3
+     - Bench windows are shorter than the settling of the filter
+     - Four sections of 10 MOhm and 10 pF gave a slowest mode of 1.1 to
+       1.6 ms. Preset to 1.000 V at fs_hot, where the output is 1.057 V, a
+       Fourier window of 20 ms read -29.2 dB on a circuit with no supply
+       sensitivity. A preset shared by all temperatures made a curve of
+       150 ppm/C read about 80 ppm/C.
+     - high
+     - Every run is preset from its own first pass of 0.3 ms, and the
+       Fourier analysis uses the last period only. Every run prints the
+       drift of VREF over its last millisecond and fails above 0.1 mV. The
+       slowest mode of the filter is at most 0.5 ms.
+     - Not built yet. The bench tests will add a run with a deliberately
+       wrong preset that must fail the drift check, and a hand calculation
+       of the slowest filter mode compared with one simulation.
+   * - 4
+     - Switches that pass 1.0 V are four times slower at exactly 2.0 V
+     - A transmission gate of 2 um and 4 um by 0.5 um passing 1.0 V at ss
+       and -40 C has 12.8 MOhm at 2.00 V against 3.2 MOhm at 2.05 V. S5
+       then settles with a time constant of at least 24 us, and V1 ends a
+       phase about 15 % short. In the psrr bench at ss_cold the switch
+       resistance changes twelvefold over the 100 Hz supply swing.
+     - high
+     - S1, S3, S5 and S6 are sized at 2.00 V, ss and -40 C for the voltage
+       each one passes. S5 is about four times wider than the others.
+     - Not built yet. The signoff benches will add a switch settling run
+       at ss_cold and 2.00 V that prints the error of V1 at the end of
+       phase 2. The line and psrr rows at ss_cold cover the supply
+       dependence.
+   * - 5
+     - The zero-TC row had no defined point at four corners and was too
+       sensitive to I_B
+     - With the ratio solved at tt, the slope of ΔV_GS kept one sign from
+       -40 to 125 C at ss (+12 to +17 uV/K), ff, sf and fs, so those
+       corners had no zero-TC temperature at all. At tt the zero-slope
+       point moved about 6.4 C for each 1 % of error in I_B, so a bias
+       prediction inside its own 25 % row could still break the 15 C
+       limit.
+     - high
+     - For each corner the tool predicts the ratio S_TN/S_TK that puts the
+       zero slope at 42.5 C. The zerotc bench feeds the pair from the
+       predicted I_B(T), places that ratio on the simulated curve and
+       prints 999 where the curve has no zero slope.
+     - Not built yet. The zerotc row of signoff will run at every corner.
+       The solver tests will check the zero-slope finder on a parabola
+       worked by hand and on a curve with no zero slope.
+   * - 6
+     - The facts on the bias resistor were wrong
+     - The body of ``res_xhigh_po`` is 2.0 kOhm per square of effective
+       width, not 2.6, and its model card gives a tc1 of -1.47e-3 per C.
+       For 0.35 by 100 um the ``libs.tech/ngspice`` library gives 635 kOhm
+       at -40 C and 504 kOhm at 125 C. The combined library, which signoff
+       uses, gives 737 kOhm at both, because its body is a behavioural
+       resistor and ngspice 45 drops the coefficient.
+     - medium
+     - The tool characterises with the combined library, as signoff
+       simulates. The datasheet also states the tc figure with the
+       resistor of the other library, from a run outside CI.
+     - Not built yet. The characterisation tests will compare R at 27 C
+       with a hand calculation from the model card. The datasheet will
+       name the run outside CI.
+   * - 7
+     - The simulation budget did not fit
+     - The first list of benches came to about 1.2 s of simulated time. At
+       about 3 s per simulated millisecond for 90 devices, that is 60
+       CPU-minutes, or 30 minutes on 2 cores, before three extractions and
+       both DRC decks.
+     - medium
+     - Two trim runs per sample, a separate stress bench of 3 ms, a faster
+       filter and noise at tt only bring the total to about 1.07 s and 53
+       CPU-minutes. The whole signoff run is budgeted at 45 minutes on
+       2 cores.
+     - Partly built. ``make check`` prints the wall time of each of its
+       steps (test, rebuild, signoff and pending) in the CI log. A wall
+       time for each bench is not built yet and will come with the signoff
+       benches.
+   * - 8
+     - The C2-doubled fault could not be caught as planned
+     - With C2 doubled, VREF is near 0.50 V and the trim rule asks for
+       about 167 steps. The neighbour check then asks for code 16, which
+       no TRIM setting can give. The ngspice error voids the run, and
+       signoff counts a void run as no catch. A C2 doubled in the layout
+       alone fails LVS before any spec row.
+     - medium
+     - The fault patches the C2 unit count in ``design/solved.tcl`` with
+       ``build = "make"``, so schematic and layout change together. The
+       trim search is clamped to 0 to 15, and the fault names
+       ``spec:trimmed_output``.
+     - Not built yet. The planted faults will add the C2-doubled entry,
+       and the solver tests will add a trim-rule case with a code just past
+       each end of the range.
+
+Cases from the second review
+----------------------------
+
+The cases of the second review are added here as each one is run.

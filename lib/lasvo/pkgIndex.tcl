@@ -1,0 +1,5 @@
+# Package index of Lasvo
+package ifneeded lasvo::sizes 0.1 [list source [file join $dir sizes.tcl]]
+package ifneeded lasvo::draw 0.1 [list source [file join $dir draw.tcl]]
+package ifneeded lasvo::layout 0.1 [list source [file join $dir layout.tcl]]
+package ifneeded lasvo::render 0.1 [list source [file join $dir render.tcl]]

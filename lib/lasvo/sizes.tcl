@@ -1,0 +1,132 @@
+# Sizes of the sensing pair
+package provide lasvo::sizes 0.1
+
+namespace eval lasvo::sizes {
+    # Accepted ranges, in um and fingers
+    variable limits {
+        mtk {w {0.42 10.0} l {0.5 20.0} nf {1 64}}
+        mtn {w {0.42 10.0} l {0.5 20.0} nf {2 64}}
+    }
+    variable groups_range {1 4}
+    variable dummies_range {1 2}
+}
+
+# Read a sizes file in a safe interpreter and return the named dict
+proc lasvo::sizes::load {path name} {
+    if {![file readable $path]} {
+        error "sizes file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set sandbox [interp create -safe]
+    try {
+        if {[catch {$sandbox eval $text} message]} {
+            error "sizes file $path is garbled: $message"
+        }
+        if {![$sandbox eval [list info exists $name]]} {
+            error "sizes file $path sets no '$name'"
+        }
+        set sizes [$sandbox eval [list set $name]]
+    } finally {
+        interp delete $sandbox
+    }
+    return [check $sizes "$path ($name)"]
+}
+
+# Check one sizes dict and return it with numbers normalised
+proc lasvo::sizes::check {sizes {where "sizes"}} {
+    variable limits
+    variable groups_range
+    variable dummies_range
+
+    if {[catch {dict size $sizes}]} {
+        error "$where: not a dict"
+    }
+    set known {mtk mtn groups dummies}
+    foreach key [dict keys $sizes] {
+        if {$key ni $known} {
+            error "$where: unknown key '$key' (expected [join $known {, }])"
+        }
+    }
+    foreach key $known {
+        if {![dict exists $sizes $key]} {
+            error "$where: missing key '$key'"
+        }
+    }
+
+    # Check the whole-row counts first
+    set groups [integer $sizes groups $groups_range $where]
+    set dummies [integer $sizes dummies $dummies_range $where]
+
+    # Check each device
+    set result [dict create groups $groups dummies $dummies]
+    foreach device {mtk mtn} {
+        set entry [dict get $sizes $device]
+        if {[catch {dict size $entry}]} {
+            error "$where: $device is not a dict"
+        }
+        foreach key [dict keys $entry] {
+            if {$key ni {w l nf}} {
+                error "$where: $device has unknown key '$key' (expected w, l, nf)"
+            }
+        }
+        set checked {}
+        foreach key {w l} {
+            dict set checked $key [length $entry $key \
+                [dict get $limits $device $key] "$where: $device"]
+        }
+        dict set checked nf [integer $entry nf \
+            [dict get $limits $device nf] "$where: $device"]
+        dict set result $device $checked
+    }
+
+    # Check that the fingers split into the row's groups
+    set nk [dict get $result mtk nf]
+    set nn [dict get $result mtn nf]
+    if {$nk % $groups != 0} {
+        error "$where: mtk nf $nk does not split into $groups groups"
+    }
+    if {$nn % (2 * $groups) != 0} {
+        error "$where: mtn nf $nn is not a multiple of [expr {2 * $groups}],\
+            which $groups MTK groups need for a symmetric row"
+    }
+    return $result
+}
+
+# Read a length in um, on the 5 nm grid and inside its range
+proc lasvo::sizes::length {entry key range where} {
+    if {![dict exists $entry $key]} {
+        error "$where: missing key '$key'"
+    }
+    set value [dict get $entry $key]
+    if {![string is double -strict $value]} {
+        error "$where: $key '$value' is not a number"
+    }
+    lassign $range low high
+    if {$value < $low || $value > $high} {
+        error "$where: $key $value um is outside $low to $high um"
+    }
+    set nm [expr {round($value * 1000.0)}]
+    if {abs($value * 1000.0 - $nm) > 1e-6 || $nm % 5 != 0} {
+        error "$where: $key $value um is off the 5 nm grid"
+    }
+    return [expr {$nm / 1000.0}]
+}
+
+# Read an integer count inside its range
+proc lasvo::sizes::integer {entry key range where} {
+    if {![dict exists $entry $key]} {
+        error "$where: missing key '$key'"
+    }
+    set value [dict get $entry $key]
+    if {![string is integer -strict $value]} {
+        error "$where: $key '$value' is not an integer"
+    }
+    lassign $range low high
+    if {$value < $low || $value > $high} {
+        error "$where: $key $value is outside $low to $high"
+    }
+    return [expr {$value}]
+}

@@ -1,0 +1,4 @@
+# Sizes file with an unbalanced brace
+set vgs_pair {
+    mtk {w 2.0 l 20.0 nf 2
+    mtn {w 2.0 l 4.0 nf 20}

@@ -1,0 +1,74 @@
+# Layout generator of the sensing pair
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [pwd] lib lasvo]
+package require lasvo::sizes
+package require lasvo::draw
+package require md5
+source layout/vgs_pair.tcl
+
+set sizes [lasvo::sizes::load design/start_sizes.tcl vgs_pair]
+
+# Run the command line and return its exit status and output
+proc lasvo {args} {
+    set status [catch {exec [info nameofexecutable] bin/lasvo {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+proc digest {path} {
+    if {![file exists $path]} {return absent}
+    return [md5::md5 -hex -file $path]
+}
+
+# Row order
+test layout-1.1 {groups alternate around one centroid} -body {
+    lmap group [vgs_pair::groups $sizes] {
+        list [dict get $group device] [dict get $group fingers] \
+            [dict get $group mirror]
+    }
+} -result {{mtn 5 0} {mtk 1 0} {mtn 10 0} {mtk 1 1} {mtn 5 1}}
+test layout-1.2 {dummies only at both ends of the row} -body {
+    lmap group [vgs_pair::groups $sizes] {
+        list [dict get $group dummy_left] [dict get $group dummy_right]
+    }
+} -result {{1 0} {0 0} {0 0} {0 0} {0 1}}
+test layout-1.3 {group width with a dummy} -body {
+    # six fingers of 4 um and seven columns of 0.29 um
+    vgs_pair::group_width [lindex [vgs_pair::groups $sizes] 0] $sizes
+} -result 26030
+test layout-1.4 {four MTK groups} -body {
+    set wide [lasvo::sizes::check {mtk {w 2 l 20 nf 4} mtn {w 2 l 4 nf 16}
+        groups 4 dummies 1}]
+    lmap group [vgs_pair::groups $wide] {dict get $group fingers}
+} -result {2 1 4 1 4 1 4 1 2}
+
+# Grid
+test layout-2.1 {coordinate off the grid} -body {
+    lasvo::draw::um 1002
+} -returnCodes error -result {coordinate 1002 nm is off the 5 nm grid}
+
+# Command line
+test layout-3.1 {unknown cell} -body {
+    lasvo layout nocell
+} -match glob -result {1 {lasvo: no layout generator for cell 'nocell'*}}
+test layout-3.2 {bad sizes leave the previous GDS in place} -setup {
+    if {![file exists build/gds/vgs_pair.gds]} {
+        lasvo layout vgs_pair
+    }
+    set before [digest build/gds/vgs_pair.gds]
+} -body {
+    list {*}[lasvo layout vgs_pair --sizes tests/cases/sizes/wide_finger.tcl] \
+        [expr {[digest build/gds/vgs_pair.gds] eq $before}]
+} -result {1 {lasvo: tests/cases/sizes/wide_finger.tcl (vgs_pair): mtn: w 10.005 um is outside 0.42 to 10.0 um} 1}
+test layout-3.3 {missing option value} -body {
+    lasvo layout vgs_pair --sizes
+} -result {1 {lasvo: option --sizes needs a value}}
+test layout-3.4 {draws the starting sizes with Magic} -body {
+    lassign [lasvo layout vgs_pair] status output
+    list $status [lindex [split $output \n] end] \
+        [expr {[file size build/gds/vgs_pair.gds] > 10000}]
+} -match glob -result {0 {layout vgs_pair: wrote */build/gds/vgs_pair.gds} 1}
+
+cleanupTests

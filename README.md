@@ -1,0 +1,83 @@
+# Lasvo
+
+Lasvo is a Tcl sizing tool for nanopower voltage references on SKY130. It is
+proved on the circuit that it sizes: a resistorless switched-capacitor
+sub-bandgap reference of 1.0 V that draws under 1 uA, with its
+beta-multiplier bias, trim, clock generator, layout and hand-over views.
+
+The output of the reference is the difference between the gate-source
+voltages of two diode-connected NMOS devices in subthreshold, a thick-oxide
+`nfet_g5v0d10v5` (MTK) and a thin-oxide `nfet_01v8` (MTN), scaled by a
+switched-capacitor amplifier. The first cell in the repository is that pair,
+`vgs_pair`. It is drawn by a Magic Tcl generator from one sizes dict, and its
+netlist is written by hand, apart from the layout.
+
+![Layout of vgs_pair](doc/vgs_pair.png)
+
+## Set-up
+
+On a fresh machine with the tools below, run from the repository root:
+
+    make
+    make check
+
+`make` runs the main job, which today draws the layout of `vgs_pair` into
+`build/gds/`. `make check` runs the Tcl tests, rebuilds every netlist and
+layout from source, runs the sign-off and prints the open items. It prints
+the wall time of each step.
+
+You need `tclsh` with tcllib, `magic`, `netgen`, `ngspice`, `klayout`,
+`signoff` and the sky130A PDK under `$PDK_ROOT`. CI installs the Debian
+packages that are missing and checks the rest with `.ci/run`.
+
+## Sign-off
+
+The project needs the `signoff` command, installed on the machine. It runs
+the kit's DRC and LVS through Magic, KLayout and netgen, extracts parasitics
+and holds every figure against the locked specification in
+`signoff/sc_vref.limits.toml`. The project's configuration,
+`signoff/sc_vref.toml`, includes that file and names the cells. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, which `make check`
+prints. That list also holds every row, cell, fault and view that is not
+built yet.
+
+## Cells
+
+| Cell | Contents | DRC | LVS | Area | Wiring capacitance |
+|---|---|---|---|---|---|
+| `vgs_pair` | MTK and MTN, interdigitated in one row, see [doc/vgs_pair.md](doc/vgs_pair.md) | clean | match | 1530.9 um2 | 143.7 fF |
+| `beta_bias` | Beta-multiplier bias | not built yet | | | |
+| `cap_array` | C1, C2, C_SPL and trim capacitors | not built yet | | | |
+| `clock_gen` | Non-overlapping clock generator | not built yet | | | |
+| `sc_vref` | The whole reference | not built yet | | | |
+
+The figures of `vgs_pair` are those of `signoff run signoff/sc_vref.toml`
+(signoff 1.6c) on 2026-12-25, on the layout drawn from
+`design/start_sizes.tcl`. The wiring capacitance is the sum of the
+capacitors that Magic extracts between the cell's nets.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `bin/lasvo layout CELL [--sizes FILE]` | Checks the sizes, draws CELL with Magic and writes `build/gds/CELL.gds`. A failed run leaves the previous GDS in place. |
+| `bin/lasvo render CELL` | Renders `build/gds/CELL.gds` to `doc/CELL.png` with KLayout. |
+| `make test` | Runs the Tcl tests. The last line is `N passed, N failed`. |
+| `make signoff` | Runs `signoff run signoff/sc_vref.toml`. |
+
+Tests that fail but are known misses are listed in `tests/misses` with their
+reason. They are printed as misses and do not fail the run.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `bin/` | the `lasvo` command |
+| `lib/lasvo/` | Tcl packages: sizes, drawing primitives, layout runner, rendering |
+| `design/` | sizes (today the starting sizes of the pair) |
+| `netlist/` | netlists of the cells, written apart from the layout |
+| `layout/` | Magic Tcl generators |
+| `signoff/` | `sc_vref.toml`, the locked `sc_vref.limits.toml` and `pending` |
+| `tests/` | Tcl tests, `cases/` written by the project, `fixtures/` taken from elsewhere |
+| `doc/` | cell notes, pictures and `design_review.rst` |

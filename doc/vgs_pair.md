@@ -1,0 +1,65 @@
+# vgs_pair
+
+`vgs_pair` holds the two sensing devices of the reference. In the reference
+both are diode-connected and each is fed by its own mirror output. In this
+cell the drain, gate and source of each device are separate ports, so that a
+bench can bias them as it needs.
+
+## Ports
+
+| Port | Device | Description |
+|---|---|---|
+| DK | MTK | Drain |
+| GK | MTK | Gate |
+| SK | MTK | Source |
+| DN | MTN | Drain |
+| GN | MTN | Gate |
+| SN | MTN | Source |
+| VSS | both | Substrate, guard rings and the dummies |
+
+## Sizes
+
+The starting sizes follow the plan's sizing facts at 100 nA in each device.
+The solver replaces them once it exists.
+
+| Device | Type | Finger W/L (um) | Fingers | S = W/L |
+|---|---|---|---|---|
+| MTK | `nfet_g5v0d10v5` | 2 / 20 | 2 | 0.2 |
+| MTN | `nfet_01v8` | 2 / 4 | 20 | 10 |
+| Dummy | `nfet_01v8` | 2 / 4 | 1 at each end | |
+
+S_TN/S_TK is 50. The sizes live in one Tcl dict, `vgs_pair` in
+`design/start_sizes.tcl`, which the generator checks before it draws.
+
+| Key | Meaning | Accepted |
+|---|---|---|
+| `mtk`, `mtn` | `w` and `l` of one finger in um, `nf` fingers | w 0.42 to 10 um, l 0.5 to 20 um on the 5 nm grid, nf up to 64 |
+| `groups` | number of MTK groups in the row | 1 to 4, and MTK nf must divide by it |
+| `dummies` | dummy fingers at each end of the row | 1 or 2 |
+
+MTN nf must be a multiple of twice `groups`, so that the row is symmetric.
+
+## Layout
+
+The fingers stand in one row as groups, MTN, MTK, MTN, MTK, MTN, with half
+as many MTN fingers in the end groups as in the middle one. Both devices
+therefore share one centroid. Groups right of the centre are mirrored, so
+each end of the row is an MTN source, and a dummy finger closes each end.
+Each group sits in its own substrate ring, the rings share the bars between
+groups, and an outer substrate ring surrounds the row. The thick-oxide marker
+is drawn by Magic from the MTK diffusion only.
+
+Sources and drains drop on metal 1 to four metal 2 buses below the row, and
+each group's gate bar rises to one of two buses above it. The ports are
+labelled on these buses, and VSS on the metal 1 of the outer ring.
+
+## Status
+
+| Stage | State |
+|---|---|
+| Schematic | `netlist/vgs_pair.spice`, written by hand |
+| Layout | `layout/vgs_pair.tcl` |
+| DRC | clean in Magic and KLayout through signoff |
+| LVS | 24 devices and 7 ports match |
+| Extraction | 143.7 fF of wiring |
+| Simulation | not built yet: the zerotc bench comes with the solver |
