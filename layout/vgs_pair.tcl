@@ -70,8 +70,8 @@ proc vgs_pair::nm {um} {
 
 # Draw one group of fingers with its gate bar
 #
-# Returns the columns that need a bus, as {x net} pairs, and the gate
-# riser's centre.
+# Returns the columns that need a bus, each as {x net top}, and the gate
+# riser as {x net bottom}.
 proc vgs_pair::draw_group {group sizes x} {
     variable column
     variable contact_inset
@@ -169,7 +169,7 @@ proc vgs_pair::draw_group {group sizes x} {
         } else {
             rect li $a -20 $b [expr {$width + 20}]
             rect mcon $a $contact_inset $b [expr {$width - $contact_inset}]
-            lappend taps [expr {$cx + $column / 2}] $net
+            lappend taps [list [expr {$cx + $column / 2}] $net $width]
         }
     }
     # Tie dummy gates and outer columns to the ring
@@ -187,8 +187,8 @@ proc vgs_pair::draw_group {group sizes x} {
     }
 
     set riser [expr {($bar_left + $bar_right) / 2 / 5 * 5}]
-    return [dict create taps $taps riser $riser gate "G$suffix" \
-        right $right_edge]
+    return [dict create taps $taps \
+        riser [list $riser "G$suffix" [expr {$width + 190}]] right $right_edge]
 }
 
 # Draw the pair from a checked sizes dict
@@ -218,7 +218,7 @@ proc vgs_pair::draw {sizes} {
         set ring_right [expr {[dict get $drawn right] + $ring_gap + $bar}]
         ptap_ring $ring_left $ring_low $ring_right $ring_high
         lappend taps {*}[dict get $drawn taps]
-        lappend risers [dict get $drawn riser] [dict get $drawn gate]
+        lappend risers [dict get $drawn riser]
         set ring_left [expr {$ring_right - $bar}]
         set x [expr {$ring_right + $ring_gap}]
     }
@@ -263,18 +263,20 @@ proc vgs_pair::draw {sizes} {
     }
 
     # Drop each source and drain column to its bus
-    foreach {cx net} $taps {
+    foreach tap $taps {
+        lassign $tap cx net top
         lassign [dict get $low_y $net] y1 y2
-        rect m1 [expr {$cx - 160}] $y1 [expr {$cx + 160}] $width
+        rect m1 [expr {$cx - 160}] $y1 [expr {$cx + 160}] $top
         set mid [expr {($y1 + $y2) / 2}]
         rect via1 [expr {$cx - 130}] [expr {$mid - 130}] \
             [expr {$cx + 130}] [expr {$mid + 130}]
     }
 
     # Raise each gate bar to its bus
-    foreach {cx net} $risers {
+    foreach riser $risers {
+        lassign $riser cx net bottom
         lassign [dict get $high_y $net] y1 y2
-        rect m1 [expr {$cx - 160}] [expr {$width + 190}] [expr {$cx + 160}] $y2
+        rect m1 [expr {$cx - 160}] $bottom [expr {$cx + 160}] $y2
         set mid [expr {($y1 + $y2) / 2}]
         rect via1 [expr {$cx - 130}] [expr {$mid - 130}] \
             [expr {$cx + 130}] [expr {$mid + 130}]

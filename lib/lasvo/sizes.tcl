@@ -95,19 +95,26 @@ proc lasvo::sizes::check {sizes {where "sizes"}} {
     return $result
 }
 
-# Read a length in um, on the 5 nm grid and inside its range
-proc lasvo::sizes::length {entry key range where} {
+# Read one number and check its range
+proc lasvo::sizes::field {entry key type range where {unit ""}} {
     if {![dict exists $entry $key]} {
         error "$where: missing key '$key'"
     }
     set value [dict get $entry $key]
-    if {![string is double -strict $value]} {
-        error "$where: $key '$value' is not a number"
+    if {![string is $type -strict $value]} {
+        set kind [expr {$type eq "integer" ? "an integer" : "a number"}]
+        error "$where: $key '$value' is not $kind"
     }
     lassign $range low high
     if {$value < $low || $value > $high} {
-        error "$where: $key $value um is outside $low to $high um"
+        error "$where: $key $value$unit is outside $low to $high$unit"
     }
+    return $value
+}
+
+# Read a length in um on the 5 nm grid
+proc lasvo::sizes::length {entry key range where} {
+    set value [field $entry $key double $range $where " um"]
     set nm [expr {round($value * 1000.0)}]
     if {abs($value * 1000.0 - $nm) > 1e-6 || $nm % 5 != 0} {
         error "$where: $key $value um is off the 5 nm grid"
@@ -115,18 +122,7 @@ proc lasvo::sizes::length {entry key range where} {
     return [expr {$nm / 1000.0}]
 }
 
-# Read an integer count inside its range
+# Read a count
 proc lasvo::sizes::integer {entry key range where} {
-    if {![dict exists $entry $key]} {
-        error "$where: missing key '$key'"
-    }
-    set value [dict get $entry $key]
-    if {![string is integer -strict $value]} {
-        error "$where: $key '$value' is not an integer"
-    }
-    lassign $range low high
-    if {$value < $low || $value > $high} {
-        error "$where: $key $value is outside $low to $high"
-    }
-    return [expr {$value}]
+    return [expr {[field $entry $key integer $range $where]}]
 }

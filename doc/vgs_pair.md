@@ -53,6 +53,26 @@ Sources and drains drop on metal 1 to four metal 2 buses below the row, and
 each group's gate bar rises to one of two buses above it. The ports are
 labelled on these buses, and VSS on the metal 1 of the outer ring.
 
+## Range of the generator
+
+Every sizes dict that the generator accepts should give a clean cell. Besides
+the starting sizes, four sizes were drawn and passed through signoff's drc,
+lvs and pex on scratch copies of the repository, each with a netlist typed
+out for it. This was a run outside CI with signoff 1.6c on 2026-12-25, and
+it is not repeated by `make check`.
+
+| MTK W/L, nf | MTN W/L, nf | groups | dummies | Area (um2) | Result |
+|---|---|---|---|---|---|
+| 0.42/0.5, 1 | 0.42/0.5, 2 | 1 | 1 | 102.7 | clean, match |
+| 0.42/20, 4 | 10/0.5, 8 | 2 | 2 | 1879 | clean, match |
+| 3/1, 3 | 0.5/2, 6 | 3 | 1 | 420.2 | clean, match |
+| 10/20, 8 | 10/20, 64 | 4 | 2 | 28841 | clean, match |
+
+The second of these first showed a short between DK, GK and SK, because the
+source and drain straps of the narrower MTK rose to the height of the wider
+MTN row and crossed the MTK gate bar. Each strap now stops at its own
+group's diffusion.
+
 ## Status
 
 | Stage | State |
