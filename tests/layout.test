@@ -44,6 +44,23 @@ test layout-1.4 {four MTK groups} -body {
     lmap group [vgs_pair::groups $wide] {dict get $group fingers}
 } -result {2 1 4 1 4 1 4 1 2}
 
+# Straps of a narrow MTK group beside a wide MTN group
+test layout-1.5 {straps stop at their own group's diffusion} -setup {
+    # Record paint instead of drawing, so that no Magic is needed
+    set painted {}
+    proc box {args} {set ::last_box $args}
+    proc paint {layer} {lappend ::painted $layer $::last_box}
+} -body {
+    set mixed [lasvo::sizes::check {mtk {w 0.42 l 20 nf 4} mtn {w 10 l 0.5 nf 8}
+        groups 2 dummies 2}]
+    set drawn [vgs_pair::draw_group [lindex [vgs_pair::groups $mixed] 1] $mixed 0]
+    list [lsort -unique [lmap tap [dict get $drawn taps] {lindex $tap 2}]] \
+        [lindex [dict get $drawn riser] 2]
+} -cleanup {
+    rename box {}
+    rename paint {}
+} -result {420 610}
+
 # Grid
 test layout-2.1 {coordinate off the grid} -body {
     lasvo::draw::um 1002
