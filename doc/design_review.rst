@@ -145,4 +145,59 @@ part of the tool will add the rest.
 Cases from the second review
 ----------------------------
 
-The cases of the second review are added here as each one is run.
+A second reading of the plan and the specification gave three more cases.
+Each was run in the shortest form that shows it, on 2026-12-25 outside CI.
+The decks are kept in ``tests/cases/review/``. All three parts that they
+concern are not built yet, so each case stands in ``signoff/pending`` with the
+rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 36 8 32
+
+   * - No.
+     - Case
+     - What the run showed
+     - Severity
+     - Rule for the part, and state
+   * - R1
+     - The start-up row cannot fail, because settling is measured against
+       the run's own last value and the run lasts exactly the limit.
+     - Held. An output that rises towards 1.0 V with a 20 ms time constant
+       ends the 20 ms run at 0.631 V and counts as settled at 19.66 ms
+       (``startup_slow_rise.sp``), so the row would pass 37 % low.
+     - high
+     - The startup bench takes its final value from a preset run at the
+       same corner, runs past 20 ms and prints 999 unless VREF is within
+       1 % of that value by 20 ms. Not built yet, listed as
+       ``planned:case:startup_final_value``.
+   * - R2
+     - The zero-TC ratio is sized for a flat resistor, while silicon is
+       expected to follow the drifting one.
+     - Partly held. The combined library keeps 737 kOhm from -40 to 125 C,
+       while the 0p35 cell of the ``libs.tech/ngspice`` library falls from
+       635 to 504 kOhm (``resistor_combined.sp``, ``resistor_ngspice.sp``).
+       On the sized pair at tt with a ratio of 50, the drifting resistor
+       adds 8.0 mV of span to Delta V_GS, or 107 ppm/C, against 6.7 mV
+       and 85 ppm/C in the case (``pair_current_laws.sp``). The ratio range
+       of 40 to 54 did not hold for this pair at 100 nA. Its zero-slope
+       ratio under a PTAT current is about 29 at every corner, and about 21
+       at tt with the drifting resistor.
+     - high
+     - The solver picks the ratio midway between the optima for the two
+       resistor models, and the tc row must hold at all five corners with
+       both models before a release. Not built yet, listed as
+       ``planned:case:resistor_drift``.
+   * - R3
+     - The trim cannot bring a slow-fast part to 1.0 V, and the trim bench
+       runs at tt only.
+     - Held for the plan's geometry, where Delta V_GS is 0.443 V at sf
+       against 0.470 V at tt and code 15 of a 0.6 % step reaches 0.982 V.
+       On the sized pair at 100 nA, sf is 3.9 % low and fs 3.9 % high
+       (``pair_corners.sp``). Code 15 then reaches 1.0015 V at sf, which
+       leaves no room for mismatch. A step of 0.95 % covers -7.6 % to
+       +6.7 % with at most 0.48 % of quantisation.
+     - high
+     - The trim step is about 0.95 % of C1, its range is centred on the
+       corner spread, and the trimmed output is also checked at ss, ff, sf
+       and fs. Not built yet, listed as ``planned:case:trim_reach``.

@@ -28,7 +28,11 @@ The solver replaces them once it exists.
 | MTN | `nfet_01v8` | 2 / 4 | 20 | 10 |
 | Dummy | `nfet_01v8` | 2 / 4 | 1 at each end | |
 
-S_TN/S_TK is 50. The sizes live in one Tcl dict, `vgs_pair` in
+S_TN/S_TK is 50. Note that this ratio is far from zero TC under the
+bias that the reference will have. With 100 nA at 27 C following a PTAT law,
+Delta V_GS at tt spans 447.3 to 459.3 mV from -40 to 125 C, a box TC of
+161 ppm/C, and the zero-slope ratio is about 29 (the second review's
+case R2, `tests/cases/review/pair_current_laws.sp`). The sizes live in one Tcl dict, `vgs_pair` in
 `design/start_sizes.tcl`, which the generator checks before it draws.
 
 | Key | Meaning | Accepted |
