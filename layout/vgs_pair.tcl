@@ -88,18 +88,12 @@ proc vgs_pair::draw_group {group sizes x} {
 
     # Lay out columns and gates from left to right
     set dummies [dict get $sizes dummies]
-    set kinds {}
-    for {set i 0} {$i < $dummies * [dict get $group dummy_left]} {incr i} {
-        lappend kinds dummy
-    }
-    for {set i 0} {$i < [dict get $group fingers]} {incr i} {
-        lappend kinds active
-    }
-    for {set i 0} {$i < $dummies * [dict get $group dummy_right]} {incr i} {
-        lappend kinds dummy
-    }
+    set left_dummies [expr {$dummies * [dict get $group dummy_left]}]
+    set right_dummies [expr {$dummies * [dict get $group dummy_right]}]
     set active_count [dict get $group fingers]
-    set first_active [lsearch $kinds active]
+    set kinds [concat [lrepeat $left_dummies dummy] \
+        [lrepeat $active_count active] [lrepeat $right_dummies dummy]]
+    set first_active $left_dummies
 
     # Name each column: sources and drains alternate from the outer source
     set nets {}
@@ -119,7 +113,7 @@ proc vgs_pair::draw_group {group sizes x} {
     }
 
     # Diffusion
-    set right_edge [expr {$x + [llength $kinds] * $pitch + $column}]
+    set right_edge [expr {$x + [group_width $group $sizes]}]
     rect $diffusion $x 0 $right_edge $width
 
     # Gates and their contacts
@@ -172,9 +166,8 @@ proc vgs_pair::draw_group {group sizes x} {
             lappend taps [list [expr {$cx + $column / 2}] $net $width]
         }
     }
+
     # Tie dummy gates and outer columns to the ring
-    set left_dummies [expr {$dummies * [dict get $group dummy_left]}]
-    set right_dummies [expr {$dummies * [dict get $group dummy_right]}]
     if {$left_dummies > 0} {
         set gx [expr {$x + $column + ($left_dummies - 1) * $pitch}]
         rect li [expr {$x - $ring_gap - 40}] -450 \
