@@ -46,10 +46,9 @@ test layout-1.4 {four MTK groups} -body {
 
 # Straps of a narrow MTK group beside a wide MTN group
 test layout-1.5 {straps stop at their own group's diffusion} -setup {
-    # Record paint instead of drawing, so that no Magic is needed
-    set painted {}
-    proc box {args} {set ::last_box $args}
-    proc paint {layer} {lappend ::painted $layer $::last_box}
+    # Stand in for Magic's drawing commands, so that no Magic is needed
+    proc box {args} {}
+    proc paint {layer} {}
 } -body {
     set mixed [lasvo::sizes::check {mtk {w 0.42 l 20 nf 4} mtn {w 10 l 0.5 nf 8}
         groups 2 dummies 2}]
