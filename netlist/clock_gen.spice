@@ -1,0 +1,122 @@
+* Clock generator, hand-written
+*
+* Every device is a g5v0d10v5 device. CLK is divided by two, so phase 1 and
+* phase 2 each last one clock period, and the sampling phase is the second
+* half of phase 2. Q high is phase 1.
+
+* Logic gates
+.subckt clk_inv A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+.ends
+
+.subckt clk_nand A B Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XPB Y B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XNA Y A M VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XNB M B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+.ends
+
+.subckt clk_nor A B Y VDD VSS
+XPA M A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XPB Y B M VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XNA Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XNB Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+.ends
+
+.subckt clk_tg A Y N P VDD VSS
+XN A N Y VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XP A P Y VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+.ends
+
+* Input stage for the 20 ns edges of CLK
+.subckt clk_input A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
+XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2
+.ends
+
+* Output driver for a 100 fF switch gate
+.subckt clk_driver A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
+XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+.ends
+
+* Delay: Y rises late after A falls, and falls at once after A rises
+*
+* S is charged through four 20 um PMOS in series, whose channels are also its
+* load. Only the NMOS XMR watches S, and the pull-up of YB is off while S
+* rises, so the slow edge draws no crowbar current. YB floats high for the
+* delay alone, and XB with XG latches it low once Y starts to rise.
+.subckt clk_delay A Y VDD VSS
+XAP AB A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XAN AB A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XS X0 A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XL1 X1 VSS X0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
+XL2 X2 VSS X1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
+XL3 X3 VSS X2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
+XL4 S VSS X3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
+XF S A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XR YB AB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XMR YB S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XB YB Y Z VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XG Z AB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XYP Y YB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XYN Y YB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+.ends
+
+.subckt clock_gen CLK P1 P1B P2 P2B PS PSB VDD VSS
+
+* Input buffer
+XI1 CLK CLKA VDD VSS clk_input
+XI2 CLKA CLKU VDD VSS clk_inv
+XI3 CLKU CLKB VDD VSS clk_inv
+
+* Latch clocks: the master closes before the slave opens, and the slave
+* closes before the master opens again
+XC1 CLKU C1 VDD VSS clk_inv
+XC2 C1 C2 VDD VSS clk_inv
+XC3 C2 C3 VDD VSS clk_inv
+XC4 C3 C4 VDD VSS clk_inv
+XC5 C4 SCB VDD VSS clk_inv
+XC6 SCB SC VDD VSS clk_inv
+XC7 SC C7 VDD VSS clk_inv
+XC8 C7 C8 VDD VSS clk_inv
+XNM CLKU C8 MT VDD VSS clk_nor
+XIM MT MTB VDD VSS clk_inv
+
+* Divider by two, master and slave with static feedback
+XTM1 D M1 MT MTB VDD VSS clk_tg
+XIM1 M1 M2 VDD VSS clk_inv
+XIM2 M2 M3 VDD VSS clk_inv
+XTM2 M3 M1 MTB MT VDD VSS clk_tg
+XTS1 M2 S1 SC SCB VDD VSS clk_tg
+XIS1 S1 Q VDD VSS clk_inv
+XIS2 Q S3 VDD VSS clk_inv
+XTS2 S3 S1 SCB SC VDD VSS clk_tg
+XID Q D VDD VSS clk_inv
+
+* Late end of phase 2, so that S6 opens first
+XDQ D YQ VDD VSS clk_delay
+XIE YQ E2 VDD VSS clk_inv
+
+* Non-overlap: each phase waits for the other's delayed end
+XN1 Q Y2 P1N VDD VSS clk_nand
+XIP1 P1N P1I VDD VSS clk_inv
+XN2 E2 Y1 P2N VDD VSS clk_nand
+XIP2 P2N P2I VDD VSS clk_inv
+XD1 P1I Y1 VDD VSS clk_delay
+XD2 P2I Y2 VDD VSS clk_delay
+
+* Sampling phase, ended by the undelayed CLK
+XNS P2I CLKB PSN VDD VSS clk_nand
+XIPS PSN PSI VDD VSS clk_inv
+
+* Output drivers
+XO1 P1N P1 VDD VSS clk_driver
+XO2 P1I P1B VDD VSS clk_driver
+XO3 P2N P2 VDD VSS clk_driver
+XO4 P2I P2B VDD VSS clk_driver
+XO5 PSN PS VDD VSS clk_driver
+XO6 PSI PSB VDD VSS clk_driver
+
+.ends
