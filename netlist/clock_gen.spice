@@ -43,18 +43,21 @@ XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 
 * Delay: Y rises late after A falls, and falls at once after A rises
 *
-* S is charged through four 20 um PMOS in series, whose channels are also its
+* S is charged through five 20 um PMOS in series, whose channels are also its
 * load. Only the NMOS XMR watches S, and the pull-up of YB is off while S
 * rises, so the slow edge draws no crowbar current. YB floats high for the
-* delay alone, and XB with XG latches it low once Y starts to rise.
+* delay alone, and XB with XG latches it low once Y starts to rise. XSY then
+* stops the charge, so the chain never charges further than the delay needs.
 .subckt clk_delay A Y VDD VSS
 XAP AB A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XAN AB A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XS X0 A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XS XT A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XSY X0 Y XT VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XL1 X1 VSS X0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XL2 X2 VSS X1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XL3 X3 VSS X2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
-XL4 S VSS X3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
+XL4 X4 VSS X3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
+XL5 S VSS X4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XF S A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XR YB AB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XMR YB S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
