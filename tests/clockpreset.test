@@ -1,0 +1,83 @@
+# Phase logic of the clock preset bench
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set bench benches/clock_preset.sp
+set standin [file normalize tests/cases/clock/preset_standin.spice]
+
+# Run the bench on the stand-in and return the printed phases
+#
+# The levels are fractions of VDD for the NMOS and PMOS gate of phase 1 when
+# it is on and off. The stand-in mirrors them onto phase 2.
+proc presetPhases {p1on p1off p1bon p1boff} {
+    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+        lasvo-preset-[pid]-[clock clicks]]
+    file mkdir $scratch
+    try {
+        set channel [open $::bench]
+        set lines [split [read $channel] \n]
+        close $channel
+        set deck [join [list [lindex $lines 0] \
+            ".param vdd=3.3 p1on=$p1on p1off=$p1off p1bon=$p1bon p1boff=$p1boff" \
+            ".include $::standin" {*}[lrange $lines 1 end]] \n]
+        set path [file join $scratch preset.sp]
+        set channel [open $path w]
+        puts $channel $deck
+        close $channel
+        if {[catch {exec ngspice -b $path 2>@1} log]} {
+            error "ngspice failed on the preset bench:\n$log"
+        }
+    } finally {
+        file delete -force $scratch
+    }
+    set phases {}
+    foreach name {phase_high phase_low} {
+        if {![regexp -line "^$name = (\\S+)\$" $log -> value]} {
+            error "the preset bench printed no $name:\n$log"
+        }
+        lappend phases [expr {round($value)}]
+    }
+    puts "  preset $p1on $p1off $p1bon $p1boff: $phases"
+    return $phases
+}
+
+# Phases at full swing
+test clockpreset-1.1 {Q high gives phase 1 and Q low phase 2} -body {
+    presetPhases 1 0 0 1
+} -result {1 2}
+
+# NMOS gate against 90 % and 10 % of VDD
+test clockpreset-2.1 {on NMOS gate just under 90 %} -body {
+    presetPhases 0.89 0 0 1
+} -result {0 0}
+test clockpreset-2.2 {on NMOS gate just over 90 %} -body {
+    presetPhases 0.91 0 0 1
+} -result {1 2}
+test clockpreset-2.3 {off NMOS gate just over 10 %} -body {
+    presetPhases 1 0.11 0 1
+} -result {0 0}
+test clockpreset-2.4 {off NMOS gate just under 10 %} -body {
+    presetPhases 1 0.09 0 1
+} -result {1 2}
+
+# PMOS gate against 10 % and 90 % of VDD
+test clockpreset-3.1 {on PMOS gate just over 10 %} -body {
+    presetPhases 1 0 0.11 1
+} -result {0 0}
+test clockpreset-3.2 {on PMOS gate just under 10 %} -body {
+    presetPhases 1 0 0.09 1
+} -result {1 2}
+test clockpreset-3.3 {off PMOS gate just under 90 %} -body {
+    presetPhases 1 0 0 0.89
+} -result {0 0}
+test clockpreset-3.4 {off PMOS gate just over 90 %} -body {
+    presetPhases 1 0 0 0.91
+} -result {1 2}
+
+# Both phases on
+test clockpreset-4.1 {both phases on is neither} -body {
+    presetPhases 1 1 0 0
+} -result {0 0}
+
+cleanupTests
