@@ -45,11 +45,15 @@ part of the tool will add the rest.
        temperature (160 ppm/C). With S6 closed for the last 10 us only,
        VREF was 1.0133 V against 1.0134 V at V1.
      - high
-     - The clock generator adds a late sampling phase that covers the last
-       10 us of phase 2.
-     - Not built yet. The clock generator bench will show the sampling
-       phase inside phase 2, with non-overlap, at every corner. The tc row
-       of signoff covers the output.
+     - The clock generator adds a late sampling phase. It first covered the
+       last 10 us of phase 2. It is now the second half of phase 2, after
+       the change to a divider recorded below.
+     - Built for the clock. The ``clock`` bench of signoff runs on the
+       extracted ``clock_gen`` at every corner and holds the sampling phase
+       inside phase 2 (rows ``clock_sample_start``,
+       ``clock_sample_length`` and ``clock_s6_margin``) with non-overlap
+       (``clock_gap``). The tc row of signoff will cover the output once
+       ``sc_vref`` exists.
    * - 3
      - Bench windows are shorter than the settling of the filter
      - Four sections of 10 MOhm and 10 pF gave a slowest mode of 1.1 to
@@ -201,3 +205,68 @@ rule that the part must follow.
      - The trim step is about 0.95 % of C1, its range is centred on the
        corner spread, and the trimmed output is also checked at ss, ff, sf
        and fs. Not built yet, listed as ``planned:case:trim_reach``.
+
+Clock change
+------------
+
+Finding 2 first asked for a late sampling window made by an analog delay.
+Such a delay needs a time reference at nanoampere current, so it either
+draws a bias current or moves several times over process, supply and
+temperature. The clock generator now divides the external 10 kHz clock by
+two with a static thick-oxide flip-flop. Phase 1 and phase 2 each last one
+whole period of 100 us, and the sampling phase is the second half of
+phase 2. A later review of that change gave four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 36 8 32
+
+   * - No.
+     - Case
+     - Failing case
+     - Severity
+     - Covering test or run, and state
+   * - C1
+     - The S6 margin and the non-overlap gap rested on gate delays
+     - A plain divider with a NOR non-overlap stage ended S6 and phase 2
+       within 1 ns of each other at tt, and drew 25.7 nA with loaded
+       outputs that drove further gates.
+     - high
+     - Built. The end of phase 2 and each phase's start wait for a
+       long-channel delay stage whose slow node drives no crowbar path
+       (``doc/clock_gen.md``). The rows ``clock_s6_margin`` and
+       ``clock_gap`` hold at every corner on the extracted cell, ff_hot
+       included, and ``clock_supply_current`` holds the 20 nA at 3.3 V
+       and 27 C at every process. The fastest case is ff at -40 C and
+       5.0 V, outside the corners, which is run once as a crossing and
+       recorded in ``doc/clock_gen.md``.
+   * - C2
+     - The post-filter was sized as if S6 drove it all the time
+     - Four sections of 5 MOhm and 10 pF had a slowest mode of 1.19 ms with
+       the switched S6.
+     - medium
+     - Not built yet. It comes with the post-filter, as a hand calculation
+       of the switched filter's slowest mode against one simulation.
+   * - C3
+     - The second pass of a preset run could start in phase 2
+     - Both passes start from the same operating point, so the divider
+       starts in the same state each time, and a start in phase 2 left V1
+       near a rail.
+     - high
+     - First half built. The ``clock_preset`` bench runs two copies of the
+       extracted ``clock_gen`` with ``.nodeset`` on the state node ``Q`` at
+       each value, at every corner. Q at VDD gives phase 1 and Q at 0 gives
+       phase 2 (rows ``clock_preset_high`` and ``clock_preset_low``). This
+       holds only while CLK is low at the operating point, when the slave
+       latch holds the state. With CLK high the master latch holds it, and
+       the schematic at tt with Q preset to 0 still comes up in phase 1
+       (test ``clockpreset-5.2``).
+       Preset benches must therefore start with CLK low and its first rising
+       edge one period later. The second half, a preset run of the whole
+       reference, is not built yet.
+   * - C4
+     - The simulation budget left out the first passes of preset runs
+     - About 285 preset runs with first passes of 0.5 ms added 0.14 s of
+       simulated time.
+     - medium
+     - Not built yet. It comes with the preset benches of ``sc_vref``.

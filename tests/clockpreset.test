@@ -80,4 +80,52 @@ test clockpreset-4.1 {both phases on is neither} -body {
     presetPhases 1 1 0 0
 } -result {0 0}
 
+# Real cell at tt: the state that the operating point keeps
+#
+# Run the schematic with the kit's models and CLK held at one level, and
+# return the phase of the copy preset to Q low.
+proc schematicPhaseLow {clk} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} {
+        error "the kit's combined model library $library is missing"
+    }
+    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+        lasvo-preset-[pid]-[clock clicks]]
+    file mkdir $scratch
+    try {
+        set channel [open $::bench]
+        set text [read $channel]
+        close $channel
+        regsub -line {^VCLK .*$} $text "VCLK clk 0 $clk" text
+        set lines [split $text \n]
+        set deck [join [list [lindex $lines 0] ".lib $library tt" ".temp 27" \
+            ".param vdd=3.3" ".include [file normalize netlist/clock_gen.spice]" \
+            {*}[lrange $lines 1 end]] \n]
+        set path [file join $scratch preset.sp]
+        set channel [open $path w]
+        puts $channel $deck
+        close $channel
+        if {[catch {exec ngspice -b $path 2>@1} log]} {
+            error "ngspice failed on the preset bench:\n$log"
+        }
+    } finally {
+        file delete -force $scratch
+    }
+    if {![regexp -line {^phase_low = (\S+)$} $log -> value]} {
+        error "the preset bench printed no phase_low:\n$log"
+    }
+    puts "  schematic, CLK at $clk V, Q preset low: phase [expr {round($value)}]"
+    return [expr {round($value)}]
+}
+
+test clockpreset-5.1 {Q low gives phase 2 while CLK is low} -body {
+    schematicPhaseLow 0
+} -result 2
+test clockpreset-5.2 {with CLK high the master latch keeps phase 1} -body {
+    schematicPhaseLow 3.3
+} -result 1
+
 cleanupTests
