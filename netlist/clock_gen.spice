@@ -17,13 +17,6 @@ XNA Y A M VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XNB M B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 .ends
 
-.subckt clk_nor A B Y VDD VSS
-XPA M A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-XPB Y B M VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-XNA Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XNB Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-.ends
-
 .subckt clk_tg A Y N P VDD VSS
 XN A N Y VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XP A P Y VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
@@ -74,28 +67,16 @@ XI1 CLK CLKA VDD VSS clk_input
 XI2 CLKA CLKU VDD VSS clk_inv
 XI3 CLKU CLKB VDD VSS clk_inv
 
-* Latch clocks: the master closes before the slave opens, and the slave
-* closes before the master opens again
-XC1 CLKU C1 VDD VSS clk_inv
-XC2 C1 C2 VDD VSS clk_inv
-XC3 C2 C3 VDD VSS clk_inv
-XC4 C3 C4 VDD VSS clk_inv
-XC5 C4 SCB VDD VSS clk_inv
-XC6 SCB SC VDD VSS clk_inv
-XC7 SC C7 VDD VSS clk_inv
-XC8 C7 C8 VDD VSS clk_inv
-XNM CLKU C8 MT VDD VSS clk_nor
-XIM MT MTB VDD VSS clk_inv
-
-* Divider by two, master and slave with static feedback
-XTM1 D M1 MT MTB VDD VSS clk_tg
+* Divider by two, master and slave with static feedback, toggling on the
+* rising edge of CLK
+XTM1 D M1 CLKB CLKU VDD VSS clk_tg
 XIM1 M1 M2 VDD VSS clk_inv
 XIM2 M2 M3 VDD VSS clk_inv
-XTM2 M3 M1 MTB MT VDD VSS clk_tg
-XTS1 M2 S1 SC SCB VDD VSS clk_tg
+XTM2 M3 M1 CLKU CLKB VDD VSS clk_tg
+XTS1 M2 S1 CLKU CLKB VDD VSS clk_tg
 XIS1 S1 Q VDD VSS clk_inv
 XIS2 Q S3 VDD VSS clk_inv
-XTS2 S3 S1 SCB SC VDD VSS clk_tg
+XTS2 S3 S1 CLKB CLKU VDD VSS clk_tg
 XID Q D VDD VSS clk_inv
 
 * Late end of phase 2, so that S6 opens first
