@@ -4,7 +4,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
 TCLSH := tclsh
-CELL := vgs_pair
+CELLS := vgs_pair clock_gen
 
 # Run a target and print its wall time, also when it fails. The time line
 # goes to stdout so that a log taken with a plain pipe keeps it.
@@ -14,14 +14,16 @@ timed = TIMEFORMAT='time $(1): %1R s'; { time $(MAKE) --no-print-directory $(1) 
 
 all: netlist layout
 
-netlist: netlist/$(CELL).spice
+netlist: $(CELLS:%=netlist/%.spice)
 
 layout:
-	$(TCLSH) bin/lasvo layout $(CELL)
-	@test -s build/gds/$(CELL).gds || { echo "layout: build/gds/$(CELL).gds was not written" >&2; exit 1; }
+	@for cell in $(CELLS); do \
+		$(TCLSH) bin/lasvo layout $$cell || exit 1; \
+		test -s build/gds/$$cell.gds || { echo "layout: build/gds/$$cell.gds was not written" >&2; exit 1; }; \
+	done
 
 render:
-	$(TCLSH) bin/lasvo render $(CELL)
+	@for cell in $(CELLS); do $(TCLSH) bin/lasvo render $$cell || exit 1; done
 
 test:
 	$(TCLSH) tests/all.tcl

@@ -40,7 +40,8 @@ XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 * load. Only the NMOS XMR watches S, and the pull-up of YB is off while S
 * rises, so the slow edge draws no crowbar current. YB floats high for the
 * delay alone, and XB with XG latches it low once Y starts to rise. XSY then
-* stops the charge, so the chain never charges further than the delay needs.
+* stops the charge, so the chain never charges further than the delay needs,
+* and XFY empties S, so that no node floats at the operating point.
 .subckt clk_delay A Y VDD VSS
 XAP AB A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XAN AB A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
@@ -52,6 +53,7 @@ XL3 X3 VSS X2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XL4 X4 VSS X3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XL5 S VSS X4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XF S A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XFY S Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XR YB AB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XMR YB S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XB YB Y Z VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
@@ -73,10 +75,10 @@ XTM1 D M1 CLKB CLKU VDD VSS clk_tg
 XIM1 M1 M2 VDD VSS clk_inv
 XIM2 M2 M3 VDD VSS clk_inv
 XTM2 M3 M1 CLKU CLKB VDD VSS clk_tg
-XTS1 M2 S1 CLKU CLKB VDD VSS clk_tg
-XIS1 S1 Q VDD VSS clk_inv
+XTS1 M2 QN CLKU CLKB VDD VSS clk_tg
+XIS1 QN Q VDD VSS clk_inv
 XIS2 Q S3 VDD VSS clk_inv
-XTS2 S3 S1 CLKB CLKU VDD VSS clk_tg
+XTS2 S3 QN CLKB CLKU VDD VSS clk_tg
 XID Q D VDD VSS clk_inv
 
 * Late end of phase 2, so that S6 opens first
