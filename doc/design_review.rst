@@ -254,13 +254,16 @@ phase 2. A later review of that change gave four more cases.
        near a rail.
      - high
      - First half built. The ``clock_preset`` bench runs two copies of the
-       extracted ``clock_gen`` with ``.nodeset`` on the state node ``Q`` at
-       each value, at every corner. Q at VDD gives phase 1 and Q at 0 gives
-       phase 2 (rows ``clock_preset_high`` and ``clock_preset_low``). This
-       holds only while CLK is low at the operating point, when the slave
-       latch holds the state. With CLK high the master latch holds it, and
-       the schematic at tt with Q preset to 0 still comes up in phase 1
-       (test ``clockpreset-5.2``).
+       extracted ``clock_gen`` with ``.nodeset`` at each value of the state
+       node ``Q``, at every corner. Q at VDD gives phase 1 and Q at 0 gives
+       phase 2 (rows ``clock_preset_high`` and ``clock_preset_low``). The
+       outputs of the three delay stages (``YQ``, ``Y1`` and ``Y2``) must be
+       preset with Q. With Q alone, the operating point of the extracted cell
+       at tt fell back to gmin stepping, which drops the preset, and both
+       copies came up in phase 2. The preset also holds only while CLK is low
+       at the operating point, when the slave latch holds the state. With
+       CLK high the master latch holds it, and the schematic at tt with Q
+       preset to 0 still comes up in phase 1 (test ``clockpreset-5.2``).
        Preset benches must therefore start with CLK low and its first rising
        edge one period later. The second half, a preset run of the whole
        reference, is not built yet.
