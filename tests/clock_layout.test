@@ -209,42 +209,72 @@ test clock-2.3 {clock_gen takes no sizes file} -body {
 } -result {1 {lasvo: clock_gen is drawn from its netlist and takes no sizes file}}
 
 # Placement and routing plan, without Magic
+puts "clock_layout: planning clock_gen"
 set flat [flatten netlist/clock_gen.spice clock_gen]
 set plan [clock_gen::plan $flat]
+set small_flat [flatten [netlist small.spice $small] top]
+set small_plan [clock_gen::plan $small_flat]
 
-test clock-3.1 {every finger and copy of the netlist is placed once} -body {
-    set wanted 0
-    foreach device [dict get $flat devices] {
-        set params [dict merge {m 1 nf 1} [dict get $device params]]
-        incr wanted [expr {round([dict get $params m] * [dict get $params nf])}]
-    }
-    set drawn 0
-    foreach stack [dict get $plan stacks] {
-        if {[dict get $stack kind] ne "cap"} {
-            incr drawn [llength [dict get $stack parts]]
+# List the devices of every item in a plan, each pair sorted
+proc placed_items {plan} {
+    set result {}
+    foreach row [dict get $plan rows] {
+        foreach item [dict get $row placed] {
+            set names {}
+            foreach side {n p} {
+                set device [dict get $item $side]
+                if {$device ne ""} {lappend names [lindex $device 0]}
+            }
+            lappend result [lsort $names]
         }
     }
-    expr {$drawn == $wanted}
+    return [lsort $result]
+}
+
+test clock-3.1 {every finger and copy of the netlist is placed once} -body {
+    set wanted {}
+    foreach device [dict get $flat devices] {
+        set params [dict merge {m 1 nf 1} [dict get $device params]]
+        set count [expr {round([dict get $params m] * [dict get $params nf])}]
+        for {set copy 0} {$copy < $count} {incr copy} {
+            lappend wanted [dict get $device name][expr {$copy ? "#$copy" : ""}]
+        }
+    }
+    set drawn [concat {*}[placed_items $plan]]
+    foreach row [dict get $plan rows] {
+        foreach block [dict get $row blocks] {
+            lappend drawn {*}[dict get $block names]
+        }
+    }
+    expr {[lsort $drawn] eq [lsort $wanted]}
 } -result 1
-test clock-3.2 {stub columns are a pitch apart} -body {
-    set columns [dict get $plan columns]
+test clock-3.2 {pin columns of different nets keep a column apart} -body {
     set close {}
-    foreach a [lrange $columns 0 end-1] b [lrange $columns 1 end] {
-        if {$b - $a < $clock_gen::column} {lappend close [list $a $b]}
+    set count 0
+    foreach row [dict get $plan rows] {
+        set pins [dict get $row pins]
+        incr count [llength $pins]
+        foreach a [lrange $pins 0 end-1] b [lrange $pins 1 end] {
+            if {[lindex $b 0] - [lindex $a 0] < $clock_gen::column} {
+                lappend close [lrange $a 0 1] [lrange $b 0 1]
+            }
+        }
     }
-    list [expr {[llength $columns] > 100}] $close
+    list [expr {$count > 50}] $close
 } -result {1 {}}
-test clock-3.3 {nets that share a track keep the metal 3 spacing} -body {
-    set by_track {}
-    dict for {net entry} [dict get $plan assigned] {
-        lassign $entry index left right
-        dict lappend by_track $index [list $left $right $net]
-    }
+test clock-3.3 {nets that share a track keep the metal 2 spacing} -body {
     set close {}
-    dict for {index spans} $by_track {
-        set spans [lsort -integer -index 0 $spans]
-        foreach a [lrange $spans 0 end-1] b [lrange $spans 1 end] {
-            if {[lindex $b 0] - [lindex $a 1] < 300} {lappend close [list $a $b]}
+    foreach row [dict get $plan rows] {
+        set by_track {}
+        dict for {net entry} [dict get $row assigned] {
+            lassign $entry index y left right
+            dict lappend by_track $index [list $left $right $net]
+        }
+        dict for {index spans} $by_track {
+            set spans [lsort -integer -index 0 $spans]
+            foreach a [lrange $spans 0 end-1] b [lrange $spans 1 end] {
+                if {[lindex $b 0] - [lindex $a 1] < $clock_gen::track} {lappend close [list $a $b]}
+            }
         }
     }
     set close
@@ -261,27 +291,79 @@ XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.4
 .ends
 }] top]
 } -returnCodes error -result {XN: L 400 nm is below the 500 nm of a g5v0d10v5 device}
-test clock-3.6 {transistors in series inside a subcircuit share their diffusion} -body {
-    set small_flat [flatten [netlist small.spice $small] top]
-    set stacks [clock_gen::stacks [clock_gen::devices $small_flat]]
-    lmap stack $stacks {lmap part [dict get $stack parts] {lindex $part 0}}
-} -result {X1/XP X1/XN X2/XPA X2/XPB {X2/XNA X2/XNB}}
-test clock-3.7 {the node inside a stack gets no stub} -body {
-    set small_plan [clock_gen::plan $small_flat]
+test clock-3.6 {an NMOS and a PMOS on one gate net share a poly column} -body {
+    placed_items $small_plan
+} -result {{X1/XN X1/XP} {X2/XNA X2/XPA} {X2/XNB X2/XPB}}
+test clock-3.7 {series devices share their diffusion, and the node between gets no contact} -body {
+    set sides {}
     set nets {}
-    foreach stack [dict get $small_plan stacks] {
-        foreach terminal [dict get $stack terminals] {lappend nets [lindex $terminal 2]}
+    foreach row [dict get $small_plan rows] {
+        foreach diffusion [dict get $row layout diffusions] {
+            lappend sides [lindex $diffusion 0]
+        }
+        foreach contact [dict get $row layout contacts] {
+            lappend nets [lindex $contact 2]
+        }
     }
-    list [expr {"X2/M" in $nets}] [lsort -unique $nets]
-} -result {0 {IN MID OUT VDD VSS}}
-test clock-3.8 {a MIM capacitor gets a column for each plate} -body {
-    set capped [flatten [netlist cap.spice "$small\n.subckt capped IN OUT VDD VSS
+    list [llength [lsearch -all $sides n]] [expr {"X2/M" in $nets}] [lsort -unique $nets]
+} -result {2 0 {MID OUT VDD VSS}}
+test clock-3.8 {a MIM capacitor is refused} -body {
+    clock_gen::devices [flatten [netlist cap.spice "$small\n.subckt capped IN OUT VDD VSS
 X1 IN OUT VDD VSS top\nXC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=3\n.ends\n"] capped]
-    set cap_plan [clock_gen::plan $capped]
-    set cap [lindex [dict get $cap_plan stacks] end]
-    list [dict get $cap device name] [dict get $cap row] \
-        [lmap terminal [dict get $cap terminals] {lrange $terminal 0 2}]
-} -result {XC cap {{bottom 100 VSS} {top 1800 OUT}}}
+} -returnCodes error -match glob -result {XC: no drawing for sky130_fd_pr__cap_mim_m3_1 *}
+test clock-3.9 {each delay chain is folded, from X0 at the top strip to S at the bottom} -body {
+    set devices [clock_gen::devices $flat]
+    set supplies [clock_gen::supplies $devices]
+    lmap chain [clock_gen::chains $devices $supplies [clock_gen::uses $devices]] {
+        list [dict get $chain group] [llength [dict get $chain names]] \
+            [lindex [dict get $chain nets] 0] [lindex [dict get $chain nets] end]
+    }
+} -result {{XDQ 5 XDQ/X0 XDQ/S} {XD1 5 XD1/X0 XD1/S} {XD2 5 XD2/X0 XD2/S}}
+test clock-3.10 {a long chain with its gate on a signal net stays in the row} -body {
+    set gated [flatten [netlist gated.spice {.subckt top A Y G VDD VSS
+XP1 M G A VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
+XP2 Y G M VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
+XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+.ends
+}] top]
+    set devices [clock_gen::devices $gated]
+    set supplies [clock_gen::supplies $devices]
+    clock_gen::chains $devices $supplies [clock_gen::uses $devices]
+} -result {}
+test clock-3.11 {folded chains in one row keep apart, and each stands on its near pin} -body {
+    set faults {}
+    foreach row [dict get $plan rows] {
+        set blocks [lsort -integer -index 1 [lmap block [dict get $row blocks] {
+            list [dict get $block near] [dict get $block left] [dict get $block right] \
+                [lindex [dict get $block nets] end]
+        }]]
+        foreach a [lrange $blocks 0 end-1] b [lrange $blocks 1 end] {
+            if {[lindex $b 1] - [lindex $a 2] < $clock_gen::chain_gap} {lappend faults [list $a $b]}
+        }
+        foreach block $blocks {
+            lassign $block near left right net
+            if {[lsearch -exact [lmap pin [dict get $row pins] {lrange $pin 0 1}] [list $near $net]] < 0} {
+                lappend faults $block
+            }
+        }
+    }
+    set faults
+} -result {}
+test clock-3.12 {metal 3 verticals keep their spacing where they share rows} -body {
+    set close {}
+    set entries [dict values [dict get $plan verticals]]
+    set pitch [expr {$clock_gen::vertical + $clock_gen::vertical_gap}]
+    for {set i 0} {$i < [llength $entries]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $entries]} {incr j} {
+            lassign [lindex $entries $i] x1 first1 last1
+            lassign [lindex $entries $j] x2 first2 last2
+            if {$first1 <= $last2 && $first2 <= $last1 && abs($x1 - $x2) < $pitch} {
+                lappend close [list [lindex $entries $i] [lindex $entries $j]]
+            }
+        }
+    }
+    set close
+} -result {}
 
 # Written GDS
 test clock-4.1 {lasvo layout clock_gen draws the cell with Magic} -body {
@@ -293,7 +375,14 @@ test clock-4.2 {HVI covers every poly, diffusion, tap and contact shape whole} -
     puts "clock_layout: reading build/gds/clock_gen.gds with KLayout"
     set report [gds_report [file join $root build gds clock_gen.gds]]
     set counts [dict get $report counts]
-    list [expr {[dict get $counts poly] >= [llength [dict get $flat devices]]}] \
+
+    # Expect one poly region for each gate pin and each chain plate
+    set regions 0
+    foreach row [dict get $plan rows] {
+        incr regions [llength [lsearch -all -index 2 [dict get $row pins] gate]]
+        incr regions [llength [dict get $row blocks]]
+    }
+    list [expr {[dict get $counts poly] == $regions}] \
         [expr {[dict get $counts licon] > 0}] [dict get $report outside]
 } -result {1 1 {}}
 test clock-4.3 {every port is labelled on metal, and so is Q} -body {
