@@ -36,7 +36,7 @@ XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 
 * Delay: Y rises late after A falls, and falls at once after A rises
 *
-* S is charged through five 20 um PMOS in series, whose channels are also its
+* S is charged through five 17 um PMOS in series, whose channels are also its
 * load. Only the NMOS XMR watches S, and the pull-up of YB is off while S
 * rises, so the slow edge draws no crowbar current. YB floats high for the
 * delay alone, and XB with XG latches it low once Y starts to rise. XSY then
@@ -47,11 +47,11 @@ XAP AB A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XAN AB A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XS XT A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XSY X0 Y XT VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-XL1 X1 VSS X0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
-XL2 X2 VSS X1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
-XL3 X3 VSS X2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
-XL4 X4 VSS X3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
-XL5 S VSS X4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
+XL1 X1 VSS X0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=17
+XL2 X2 VSS X1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=17
+XL3 X3 VSS X2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=17
+XL4 X4 VSS X3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=17
+XL5 S VSS X4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=17
 XF S A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XFY S Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XR YB AB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
