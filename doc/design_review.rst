@@ -234,19 +234,21 @@ phase 2. A later review of that change gave four more cases.
      - high
      - Built. The end of phase 2 and each phase's start wait for a
        long-channel delay stage whose slow node drives no crowbar path
-       (``doc/clock_gen.md``). The rows ``clock_s6_margin`` and
-       ``clock_gap`` hold at every corner on the extracted cell, ff_hot
-       included, and ``clock_supply_current`` holds the 20 nA at 3.3 V
-       and 27 C at every process. The fastest case is ff at -40 C and
-       5.0 V, outside the corners, which is run once as a crossing and
-       recorded in ``doc/clock_gen.md``.
+       (``doc/clock_gen.md``). In ``signoff run`` at commit 02319e2 the rows
+       ``clock_s6_margin`` and ``clock_gap`` hold at every corner on the
+       extracted cell, at least 97.6 ns at ff_hot, and
+       ``clock_supply_current`` holds at 17.18 nA or less at 3.3 V and 27 C
+       at every process. The fastest case, ff at -40 C and 5.0 V, lies
+       outside the corners and was run once as a crossing, with a gap of
+       59.3 ns (``doc/clock_gen.md``).
    * - C2
      - The post-filter was sized as if S6 drove it all the time
      - Four sections of 5 MOhm and 10 pF had a slowest mode of 1.19 ms with
        the switched S6.
      - medium
      - Not built yet. It comes with the post-filter, as a hand calculation
-       of the switched filter's slowest mode against one simulation.
+       of the switched filter's slowest mode against one simulation, and is
+       listed as ``planned:case:switched_filter``.
    * - C3
      - The second pass of a preset run could start in phase 2
      - Both passes start from the same operating point, so the divider
@@ -266,7 +268,8 @@ phase 2. A later review of that change gave four more cases.
        preset to 0 still comes up in phase 1 (test ``clockpreset-5.2``).
        Preset benches must therefore start with CLK low and its first rising
        edge one period later. The second half, a preset run of the whole
-       reference, is not built yet.
+       reference, is not built yet and is listed as
+       ``planned:case:preset_in_phase2``.
    * - C4
      - The simulation budget left out the first passes of preset runs
      - About 285 preset runs with first passes of 0.5 ms added 0.14 s of

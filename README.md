@@ -10,7 +10,10 @@ voltages of two diode-connected NMOS devices in subthreshold, a thick-oxide
 `nfet_g5v0d10v5` (MTK) and a thin-oxide `nfet_01v8` (MTN), scaled by a
 switched-capacitor amplifier. The first cell in the repository is that pair,
 `vgs_pair`. It is drawn by a Magic Tcl generator from one sizes dict, and its
-netlist is written by hand, apart from the layout.
+netlist is written by hand, apart from the layout. The second is the clock
+generator `clock_gen`, which divides the external 10 kHz clock by two into
+the switch phases. Its layout generator reads the sizes from its
+hand-written netlist.
 
 ![Layout of vgs_pair](doc/vgs_pair.png)
 
@@ -21,8 +24,8 @@ On a fresh machine with the tools below, run from the repository root:
     make
     make check
 
-`make` runs the main job, which today draws the layout of `vgs_pair` into
-`build/gds/`. `make check` runs the Tcl tests, rebuilds every netlist and
+`make` runs the main job, which today draws the layouts of `vgs_pair` and
+`clock_gen` into `build/gds/`. `make check` runs the Tcl tests, rebuilds every netlist and
 layout from source, runs the sign-off and prints the open items. It prints
 the wall time of each step.
 
@@ -49,19 +52,40 @@ built yet.
 | `vgs_pair` | MTK and MTN, interdigitated in one row, see [doc/vgs_pair.md](doc/vgs_pair.md) | clean | match | 1530.9 um2 | 143.7 fF |
 | `beta_bias` | Beta-multiplier bias | not built yet | | | |
 | `cap_array` | C1, C2, C_SPL and trim capacitors | not built yet | | | |
-| `clock_gen` | Non-overlapping clock generator | not built yet | | | |
+| `clock_gen` | Divider by two and non-overlapping phases, see [doc/clock_gen.md](doc/clock_gen.md) | clean | match | 874.7 um2 | 133.2 fF |
 | `sc_vref` | The whole reference | not built yet | | | |
 
 The figures of `vgs_pair` are those of `signoff run signoff/sc_vref.toml`
 (signoff 1.6c) on 2026-12-25, on the layout drawn from
-`design/start_sizes.tcl`. The wiring capacitance is the sum of the
-capacitors that Magic extracts between the cell's nets.
+`design/start_sizes.tcl`. The figures of `clock_gen` are from the same
+command on 2026-12-25 at commit 02319e2. The wiring capacitance is the sum of
+the capacitors that Magic extracts between the cell's nets.
+
+## Clock generator state
+
+`clock_gen` keeps its divider state on the labelled node `Q`. Q at VDD is
+phase 1 and Q at 0 is phase 2. A bench that starts from a preset holds CLK
+low at the operating point, with its first rising edge one period after the
+start, and sets Q together with the three delay outputs `YQ`, `Y1` and `Y2`
+with `.nodeset` (phase 1: Q, YQ and Y2 at VDD, Y1 at 0; phase 2 the
+reverse). The reasons are given in [doc/clock_gen.md](doc/clock_gen.md).
+
+## Benches
+
+Each bench is an ngspice deck in `benches/` that signoff runs on the
+extracted cells. `clock` drives `clock_gen` from a supply ramp, and its post
+script `benches/clock_post.tcl` prints the timing and current figures.
+`clock_preset` checks the preset state at the operating point. `clock_state`
+is `clock` from a preset state, for runs outside CI such as
+
+    signoff sim signoff/sc_vref.toml clock_state --corner ff_hot --at temp=-40 --at state=1
+
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `bin/lasvo layout CELL [--sizes FILE]` | Checks the sizes, draws CELL with Magic and writes `build/gds/CELL.gds`. A failed run leaves the previous GDS in place. |
+| `bin/lasvo layout CELL [--sizes FILE]` | Checks the sizes, draws CELL with Magic and writes `build/gds/CELL.gds`. A failed run leaves the previous GDS in place. `clock_gen` takes its sizes from `netlist/clock_gen.spice` and no `--sizes`. |
 | `bin/lasvo render CELL` | Renders `build/gds/CELL.gds` to `doc/CELL.png` with KLayout. |
 | `make test` | Runs the Tcl tests. The last line is `N passed, N failed`. |
 | `make signoff` | Runs `signoff run signoff/sc_vref.toml`. |
@@ -74,10 +98,11 @@ reason. They are printed as misses and do not fail the run.
 | Folder | Contents |
 |---|---|
 | `bin/` | the `lasvo` command |
-| `lib/lasvo/` | Tcl packages: sizes, drawing primitives, layout runner, rendering |
+| `lib/lasvo/` | Tcl packages: sizes, netlist reader, drawing primitives, layout runner, rendering, waveform reading and the clock figures |
 | `design/` | sizes (today the starting sizes of the pair) |
 | `netlist/` | netlists of the cells, written apart from the layout |
 | `layout/` | Magic Tcl generators |
+| `benches/` | signoff benches and their post scripts |
 | `signoff/` | `sc_vref.toml`, the locked `sc_vref.limits.toml` and `pending` |
-| `tests/` | Tcl tests, `cases/` written by the project, `fixtures/` taken from elsewhere |
+| `tests/` | Tcl tests, `cases/` written by the project, `fixtures/` taken from elsewhere, `faults/` planted test bugs |
 | `doc/` | cell notes, pictures and `design_review.rst` |
