@@ -6,24 +6,24 @@ namespace import ::tcltest::*
 set bench benches/clock_preset.sp
 set standin [file normalize tests/cases/clock/preset_standin.spice]
 
-# Run the bench on the stand-in and return the printed phases
+# Run the preset bench after some header lines and return its log
 #
-# The levels are fractions of VDD for the NMOS and PMOS gate of phase 1 when
-# it is on and off. The stand-in mirrors them onto phase 2.
-proc presetPhases {p1on p1off p1bon p1boff} {
+# A clock level, when given, replaces the bench's CLK source by a constant.
+proc runPreset {header {clock ""}} {
     set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         lasvo-preset-[pid]-[clock clicks]]
     file mkdir $scratch
     try {
         set channel [open $::bench]
-        set lines [split [read $channel] \n]
+        set text [read $channel]
         close $channel
-        set deck [join [list [lindex $lines 0] \
-            ".param vdd=3.3 p1on=$p1on p1off=$p1off p1bon=$p1bon p1boff=$p1boff" \
-            ".include $::standin" {*}[lrange $lines 1 end]] \n]
+        if {$clock ne ""} {
+            regsub -line {^VCLK .*$} $text "VCLK clk 0 $clock" text
+        }
+        set lines [split $text \n]
         set path [file join $scratch preset.sp]
         set channel [open $path w]
-        puts $channel $deck
+        puts $channel [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
         close $channel
         if {[catch {exec ngspice -b $path 2>@1} log]} {
             error "ngspice failed on the preset bench:\n$log"
@@ -31,13 +31,26 @@ proc presetPhases {p1on p1off p1bon p1boff} {
     } finally {
         file delete -force $scratch
     }
-    set phases {}
-    foreach name {phase_high phase_low} {
-        if {![regexp -line "^$name = (\\S+)\$" $log -> value]} {
-            error "the preset bench printed no $name:\n$log"
-        }
-        lappend phases [expr {round($value)}]
+    return $log
+}
+
+# Read one printed phase from the bench's log
+proc printedPhase {log name} {
+    if {![regexp -line "^$name = (\\S+)\$" $log -> value]} {
+        error "the preset bench printed no $name:\n$log"
     }
+    return [expr {round($value)}]
+}
+
+# Run the bench on the stand-in and return the printed phases
+#
+# The levels are fractions of VDD for the NMOS and PMOS gate of phase 1 when
+# it is on and off. The stand-in mirrors them onto phase 2.
+proc presetPhases {p1on p1off p1bon p1boff} {
+    set log [runPreset [list \
+        ".param vdd=3.3 p1on=$p1on p1off=$p1off p1bon=$p1bon p1boff=$p1boff" \
+        ".include $::standin"]]
+    set phases [lmap name {phase_high phase_low} {printedPhase $log $name}]
     puts "  preset $p1on $p1off $p1bon $p1boff: $phases"
     return $phases
 }
@@ -92,33 +105,11 @@ proc schematicPhaseLow {clk} {
     if {![file readable $library]} {
         error "the kit's combined model library $library is missing"
     }
-    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-        lasvo-preset-[pid]-[clock clicks]]
-    file mkdir $scratch
-    try {
-        set channel [open $::bench]
-        set text [read $channel]
-        close $channel
-        regsub -line {^VCLK .*$} $text "VCLK clk 0 $clk" text
-        set lines [split $text \n]
-        set deck [join [list [lindex $lines 0] ".lib $library tt" ".temp 27" \
-            ".param vdd=3.3" ".include [file normalize netlist/clock_gen.spice]" \
-            {*}[lrange $lines 1 end]] \n]
-        set path [file join $scratch preset.sp]
-        set channel [open $path w]
-        puts $channel $deck
-        close $channel
-        if {[catch {exec ngspice -b $path 2>@1} log]} {
-            error "ngspice failed on the preset bench:\n$log"
-        }
-    } finally {
-        file delete -force $scratch
-    }
-    if {![regexp -line {^phase_low = (\S+)$} $log -> value]} {
-        error "the preset bench printed no phase_low:\n$log"
-    }
-    puts "  schematic, CLK at $clk V, Q preset low: phase [expr {round($value)}]"
-    return [expr {round($value)}]
+    set log [runPreset [list ".lib $library tt" ".temp 27" ".param vdd=3.3" \
+        ".include [file normalize netlist/clock_gen.spice]"] $clk]
+    set phase [printedPhase $log phase_low]
+    puts "  schematic, CLK at $clk V, Q preset low: phase $phase"
+    return $phase
 }
 
 test clockpreset-5.1 {Q low gives phase 2 while CLK is low} -body {
