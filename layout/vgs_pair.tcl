@@ -3,7 +3,7 @@ package require lasvo::draw
 
 namespace eval vgs_pair {
     namespace import ::lasvo::draw::rect ::lasvo::draw::ptap_ring \
-        ::lasvo::draw::pin
+        ::lasvo::draw::pin ::lasvo::draw::um
 
     # Source and drain columns, in nm
     variable column 290
@@ -11,6 +11,10 @@ namespace eval vgs_pair {
 
     # Clearance from a device to the ring bar around it
     variable ring_gap 500
+
+    # Inset of an MTK group's thick-oxide region from the inner edge of its
+    # ring, which keeps the kit's 0.18 um from HVI to the thin-oxide tap
+    variable hvi_inset 250
 
     # Port order of the schematic
     variable ports {DK GK SK DN GN SN VSS}
@@ -206,10 +210,14 @@ proc vgs_pair::draw {sizes} {
     set ring_left 0
     set taps {}
     set risers {}
+    set thick {}
     foreach group [groups $sizes] {
         set drawn [draw_group $group $sizes $x]
         set ring_right [expr {[dict get $drawn right] + $ring_gap + $bar}]
         ptap_ring $ring_left $ring_low $ring_right $ring_high
+        if {[dict get $group device] eq "mtk"} {
+            lappend thick {*}[thick_region $ring_left $ring_low $ring_right $ring_high]
+        }
         lappend taps {*}[dict get $drawn taps]
         lappend risers [dict get $drawn riser]
         set ring_left [expr {$ring_right - $bar}]
@@ -283,4 +291,17 @@ proc vgs_pair::draw {sizes} {
     rect m1 $x1 [expr {$outer_low + 60}] $x2 [expr {$outer_high - 60}]
     pin VSS m1 $x1 [expr {$outer_low + 60}] $x2 [expr {$outer_high - 60}] \
         [expr {[lsearch $ports VSS] + 1}]
+
+    # Cover each MTK group whole with thick oxide. Magic grows HVI from the
+    # MV diffusion alone, which leaves the gate bar and its contacts outside,
+    # so the region is drawn as a mask hint.
+    property MASKHINTS_HVI [join [lmap value $thick {um $value}]]
+}
+
+# Thick-oxide region of one group: the inside of its ring, inset
+proc vgs_pair::thick_region {x1 y1 x2 y2} {
+    variable hvi_inset
+    set inset [expr {$::lasvo::draw::ring_bar + $hvi_inset}]
+    return [list [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+        [expr {$x2 - $inset}] [expr {$y2 - $inset}]]
 }

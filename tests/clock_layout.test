@@ -6,13 +6,11 @@ lappend auto_path [file join [pwd] lib lasvo]
 package require lasvo::spice
 package require lasvo::draw
 package require lasvo::layout
+package require lasvo::gdscheck
 source layout/clock_gen.tcl
 
-set root [pwd]
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-    lasvo-clock-[pid]]
-file delete -force $scratch
-file mkdir $scratch
+source tests/helpers.tcl
+set scratch [scratch_folder clock]
 
 # Write a netlist into the scratch folder and return its path
 proc netlist {name text} {
@@ -25,89 +23,6 @@ proc netlist {name text} {
 
 proc flatten {path top} {
     lasvo::spice::flatten [lasvo::spice::read $path] $top
-}
-
-# Run the command line in a repository and return its exit status and output
-proc lasvo {where args} {
-    set here [pwd]
-    cd $where
-    try {
-        set status [catch {exec [info nameofexecutable] bin/lasvo {*}$args 2>@1} output]
-    } finally {
-        cd $here
-    }
-    regsub {\nchild process exited abnormally$} $output {} output
-    return [list $status $output]
-}
-
-# Read a GDS with KLayout
-#
-# Returns a dict with the count of shapes on each checked layer, every shape
-# that lies wholly or partly outside HVI (75/20) as {layer x1 y1 x2 y2}, and
-# the top cell's labels as {text layer datatype}. A run that does not finish
-# is an error, so that the check never passes unseen.
-set hvi_script {
-import pya
-
-layout = pya.Layout()
-layout.read(gds)
-top = layout.top_cell()
-
-def region(layer, datatype):
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return pya.Region()
-    return pya.Region(top.begin_shapes_rec(index)).merged()
-
-hvi = region(75, 20)
-for name, layer, datatype in (("poly", 66, 20), ("diffusion", 65, 20),
-                              ("tap", 65, 44), ("licon", 66, 44)):
-    shapes = region(layer, datatype)
-    print("COUNT %s %d" % (name, shapes.count()))
-    for polygon in shapes.not_inside(hvi).each():
-        box = polygon.bbox().to_dtype(layout.dbu)
-        print("OUTSIDE %s %.3f %.3f %.3f %.3f" % (name, box.left, box.bottom, box.right, box.top))
-for index in layout.layer_indexes():
-    info = layout.get_info(index)
-    for shape in top.shapes(index).each(pya.Shapes.STexts):
-        print("LABEL %s %d %d" % (shape.text_string, info.layer, info.datatype))
-print("DONE")
-}
-
-proc gds_report {gds} {
-    if {![file exists $gds]} {
-        error "$gds is missing"
-    }
-    set script [file join $::scratch hvi.py]
-    set channel [open $script w]
-    puts $channel $::hvi_script
-    close $channel
-    set output [exec klayout -b -r $script -rd gds=$gds 2>@1]
-    set report [dict create counts {} outside {} labels {}]
-    set done 0
-    foreach line [split $output \n] {
-        switch -- [lindex $line 0] {
-            COUNT {dict set report counts [lindex $line 1] [lindex $line 2]}
-            OUTSIDE {dict lappend report outside [lrange $line 1 end]}
-            LABEL {dict lappend report labels [lrange $line 1 end]}
-            DONE {set done 1}
-        }
-    }
-    if {!$done} {
-        error "KLayout did not finish reading $gds:\n$output"
-    }
-    return $report
-}
-
-# Copy the repository without its build output
-proc copy_repository {target} {
-    file delete -force $target
-    file mkdir $target
-    foreach entry [glob -nocomplain -tails -directory $::root *] {
-        if {$entry ne "build"} {
-            file copy [file join $::root $entry] [file join $target $entry]
-        }
-    }
 }
 
 set small {* Two gates
@@ -205,7 +120,7 @@ test clock-2.2 {the layout command names a garbled line} -setup {
     set lasvo::layout::root $saved
 } -returnCodes error -match glob -result {*/tree/netlist/clock_gen.spice:2: XN calls VSS, which is neither*}
 test clock-2.3 {clock_gen takes no sizes file} -body {
-    lasvo $root layout clock_gen --sizes tests/cases/sizes/wide_finger.tcl
+    lasvo_in $root layout clock_gen --sizes tests/cases/sizes/wide_finger.tcl
 } -result {1 {lasvo: clock_gen is drawn from its netlist and takes no sizes file}}
 
 # Placement and routing plan, without Magic
@@ -368,12 +283,12 @@ test clock-3.12 {metal 3 verticals keep their spacing where they share rows} -bo
 # Written GDS
 test clock-4.1 {lasvo layout clock_gen draws the cell with Magic} -body {
     puts "clock_layout: drawing clock_gen with Magic"
-    lassign [lasvo $root layout clock_gen] status output
+    lassign [lasvo_in $root layout clock_gen] status output
     list $status [lindex [split $output \n] end]
 } -match glob -result {0 {layout clock_gen: wrote */build/gds/clock_gen.gds}}
 test clock-4.2 {HVI covers every poly, diffusion, tap and contact shape whole} -body {
     puts "clock_layout: reading build/gds/clock_gen.gds with KLayout"
-    set report [gds_report [file join $root build gds clock_gen.gds]]
+    set report [lasvo::gdscheck::thick_oxide [file join $root build gds clock_gen.gds]]
     set counts [dict get $report counts]
 
     # Expect one poly region for each gate pin and each chain plate
@@ -401,12 +316,12 @@ test clock-4.4 {the HVI check catches the planted shrunk region} -body {
     set copy [file join $scratch repository]
     puts "clock_layout: planting tests/faults/clock_hvi_shrunk.patch in $copy"
     copy_repository $copy
-    exec git -C $copy apply [file join $root tests faults clock_hvi_shrunk.patch] 2>@1
-    lassign [lasvo $copy layout clock_gen] status output
+    plant $copy clock_hvi_shrunk.patch
+    lassign [lasvo_in $copy layout clock_gen] status output
     if {$status} {
         error "the planted copy was not drawn:\n$output"
     }
-    set planted [gds_report [file join $copy build gds clock_gen.gds]]
+    set planted [lasvo::gdscheck::thick_oxide [file join $copy build gds clock_gen.gds]]
     set poly [lmap shape [dict get $planted outside] {
         if {[lindex $shape 0] eq "poly"} {set shape} else continue
     }]

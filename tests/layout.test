@@ -6,15 +6,15 @@ lappend auto_path [file join [pwd] lib lasvo]
 package require lasvo::sizes
 package require lasvo::draw
 package require md5
+package require lasvo::gdscheck
 source layout/vgs_pair.tcl
+source tests/helpers.tcl
 
 set sizes [lasvo::sizes::load design/start_sizes.tcl vgs_pair]
 
 # Run the command line and return its exit status and output
 proc lasvo {args} {
-    set status [catch {exec [info nameofexecutable] bin/lasvo {*}$args 2>@1} output]
-    regsub {\nchild process exited abnormally$} $output {} output
-    return [list $status $output]
+    lasvo_in $::root {*}$args
 }
 
 proc digest {path} {
@@ -87,4 +87,62 @@ test layout-3.4 {draws the starting sizes with Magic} -body {
         [expr {[file size build/gds/vgs_pair.gds] > 10000}]
 } -match glob -result {0 {layout vgs_pair: wrote */build/gds/vgs_pair.gds} 1}
 
+# Thick oxide over each MTK group, read from the written GDS
+#
+# Returns the poly and diffusion shapes wholly inside HVI, every shape that
+# crosses its edge and every thin-oxide shape closer to it than the kit's
+# 0.18 um. Each MTK group is one poly shape (fingers and gate bar) and one
+# diffusion.
+proc thick_oxide {gds} {
+    set report [lasvo::gdscheck::thick_oxide $gds]
+    list [dict get $report inside poly] [dict get $report inside diffusion] \
+        [dict get $report straddle] [dict get $report near]
+}
+
+test layout-4.1 {HVI covers each MTK group whole at the starting sizes} -body {
+    puts "layout: reading build/gds/vgs_pair.gds with KLayout"
+    thick_oxide build/gds/vgs_pair.gds
+} -result {2 2 {} {}}
+
+set scratch [scratch_folder layout]
+set copy [file join $scratch repository]
+copy_repository $copy
+
+# Draw a sizes file in the copy and read its thick oxide
+proc range_case {name} {
+    set sizes [file join $::root tests cases sizes $name.tcl]
+    puts "layout: drawing $name in $::copy"
+    lassign [lasvo_in $::copy layout vgs_pair --sizes $sizes] status output
+    if {$status} {
+        error "$name was not drawn:\n$output"
+    }
+    set groups [dict get [lasvo::sizes::load $sizes vgs_pair] groups]
+    set result [thick_oxide [file join $::copy build gds vgs_pair.gds]]
+    return [list [expr {[lindex $result 0] == $groups}] \
+        [expr {[lindex $result 1] == $groups}] {*}[lrange $result 2 end]]
+}
+test layout-4.2 {HVI covers the MTK group of the smallest sizes} -body {
+    range_case range_smallest
+} -result {1 1 {} {}}
+test layout-4.3 {HVI covers narrow MTK groups beside wide MTN} -body {
+    range_case range_mixed_width
+} -result {1 1 {} {}}
+test layout-4.4 {HVI covers three MTK groups wider than MTN} -body {
+    range_case range_three_groups
+} -result {1 1 {} {}}
+test layout-4.5 {HVI covers four groups of the largest devices} -body {
+    range_case range_largest
+} -result {1 1 {} {}}
+test layout-4.6 {the HVI check catches the planted shrunk region} -body {
+    puts "layout: planting tests/faults/vgs_pair_hvi_shrunk.patch in $copy"
+    plant $copy vgs_pair_hvi_shrunk.patch
+    lassign [lasvo_in $copy layout vgs_pair] status output
+    if {$status} {
+        error "the planted copy was not drawn:\n$output"
+    }
+    set report [lasvo::gdscheck::thick_oxide [file join $copy build gds vgs_pair.gds]]
+    llength [lasvo::gdscheck::on_layer [dict get $report straddle] poly]
+} -result 2
+
+file delete -force $scratch
 cleanupTests

@@ -284,3 +284,150 @@ proc lasvo::spice::walk {netlist subckt prefix outer depth} {
             params $values where $where]
     }
 }
+
+# Deck runner
+#
+# A deck names the kit as $PDK_ROOT on its .lib and .include lines, since
+# ngspice does not expand it. The runner writes a copy of the deck with that
+# name and every relative path resolved, runs ngspice in batch in a run
+# folder of the deck's own, and reads the printed values strictly.
+
+# The kit's root folder, from PDK_ROOT
+proc lasvo::spice::kit_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set: set it to the folder that holds sky130A"
+    }
+    set root $::env(PDK_ROOT)
+    if {![file isdirectory [file join $root sky130A]]} {
+        error "PDK_ROOT ($root) holds no sky130A"
+    }
+    return $root
+}
+
+# Return a deck's text with the kit and relative paths resolved
+proc lasvo::spice::localise {deck} {
+    if {![file exists $deck]} {
+        error "deck $deck is missing"
+    }
+    set folder [file dirname [file normalize $deck]]
+    set channel [open $deck r]
+    set text [::read $channel]
+    close $channel
+
+    set kit ""
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp -nocase {^(\s*\.(?:lib|include|inc)\s+)("?)([^\s"]+)("?)(.*)$} \
+                $line -> head open path close tail]} {
+            set where "[file tail $deck]:$number"
+            if {[regexp {^\$\{?PDK_ROOT\}?(/.*)$} $path -> rest]} {
+                if {$kit eq ""} {
+                    set kit [kit_root]
+                }
+                set path $kit$rest
+            } elseif {[string first \$ $path] >= 0} {
+                error "$where: $path names a variable other than PDK_ROOT"
+            } elseif {[file pathtype $path] eq "absolute"} {
+                error "$where: $path is an absolute path; name the kit as \$PDK_ROOT"
+            } else {
+                set path [file normalize [file join $folder $path]]
+            }
+            if {![file exists $path]} {
+                error "$where: $path is missing"
+            }
+            set line $head$open$path$close$tail
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Run a deck in a run folder and return its printed values
+#
+# The result is a flat list of names and values in the order printed, from
+# lines of the form `name = value`, where the name may hold words such as
+# `at 27 C`. ngspice's own lines of that form are skipped.
+# A non-zero exit, an error line, a failed measure or a run with no value is
+# an error that names the deck and its log.
+proc lasvo::spice::run_deck {deck folder} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set name [file tail $deck]
+    set text [localise $deck]
+    file mkdir $folder
+    set copy [file join $folder $name]
+    set log [file join $folder ngspice.log]
+    set channel [open $copy w]
+    puts $channel $text
+    close $channel
+
+    # One thread, and no user start-up file
+    set here [pwd]
+    cd $folder
+    set changed {OMP_NUM_THREADS 1 HOME}
+    lappend changed $folder
+    set saved {}
+    foreach {key value} $changed {
+        if {[info exists ::env($key)]} {
+            dict set saved $key $::env($key)
+        }
+        set ::env($key) $value
+    }
+    try {
+        set status [catch {exec ngspice -b $name < /dev/null > $log 2>@1} message]
+    } finally {
+        cd $here
+        foreach {key value} $changed {
+            if {[dict exists $saved $key]} {
+                set ::env($key) [dict get $saved $key]
+            } else {
+                unset ::env($key)
+            }
+        }
+    }
+    if {![file exists $log]} {
+        error "$name: ngspice wrote no log ($message)"
+    }
+    set channel [open $log r]
+    set output [::read $channel]
+    close $channel
+    if {$status} {
+        error "$name: ngspice failed (log $log): [first_problem $output $message]"
+    }
+    return [values $output "$name (log $log)"]
+}
+
+# Read `name = value` lines, refusing error lines and failed measures
+proc lasvo::spice::values {output where} {
+    set problem [first_problem $output ""]
+    if {$problem ne ""} {
+        error "$where: $problem"
+    }
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*Doing analysis at TEMP} $line]} continue
+        if {[regexp {^\s*([A-Za-z_][^=]*?)\s*=\s*(\S+)} $line -> key value]} {
+            if {![string is double -strict $value]} {
+                error "$where: cannot read the value of '$key' in: [string trim $line]"
+            }
+            lappend result $key $value
+        }
+    }
+    if {![llength $result]} {
+        error "$where: the run printed no value"
+    }
+    return $result
+}
+
+# First line of an ngspice output that reports an error or a failed measure
+proc lasvo::spice::first_problem {output fallback} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|\yerror:|\yfailed\y|\yaborted\y} $line]} {
+            return [string trim $line]
+        }
+    }
+    return $fallback
+}

@@ -4,7 +4,7 @@
 * constant 100 nA at 27 C. The deck loads the tt section; the other corners
 * were run by changing it to ss, ff, sf and fs.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../../netlist/vgs_pair.spice
 
 XPAIR dk dk 0 dn dn 0 0 vgs_pair

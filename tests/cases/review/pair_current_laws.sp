@@ -7,7 +7,7 @@
 * the 0p35 cell in resistor_ngspice.sp. Scaling MTN's current by 50/ratio
 * stands for a ratio S_TN/S_TK other than 50, because its fingers are equal.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../../netlist/vgs_pair.spice
 
 XPAIR dk dk 0 dn dn 0 0 vgs_pair

@@ -4,7 +4,7 @@
 * small. Compare with resistor_ngspice.sp, the same resistor in the kit's
 * other library.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 VBODY top 0 0.1
 XBODY top 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=100

@@ -4,7 +4,7 @@
 * library holds a generic cell and a cell drawn for 0.35 um, which differ in
 * value at 27 C but drift by the same fraction over temperature.
 
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 
 VGENERIC generic 0 0.1
 XGENERIC generic 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=100
