@@ -151,7 +151,8 @@ Cases from the second review
 
 A second reading of the plan and the specification gave three more cases.
 Each was run in the shortest form that shows it, on 2026-12-25 outside CI.
-The decks are kept in ``tests/cases/review/``. All three parts that they
+The decks are kept in ``tests/cases/review/`` and run with
+``bin/lasvo review``, with ``PDK_ROOT`` set. All three parts that they
 concern are not built yet, so each case stands in ``signoff/pending`` with the
 rule that the part must follow.
 

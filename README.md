@@ -56,9 +56,10 @@ built yet.
 | `sc_vref` | The whole reference | not built yet | | | |
 
 The figures of `vgs_pair` are those of `signoff run signoff/sc_vref.toml`
-(signoff 1.6c) on 2026-12-25, on the layout drawn from
-`design/start_sizes.tcl`. The figures of `clock_gen` are from the same
-command on 2026-12-25 at commit 02319e2. The wiring capacitance is the sum of
+(signoff 1.6c) on 2026-12-25 at commit f6a58b0, on the layout drawn from
+`design/start_sizes.tcl` with the thick-oxide region over each MTK group.
+The figures of `clock_gen` are from the same command on 2026-12-25 at
+commit 02319e2. The wiring capacitance is the sum of
 the capacitors that Magic extracts between the cell's nets.
 
 ## Clock generator state
@@ -81,12 +82,28 @@ is `clock` from a preset state, for runs outside CI such as
     signoff sim signoff/sc_vref.toml clock_state --corner ff_hot --at temp=-40 --at state=1
 
 
+## Review decks
+
+The decks in `tests/cases/review/` are the short runs behind the design
+review's cases (see [doc/design_review.rst](doc/design_review.rst)). They
+name the kit as `$PDK_ROOT`, which ngspice does not expand, so run them
+through the deck runner, from any clone, with `PDK_ROOT` set:
+
+    bin/lasvo review
+
+It writes each deck with the kit's path and its relative includes resolved
+into `build/review/DECK/`, runs ngspice there in batch with one thread, and
+prints each `name = value` line. Without `PDK_ROOT` it stops with
+`lasvo: PDK_ROOT is not set`. An ngspice error, a failed measure or a run
+that prints no value stops it with the deck's name and log.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `bin/lasvo layout CELL [--sizes FILE]` | Checks the sizes, draws CELL with Magic and writes `build/gds/CELL.gds`. A failed run leaves the previous GDS in place. `clock_gen` takes its sizes from `netlist/clock_gen.spice` and no `--sizes`. |
 | `bin/lasvo render CELL` | Renders `build/gds/CELL.gds` to `doc/CELL.png` with KLayout. |
+| `bin/lasvo review [DECK ...]` | Runs the review decks of `tests/cases/review/` with ngspice, each in `build/review/DECK/`, and prints their values. Needs `PDK_ROOT`. |
 | `make test` | Runs the Tcl tests. The last line is `N passed, N failed`. |
 | `make signoff` | Runs `signoff run signoff/sc_vref.toml`. |
 
@@ -98,7 +115,7 @@ reason. They are printed as misses and do not fail the run.
 | Folder | Contents |
 |---|---|
 | `bin/` | the `lasvo` command |
-| `lib/lasvo/` | Tcl packages: sizes, netlist reader, drawing primitives, layout runner, rendering, waveform reading and the clock figures |
+| `lib/lasvo/` | Tcl packages: sizes, netlist reader and deck runner, drawing primitives, layout runner, thick-oxide check of a GDS, rendering, waveform reading and the clock figures |
 | `design/` | sizes (today the starting sizes of the pair) |
 | `netlist/` | netlists of the cells, written apart from the layout |
 | `layout/` | Magic Tcl generators |

@@ -50,8 +50,28 @@ as many MTN fingers in the end groups as in the middle one. Both devices
 therefore share one centroid. Groups right of the centre are mirrored, so
 each end of the row is an MTN source, and a dummy finger closes each end.
 Each group sits in its own substrate ring, the rings share the bars between
-groups, and an outer substrate ring surrounds the row. The thick-oxide marker
-is drawn by Magic from the MTK diffusion only.
+groups, and an outer substrate ring surrounds the row.
+
+Each MTK group lies whole inside one thick-oxide region (HVI), its fingers,
+gate bar and gate contacts included, so that no gate poly crosses the
+region's edge. The region is the inside of the group's ring, inset by
+0.25 um. That keeps 0.25 um to the ring's tap and 1.16 um to the nearest
+MTN finger, against the kit's least space of 0.18 um from HVI to thin-oxide
+diffusion or tap.
+
+Magic has no HVI layer to paint. It grows HVI 0.185 um around MV diffusion,
+which would leave the gate bar and its contacts, 0.17 to 0.5 um above the
+diffusion, outside. The generator therefore draws the region as Magic's
+`MASKHINTS_HVI` property of the cell, which Magic writes to the GDS HVI
+layer together with the grown region. Signoff's DRC passed the earlier
+layout, whose gate bar crossed the edge, so the project's own test guards
+the rule: `tests/layout.test` reads the written GDS with KLayout
+(`lib/lasvo/gdscheck.tcl`) and fails if any poly, diffusion, tap or contact
+shape crosses the HVI edge, if fewer poly or diffusion shapes than MTK
+groups lie wholly inside HVI, or if thin-oxide diffusion or tap comes within
+0.18 um of it. It checks the starting sizes and the four sizes below, and a
+planted patch that moves the region 700 nm in (`tests/faults/vgs_pair_hvi_shrunk.patch`)
+shows that it catches a gate bar outside.
 
 Sources and drains drop on metal 1 to four metal 2 buses below the row, and
 each group's gate bar rises to one of two buses above it. The ports are
@@ -60,17 +80,20 @@ labelled on these buses, and VSS on the metal 1 of the outer ring.
 ## Range of the generator
 
 Every sizes dict that the generator accepts should give a clean cell. Besides
-the starting sizes, four sizes were drawn and passed through signoff's drc,
-lvs and pex on scratch copies of the repository, each with a netlist typed
-out for it. This was a run outside CI with signoff 1.6c on 2026-12-25, and
-it is not repeated by `make check`.
+the starting sizes, four sizes (`tests/cases/sizes/range_*.tcl`) were drawn
+with the thick-oxide region above and passed through
+`signoff run signoff/sc_vref.toml --only drc,lvs,pex` (signoff 1.6c) on
+scratch copies of the repository at commit f6a58b0, each with a netlist
+typed out for it by a scratch script. This was a run outside CI on
+2026-12-25, and `make check` does not repeat it; the layout tests do draw
+the four sizes and check their thick oxide.
 
-| MTK W/L, nf | MTN W/L, nf | groups | dummies | Area (um2) | Result |
-|---|---|---|---|---|---|
-| 0.42/0.5, 1 | 0.42/0.5, 2 | 1 | 1 | 102.7 | clean, match |
-| 0.42/20, 4 | 10/0.5, 8 | 2 | 2 | 1879 | clean, match |
-| 3/1, 3 | 0.5/2, 6 | 3 | 1 | 420.2 | clean, match |
-| 10/20, 8 | 10/20, 64 | 4 | 2 | 28841 | clean, match |
+| Sizes file | MTK W/L, nf | MTN W/L, nf | groups | dummies | Area (um2) | Wiring (fF) | Result |
+|---|---|---|---|---|---|---|---|
+| `range_smallest` | 0.42/0.5, 1 | 0.42/0.5, 2 | 1 | 1 | 102.7 | 10.2 | clean, match |
+| `range_mixed_width` | 0.42/20, 4 | 10/0.5, 8 | 2 | 2 | 1879 | 116.8 | clean, match |
+| `range_three_groups` | 3/1, 3 | 0.5/2, 6 | 3 | 1 | 420.2 | 38.4 | clean, match |
+| `range_largest` | 10/20, 8 | 10/20, 64 | 4 | 2 | 28841 | 1534.4 | clean, match |
 
 The second of these first showed a short between DK, GK and SK, because the
 source and drain straps of the narrower MTK rose to the height of the wider
@@ -83,7 +106,7 @@ group's diffusion.
 |---|---|
 | Schematic | `netlist/vgs_pair.spice`, written by hand |
 | Layout | `layout/vgs_pair.tcl` |
-| DRC | clean in Magic and KLayout through signoff |
+| DRC | clean in Magic and KLayout through signoff; thick oxide over each MTK group checked by `tests/layout.test` |
 | LVS | 24 devices and 7 ports match |
 | Extraction | 143.7 fF of wiring |
 | Simulation | not built yet: the zerotc bench comes with the solver |
