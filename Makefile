@@ -10,9 +10,15 @@ CELLS := vgs_pair clock_gen
 # goes to stdout so that a log taken with a plain pipe keeps it.
 timed = TIMEFORMAT='time $(1): %1R s'; { time $(MAKE) --no-print-directory $(1) 2>&3; } 3>&2 2>&1
 
-.PHONY: all netlist layout render test signoff pending rebuild check clean
+.PHONY: all characterise fit netlist layout render test signoff pending rebuild check clean
 
-all: netlist layout
+all: characterise fit netlist layout
+
+characterise:
+	$(TCLSH) bin/lasvo characterise
+
+fit:
+	$(TCLSH) bin/lasvo fit
 
 netlist: $(CELLS:%=netlist/%.spice)
 
@@ -38,7 +44,7 @@ pending:
 
 # Remove generated output first so that nothing stale survives
 rebuild:
-	rm -rf build/gds build/netlist
+	rm -rf build/char build/fit build/gds build/netlist
 	$(MAKE) --no-print-directory all
 
 check:

@@ -304,16 +304,19 @@ proc lasvo::spice::kit_root {} {
     return $root
 }
 
-# Return a deck's text with the kit and relative paths resolved
+# Return a deck file's text with the kit and relative paths resolved
 proc lasvo::spice::localise {deck} {
     if {![file exists $deck]} {
         error "deck $deck is missing"
     }
-    set folder [file dirname [file normalize $deck]]
     set channel [open $deck r]
     set text [::read $channel]
     close $channel
+    return [localise_text $text [file tail $deck] [file dirname [file normalize $deck]]]
+}
 
+# Resolve $PDK_ROOT and relative paths on .lib and .include lines
+proc lasvo::spice::localise_text {text name folder} {
     set kit ""
     set lines {}
     set number 0
@@ -321,7 +324,7 @@ proc lasvo::spice::localise {deck} {
         incr number
         if {[regexp -nocase {^(\s*\.(?:lib|include|inc)\s+)("?)([^\s"]+)("?)(.*)$} \
                 $line -> head open path close tail]} {
-            set where "[file tail $deck]:$number"
+            set where "$name:$number"
             if {[regexp {^\$\{?PDK_ROOT\}?(/.*)$} $path -> rest]} {
                 if {$kit eq ""} {
                     set kit [kit_root]
@@ -344,60 +347,116 @@ proc lasvo::spice::localise {deck} {
     return [join $lines \n]
 }
 
-# Run a deck in a run folder and return its printed values
+# Run a deck file in a run folder and return its printed values
 #
 # The result is a flat list of names and values in the order printed, from
 # lines of the form `name = value`, where the name may hold words such as
 # `at 27 C`. ngspice's own lines of that form are skipped.
-# A non-zero exit, an error line, a failed measure or a run with no value is
-# an error that names the deck and its log.
 proc lasvo::spice::run_deck {deck folder} {
+    if {![file exists $deck]} {
+        error "deck $deck is missing"
+    }
+    set channel [open $deck r]
+    set text [::read $channel]
+    close $channel
+    set job [dict create name [file tail $deck] text $text folder $folder \
+        source [file dirname [file normalize $deck]]]
+    return [lindex [run_decks [list $job] 1] 0]
+}
+
+# Run decks in parallel, each ngspice with one thread in its own folder
+#
+# Each job is a dict of name, text and folder, and optionally source, the
+# folder that relative paths start from (else the run folder). At most limit
+# run at once,
+# and progress, if given, is called with the job's index, its name, its
+# seconds and the count done so far. Returns the values of each job in job
+# order. A non-zero exit, an error line, a failed measure or a run with no
+# value fails the job. After the running jobs end, the first failure is an
+# error that names the deck and its log.
+proc lasvo::spice::run_decks {jobs limit {progress ""}} {
+    variable runs
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
-    set name [file tail $deck]
-    set text [localise $deck]
-    file mkdir $folder
-    set copy [file join $folder $name]
-    set log [file join $folder ngspice.log]
-    set channel [open $copy w]
-    puts $channel $text
-    close $channel
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "the count of parallel runs must be a whole number of at least 1, not '$limit'"
+    }
 
-    # One thread, and no user start-up file
-    set here [pwd]
-    cd $folder
-    set changed {OMP_NUM_THREADS 1 HOME}
-    lappend changed $folder
-    set saved {}
-    foreach {key value} $changed {
-        if {[info exists ::env($key)]} {
-            dict set saved $key $::env($key)
+    # Write each deck with its paths resolved
+    set prepared {}
+    foreach job $jobs {
+        set name [dict get $job name]
+        set folder [file normalize [dict get $job folder]]
+        set source $folder
+        if {[dict exists $job source]} {
+            set source [dict get $job source]
         }
-        set ::env($key) $value
+        set text [localise_text [dict get $job text] $name $source]
+        file mkdir $folder
+        set channel [open [file join $folder $name] w]
+        puts $channel $text
+        close $channel
+        lappend prepared [list $name $folder]
     }
+
+    # Start runs as slots free up
+    set token [incr runs(count)]
+    upvar #0 ::lasvo::spice::state$token state
+    array set state {running 0 done 0 failures {}}
+    set state(results) [lrepeat [llength $jobs] {}]
+    set next 0
+    while {$state(done) < [llength $jobs]} {
+        while {$state(running) < $limit && $next < [llength $jobs] && ![llength $state(failures)]} {
+            lassign [lindex $prepared $next] name folder
+            set log [file join $folder ngspice.log]
+            set channel [open |[list env -C $folder OMP_NUM_THREADS=1 HOME=$folder \
+                ngspice -b $name < /dev/null 2>@1] r]
+            fconfigure $channel -blocking 0
+            set state(output,$next) ""
+            fileevent $channel readable [list ::lasvo::spice::finished $token $next \
+                $channel $name $log [clock milliseconds] $progress]
+            incr state(running)
+            incr next
+        }
+        if {[llength $state(failures)] && !$state(running)} break
+        vwait ::lasvo::spice::state${token}(done)
+    }
+    set failures $state(failures)
+    set results $state(results)
+    unset state
+    if {[llength $failures]} {
+        error [lindex [lsort -index 0 -integer $failures] 0 1]
+    }
+    return $results
+}
+
+# Read one finished run
+proc lasvo::spice::finished {token index channel name log started progress} {
+    upvar #0 ::lasvo::spice::state$token state
+    append state(output,$index) [::read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set output $state(output,$index)
+    unset state(output,$index)
     try {
-        set status [catch {exec ngspice -b $name < /dev/null > $log 2>@1} message]
-    } finally {
-        cd $here
-        foreach {key value} $changed {
-            if {[dict exists $saved $key]} {
-                set ::env($key) [dict get $saved $key]
-            } else {
-                unset ::env($key)
-            }
+        set file [open $log w]
+        puts -nonewline $file $output
+        close $file
+        if {$status} {
+            error "$name: ngspice failed (log $log): [first_problem $output $message]"
         }
+        lset state(results) $index [values $output "$name (log $log)"]
+    } on error problem {
+        lappend state(failures) [list $index $problem]
     }
-    if {![file exists $log]} {
-        error "$name: ngspice wrote no log ($message)"
+    incr state(running) -1
+    if {$progress ne ""} {
+        {*}$progress $index $name [expr {([clock milliseconds] - $started) / 1000.0}] \
+            [expr {$state(done) + 1}]
     }
-    set channel [open $log r]
-    set output [::read $channel]
-    close $channel
-    if {$status} {
-        error "$name: ngspice failed (log $log): [first_problem $output $message]"
-    }
-    return [values $output "$name (log $log)"]
+    incr state(done)
 }
 
 # Read `name = value` lines, refusing error lines and failed measures
@@ -430,4 +489,67 @@ proc lasvo::spice::first_problem {output fallback} {
         }
     }
     return $fallback
+}
+
+# Model lines of a corner
+#
+# The lines are the process section of the kit's combined library, with the
+# resistor and capacitor parameters and cells of the corner's res and cap
+# swapped in, as signoff loads them. Paths start with $PDK_ROOT, which the
+# deck runner resolves.
+proc lasvo::spice::models {corner} {
+    set folder [file join [kit_root] sky130A libs.tech combined]
+    set library [file join $folder sky130.lib.spice]
+    if {![file readable $library]} {
+        error "the kit's combined library $library is missing"
+    }
+    set process [dict get $corner process]
+    set passive {}
+    foreach kind {res cap} {
+        set level nom
+        if {[dict exists $corner $kind]} {
+            set level [dict get $corner $kind]
+        }
+        if {$level ni {nom high low}} {
+            error "corner [dict get $corner name]: $kind is '$level' (expected high, low or nom)"
+        }
+        dict set passive $kind $level
+    }
+    set rescap [format "res_%s__cap_%s" \
+        [string map {nom typical} [dict get $passive res]] \
+        [string map {nom typical} [dict get $passive cap]]]
+
+    # Read the process section
+    set channel [open $library r]
+    set text [::read $channel]
+    close $channel
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [split $text \n] {
+        set words [split [string trim $line]]
+        if {[string tolower [lindex $words 0]] eq ".lib" && [lindex $words 1] eq $process} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} continue
+        if {[string tolower [lindex $words 0]] eq ".endl"} break
+        if {[string tolower [lindex $words 0]] eq ".include"} {
+            set path [string trim [lindex $words 1] \"]
+            regsub {parameters_res_nom} $path "parameters_res_[dict get $passive res]" path
+            regsub {parameters_cap_nom} $path "parameters_cap_[dict get $passive cap]" path
+            regsub {res_typical__cap_typical} $path $rescap path
+            if {![file exists [file join $folder $path]]} {
+                error "corner [dict get $corner name]: the kit has no [file join $folder $path]"
+            }
+            lappend lines ".include \$PDK_ROOT/sky130A/libs.tech/combined/$path"
+        } elseif {[string tolower [lindex $words 0]] eq ".param"} {
+            lappend lines [string trim $line]
+        }
+    }
+    if {!$found} {
+        error "the kit's combined library has no section '$process'"
+    }
+    return $lines
 }

@@ -1,0 +1,52 @@
+# Devices of the characterisation
+#
+# MTK and MTN are one finger at the drawn size of the sensing pair. The bias
+# devices are one finger at the lengths planned for the beta multiplier: an
+# NMOS pair of 8 um and a PMOS mirror of 20 um, the longest in the models.
+# Every device is diode-connected with its source and body on the rail, as
+# MTK and MTN are in the reference, and swept in V_GS (V_SG for the PMOS)
+# from 0 V to its stop.
+#
+# The window is the subthreshold region in nA per um of width, where the
+# local slope of ln I_D against V_GS is flat within a few per cent at every
+# temperature. Its bottom, above the junction leakage, is where the fit
+# starts. The PMOS of 20 um reaches moderate inversion near 1 nA/um, so its
+# window is lower. The residual is the largest RMS error of V_GS, in mV, that
+# the fit accepts at any temperature, and reproduce the largest error of the
+# fitted laws against the sweep at the levels below. The PMOS mirror's V_SG
+# sets only the headroom, so its bounds are looser: 15 mV is under 1 % of
+# the 2.0 V supply.
+
+set devices {
+    mtk    {model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.0 l 20.0 stop 3.0
+            window {0.3 3.0} residual 3.0 reproduce 5.0}
+    mtn    {model sky130_fd_pr__nfet_01v8 type n w 2.0 l 4.0 stop 1.8
+            window {0.3 3.0} residual 3.0 reproduce 5.0}
+    bias_n {model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.0 l 8.0 stop 3.0
+            window {0.3 3.0} residual 3.0 reproduce 5.0}
+    bias_p {model sky130_fd_pr__pfet_g5v0d10v5 type p w 2.0 l 20.0 stop 3.0
+            window {0.02 0.2} residual 10.0 reproduce 15.0}
+}
+
+# Gate sweep step, in V
+set step 0.005
+
+# Temperatures, in C
+set temperatures {start -40 stop 125 step 15}
+
+# The bias resistor's unit segment, at a small voltage to keep the voltage
+# coefficient out
+set resistor {model sky130_fd_pr__res_xhigh_po w 0.35 l 100.0 volts 0.1}
+
+# Fit bounds
+#
+# The model is fitted from the bottom of each window up to top, in nA/um,
+# and checked at the levels, in nA/um. A temperature law is refused when its
+# RMS residual over the temperatures exceeds its bound: V_TH in mV, n as a
+# number, the specific current and R in per cent. Each bound alone moves
+# V_GS by at most about 3 mV near the operating point.
+set fit {
+    top 1500
+    levels {10 100 1000}
+    law {vth 3.0 n 0.03 ispec 6.0 r 0.5}
+}

@@ -1,0 +1,248 @@
+# Device characterisation
+package provide lasvo::characterise 0.1
+package require lasvo::spice
+package require lasvo::corners
+
+namespace eval lasvo::characterise {
+    variable device_keys {model type w l stop window residual reproduce}
+    variable resistor_keys {model w l volts}
+}
+
+# Read the characterisation settings in a safe interpreter
+proc lasvo::characterise::settings {path} {
+    variable device_keys
+    variable resistor_keys
+    if {![file readable $path]} {
+        error "settings file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sandbox [interp create -safe]
+    try {
+        if {[catch {$sandbox eval $text} message]} {
+            error "settings file $path is garbled: $message"
+        }
+        set result {}
+        foreach name {devices step temperatures resistor fit} {
+            if {![$sandbox eval [list info exists $name]]} {
+                error "settings file $path sets no '$name'"
+            }
+            dict set result $name [$sandbox eval [list set $name]]
+        }
+    } finally {
+        interp delete $sandbox
+    }
+
+    # Check the devices
+    set where "settings file $path"
+    set step [dict get $result step]
+    if {![string is double -strict $step] || $step <= 0} {
+        error "$where: step '$step' is not a positive voltage"
+    }
+    dict for {device entry} [dict get $result devices] {
+        if {![regexp {^[a-z][a-z0-9_]*$} $device]} {
+            error "$where: device name '$device' is not a lower-case word"
+        }
+        if {[catch {dict size $entry}] || [lsort [dict keys $entry]] ne [lsort $device_keys]} {
+            error "$where: device $device must give exactly [join $device_keys {, }]"
+        }
+        if {[dict get $entry type] ni {n p}} {
+            error "$where: device $device has type '[dict get $entry type]' (expected n or p)"
+        }
+        foreach key {w l stop residual reproduce} {
+            positive [dict get $entry $key] "$where: device $device has $key"
+        }
+        set window [dict get $entry window]
+        if {[llength $window] != 2} {
+            error "$where: device $device has window '$window', not two currents"
+        }
+        lassign $window low high
+        positive $low "$where: device $device has window"
+        positive $high "$where: device $device has window"
+        if {$low >= $high} {
+            error "$where: device $device has window '$window', which does not rise"
+        }
+    }
+
+    # Check the fit bounds
+    set fit [dict get $result fit]
+    if {[catch {dict size $fit}] || [lsort [dict keys $fit]] ne {law levels top}} {
+        error "$where: fit must give exactly top, levels and law"
+    }
+    positive [dict get $fit top] "$where: fit has top"
+    foreach level [dict get $fit levels] {
+        positive $level "$where: fit has level"
+    }
+    set law [dict get $fit law]
+    if {[catch {dict size $law}] || [lsort [dict keys $law]] ne {ispec n r vth}} {
+        error "$where: fit law must give exactly vth, n, ispec and r"
+    }
+    dict for {key value} $law {
+        positive $value "$where: fit law has $key"
+    }
+    set resistor [dict get $result resistor]
+    if {[catch {dict size $resistor}] || [lsort [dict keys $resistor]] ne [lsort $resistor_keys]} {
+        error "$where: resistor must give exactly [join $resistor_keys {, }]"
+    }
+
+    # Expand the temperatures
+    set range [dict get $result temperatures]
+    if {[catch {dict size $range}] || [lsort [dict keys $range]] ne {start step stop}} {
+        error "$where: temperatures must give start, stop and step"
+    }
+    dict with range {
+        if {![string is integer -strict $start] || ![string is integer -strict $stop] \
+                || ![string is integer -strict $step] || $step <= 0 || $stop < $start} {
+            error "$where: temperatures must run upwards in whole degrees"
+        }
+        set temperatures {}
+        for {set t $start} {$t <= $stop} {incr t $step} {
+            lappend temperatures $t
+        }
+        if {[lindex $temperatures end] != $stop} {
+            error "$where: the temperature step does not reach $stop C"
+        }
+    }
+    dict set result temperatures $temperatures
+    return $result
+}
+
+# Refuse a value that is not a positive number
+proc lasvo::characterise::positive {value where} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$where '$value', not a positive number"
+    }
+}
+
+# Count of sweep points from 0 V to a device's stop
+proc lasvo::characterise::points {settings device} {
+    set stop [dict get $settings devices $device stop]
+    return [expr {round($stop / [dict get $settings step]) + 1}]
+}
+
+# Write the deck of one corner
+proc lasvo::characterise::deck {corner settings} {
+    set lines [list "* Characterisation at [dict get $corner name]"]
+    lappend lines {*}[lasvo::spice::models $corner] ""
+
+    # Each device diode-connected, with a meter in its gate line
+    dict for {device entry} [dict get $settings devices] {
+        dict with entry {
+            lappend lines "VG_$device g_$device 0 0"
+            lappend lines "VM_$device g_$device x_$device 0"
+            if {$type eq "n"} {
+                lappend lines "X_$device x_$device x_$device 0 0 $model w=$w l=$l"
+            } else {
+                lappend lines "X_$device 0 0 x_$device x_$device $model w=$w l=$l"
+            }
+        }
+    }
+    dict with settings resistor {
+        lappend lines "VR r 0 $volts" "X_resistor r 0 0 $model w=$w l=$l"
+    }
+
+    # Sweep each device at each temperature
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale"
+    set index 0
+    foreach temperature [dict get $settings temperatures] {
+        lappend lines "option temp=$temperature"
+        dict for {device entry} [dict get $settings devices] {
+            lappend lines "dc VG_$device 0 [dict get $entry stop] [dict get $settings step]" \
+                "wrdata ${device}_$index i(VM_$device)"
+        }
+        lappend lines "op" \
+            "let r_ohm = [dict get $settings resistor volts] / -i(VR)" \
+            "echo \"r_ohm $index = \$&r_ohm\""
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Read one wrdata sweep: a voltage and a current on each line
+proc lasvo::characterise::read_sweep {path rows} {
+    if {![file exists $path]} {
+        error "sweep $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    set number 0
+    foreach line [split [string trim $text] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]] \
+                || ![string is double -strict [lindex $words 1]]} {
+            error "$path:$number: cannot read '$line'"
+        }
+        lappend result [lindex $words 0] [expr {abs([lindex $words 1])}]
+    }
+    if {[llength $result] != 2 * $rows} {
+        error "$path holds [expr {[llength $result] / 2}] points, not $rows"
+    }
+    return $result
+}
+
+# Write a file through a temporary name, so that a failure leaves the old one
+proc lasvo::characterise::write_file {path text} {
+    set partial $path.part
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $path
+}
+
+# Characterise every device at the given corners
+#
+# Runs one ngspice for each corner, at most jobs at once, and writes
+# CORNER/DEVICE.csv and CORNER/resistor.csv under the output folder.
+proc lasvo::characterise::run {corners settings output jobs} {
+    set total [llength $corners]
+    set list {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        lappend list [dict create name char.sp text [deck $corner $settings] \
+            folder [file join $output $name run]]
+    }
+    set started [clock milliseconds]
+    puts "characterise: [join [lmap corner $corners {dict get $corner name}] {, }],\
+        [expr {min($jobs, $total)}] at once"
+    set results [lasvo::spice::run_decks $list $jobs [list apply {{corners total index name seconds done} {
+        puts [format "characterise: %s swept in %.1f s (%d of %d)" \
+            [dict get [lindex $corners $index] name] $seconds $done $total]
+    }} $corners $total]]
+
+    # Gather each corner's sweeps into CSV files
+    foreach corner $corners values $results {
+        set name [dict get $corner name]
+        set run [file join $output $name run]
+        dict for {device entry} [dict get $settings devices] {
+            set rows [points $settings $device]
+            set csv [list "temp_c,vgs_v,id_a"]
+            set index 0
+            foreach temperature [dict get $settings temperatures] {
+                foreach {volts amps} [read_sweep [file join $run ${device}_$index] $rows] {
+                    lappend csv "$temperature,$volts,$amps"
+                }
+                incr index
+            }
+            write_file [file join $output $name $device.csv] [join $csv \n]\n
+        }
+        set csv [list "temp_c,r_ohm"]
+        set index 0
+        foreach temperature [dict get $settings temperatures] {
+            set key "r_ohm $index"
+            if {![dict exists $values $key]} {
+                error "characterise $name: the run printed no '$key'"
+            }
+            lappend csv "$temperature,[dict get $values $key]"
+            incr index
+        }
+        write_file [file join $output $name resistor.csv] [join $csv \n]\n
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts [format "characterise: %d corners in %.1f s, written to %s" $total $seconds $output]
+    return $seconds
+}

@@ -1,0 +1,566 @@
+# Device and resistor fits
+package provide lasvo::fit 0.1
+
+namespace eval lasvo::fit {
+    # Boltzmann constant over the electron charge, in V/K
+    variable k_over_q 8.617333262e-5
+
+    # Reference temperature of the laws, 27 C
+    variable t0 300.15
+
+    # Range of the specific current searched, in A per um
+    variable ispec_range {1e-12 1e-4}
+    variable grid 81
+}
+
+# Thermal voltage at a temperature in C
+proc lasvo::fit::thermal {celsius} {
+    variable k_over_q
+    return [expr {$k_over_q * ($celsius + 273.15)}]
+}
+
+# Read a sweep CSV into a dict of temperature and {volts amps ...}
+proc lasvo::fit::read_sweep {path} {
+    if {![file exists $path]} {
+        error "sweep $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "temp_c,vgs_v,id_a"} {
+        error "$path:1: expected the header temp_c,vgs_v,id_a"
+    }
+    set result {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 3} {
+            error "$path:$number: cannot read '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "$path:$number: cannot read '$line'"
+            }
+        }
+        lassign $fields celsius volts amps
+        if {$amps < 0} {
+            error "$path:$number: negative current $amps"
+        }
+        dict lappend result $celsius $volts $amps
+    }
+    if {![dict size $result]} {
+        error "$path holds no points"
+    }
+    return $result
+}
+
+# Read a resistor CSV into a dict of temperature and ohms
+proc lasvo::fit::read_resistor {path} {
+    if {![file exists $path]} {
+        error "resistor sweep $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "temp_c,r_ohm"} {
+        error "$path:1: expected the header temp_c,r_ohm"
+    }
+    set result {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] \
+                || ![string is double -strict [lindex $fields 1]] || [lindex $fields 1] <= 0} {
+            error "$path:$number: cannot read '$line'"
+        }
+        dict set result {*}$fields
+    }
+    if {[dict size $result] < 3} {
+        error "$path holds [dict size $result] temperatures, and the fit needs 3"
+    }
+    return $result
+}
+
+# Least-squares line through x and y: {intercept slope rms}
+proc lasvo::fit::line {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "a line needs at least two points"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {$denominator == 0} {
+        error "a line needs two distinct x values"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    set sum 0.0
+    foreach x $xs y $ys {
+        set sum [expr {$sum + ($intercept + $slope * $x - $y) ** 2}]
+    }
+    return [list $intercept $slope [expr {sqrt($sum / $count)}]]
+}
+
+# Inversion terms of the model at a normalised current i = I / I_spec
+#
+# f is the EKV interpolation, ln i in weak and 2 sqrt(i) in strong
+# inversion. g is ln i in weak inversion and 0 in strong inversion, so the
+# slope factor moves from n_w to n_s as the device leaves weak inversion.
+proc lasvo::fit::terms {i} {
+    set root [expr {sqrt($i)}]
+    set f [expr {2.0 * ($root + log(1.0 - exp(-$root)))}]
+    set g [expr {log($i / (1.0 + $i))}]
+    return [list $f $g]
+}
+
+# V_GS of the model at a current, from one temperature's parameters
+proc lasvo::fit::model_vgs {parameters amps celsius} {
+    set thermal [thermal $celsius]
+    dict with parameters {
+        lassign [terms [expr {$amps / $ispec}]] f g
+        return [expr {$vth + $thermal * ($ns * $f + ($nw - $ns) * $g)}]
+    }
+}
+
+# Fit one temperature's sweep
+#
+# The fit runs from the bottom of the window, above the junction leakage, to
+# top, both in nA per um. For each specific current V_TH, n_w and n_s are
+# linear in V_GS, so the specific current is found by a scan and a
+# golden-section search. The window must hold a rising subthreshold slope.
+# Returns a dict of nw, ns, vth, ispec in A per um and rms, the RMS error of
+# V_GS in V over the fitted points.
+proc lasvo::fit::temperature {points width celsius window top} {
+    variable ispec_range
+    variable grid
+    set thermal [thermal $celsius]
+    lassign $window low high
+    set low [expr {$low * 1e-9}]
+    set high [expr {$high * 1e-9}]
+    set top [expr {$top * 1e-9}]
+
+    # Points of the window and of the fit
+    set xs {}
+    set ys {}
+    set fitted {}
+    foreach {volts amps} $points {
+        set density [expr {$amps / $width}]
+        if {$density >= $low && $density <= $high} {
+            lappend xs $volts
+            lappend ys [expr {log($density)}]
+        }
+        if {$density >= $low && $density <= $top} {
+            lappend fitted $volts $density
+        }
+    }
+    if {[llength $xs] < 5} {
+        error "only [llength $xs] points lie in the window at $celsius C"
+    }
+    if {[lindex [line $xs $ys] 1] <= 0} {
+        error "the current does not rise with V_GS in the window at $celsius C"
+    }
+
+    # Scan the specific current, then refine
+    lassign $ispec_range first last
+    set step [expr {(log($last) - log($first)) / ($grid - 1)}]
+    set best {}
+    for {set index 0} {$index < $grid} {incr index} {
+        set s [expr {log($first) + $index * $step}]
+        set cost [lindex [solve $fitted $thermal $s] 0]
+        if {$best eq "" || $cost < [lindex $best 1]} {
+            set best [list $s $cost]
+        }
+    }
+    set a [expr {[lindex $best 0] - $step}]
+    set b [expr {[lindex $best 0] + $step}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set c [expr {$b - $ratio * ($b - $a)}]
+    set d [expr {$a + $ratio * ($b - $a)}]
+    set fc [lindex [solve $fitted $thermal $c] 0]
+    set fd [lindex [solve $fitted $thermal $d] 0]
+    for {set iteration 0} {$iteration < 40} {incr iteration} {
+        if {$fc < $fd} {
+            set b $d; set d $c; set fd $fc
+            set c [expr {$b - $ratio * ($b - $a)}]
+            set fc [lindex [solve $fitted $thermal $c] 0]
+        } else {
+            set a $c; set c $d; set fc $fd
+            set d [expr {$a + $ratio * ($b - $a)}]
+            set fd [lindex [solve $fitted $thermal $d] 0]
+        }
+    }
+    set s [expr {($a + $b) / 2.0}]
+    lassign [solve $fitted $thermal $s] cost nw ns vth
+    return [dict create nw $nw ns $ns vth $vth ispec [expr {exp($s)}] \
+        rms [expr {sqrt($cost / ([llength $fitted] / 2))}]]
+}
+
+# Best V_TH, n_w and n_s for one specific current: {cost nw ns vth}
+#
+# The model is linear in the three, so they come from the normal equations,
+# solved by Cramer's rule.
+proc lasvo::fit::solve {fitted thermal s} {
+    set ispec [expr {exp($s)}]
+    set count 0
+    lassign {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0} sa sb saa sab sbb sy say sby syy
+    foreach {volts density} $fitted {
+        set root [expr {sqrt($density / $ispec)}]
+        set g [expr {log($density / ($ispec + $density))}]
+        set a [expr {$thermal * $g}]
+        set b [expr {$thermal * (2.0 * ($root + log(1.0 - exp(-$root))) - $g)}]
+        incr count
+        set sa [expr {$sa + $a}]
+        set sb [expr {$sb + $b}]
+        set saa [expr {$saa + $a * $a}]
+        set sab [expr {$sab + $a * $b}]
+        set sbb [expr {$sbb + $b * $b}]
+        set sy [expr {$sy + $volts}]
+        set say [expr {$say + $a * $volts}]
+        set sby [expr {$sby + $b * $volts}]
+        set syy [expr {$syy + $volts * $volts}]
+    }
+    set det [determinant $count $sa $sb $sa $saa $sab $sb $sab $sbb]
+    if {$det == 0} {
+        error "the fit is singular"
+    }
+    set vth [expr {[determinant $sy $sa $sb $say $saa $sab $sby $sab $sbb] / $det}]
+    set nw [expr {[determinant $count $sy $sb $sa $say $sab $sb $sby $sbb] / $det}]
+    set ns [expr {[determinant $count $sa $sy $sa $saa $say $sb $sab $sby] / $det}]
+    set cost [expr {max(0.0, $syy - $vth * $sy - $nw * $say - $ns * $sby)}]
+    return [list $cost $nw $ns $vth]
+}
+
+# Determinant of a 3 by 3 matrix given by rows
+proc lasvo::fit::determinant {a b c d e f g h i} {
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
+# Fit a device at every temperature and its temperature laws
+#
+# The laws are n_w = n0 + n_t (T/T0 - 1), n_s likewise, V_TH = vth0 + k_t
+# (T/T0 - 1) and I_spec = ispec0 (T/T0)^x, with T0 at 27 C. Each law's RMS
+# residual over the temperatures is its fit error.
+proc lasvo::fit::device {sweep width window top} {
+    variable t0
+    set temperatures [lsort -real [dict keys $sweep]]
+    if {[llength $temperatures] < 3} {
+        error "the sweep holds [llength $temperatures] temperatures, and the fit needs 3"
+    }
+    set each {}
+    set worst {0.0 {}}
+    foreach celsius $temperatures {
+        set result [temperature [dict get $sweep $celsius] $width $celsius $window $top]
+        dict set each $celsius $result
+        if {[dict get $result rms] > [lindex $worst 0]} {
+            set worst [list [dict get $result rms] $celsius]
+        }
+    }
+
+    # Temperature laws
+    set xs [lmap celsius $temperatures {expr {($celsius + 273.15) / $t0 - 1.0}}]
+    set logs [lmap celsius $temperatures {expr {log(($celsius + 273.15) / $t0)}}]
+    foreach key {nw ns vth ispec} {
+        set column($key) [lmap celsius $temperatures {dict get $each $celsius $key}]
+    }
+    lassign [line $xs $column(nw)] n0 n_t n_error
+    lassign [line $xs $column(ns)] ns0 ns_t ns_error
+    lassign [line $xs $column(vth)] vth0 k_t vth_error
+    lassign [line $logs [lmap value $column(ispec) {expr {log($value)}}]] \
+        log_ispec exponent ispec_error
+    return [dict create \
+        n0 $n0 n_t $n_t ns0 $ns0 ns_t $ns_t vth0 $vth0 k_t $k_t \
+        ispec0 [expr {exp($log_ispec)}] ispec_exp $exponent \
+        errors [dict create n $n_error ns $ns_error vth $vth_error \
+            ispec [expr {100.0 * (exp($ispec_error) - 1.0)}] \
+            residual [lindex $worst 0] residual_at [lindex $worst 1]] \
+        each $each]
+}
+
+# Parameters of a device fit at a temperature
+proc lasvo::fit::at {fitted celsius} {
+    variable t0
+    set x [expr {($celsius + 273.15) / $t0 - 1.0}]
+    dict with fitted {
+        return [dict create \
+            nw [expr {$n0 + $n_t * $x}] ns [expr {$ns0 + $ns_t * $x}] \
+            vth [expr {$vth0 + $k_t * $x}] \
+            ispec [expr {$ispec0 * (($celsius + 273.15) / $t0) ** $ispec_exp}]]
+    }
+}
+
+# V_GS of the fitted laws at a current per um and a temperature
+proc lasvo::fit::vgs {fitted density celsius} {
+    return [model_vgs [at $fitted $celsius] $density $celsius]
+}
+
+# V_GS of a sweep at a current, interpolated in ln I_D
+proc lasvo::fit::sweep_vgs {points amps} {
+    set previous {}
+    foreach {volts current} $points {
+        if {$previous ne ""} {
+            lassign $previous v1 i1
+            if {$i1 > 0 && $amps >= $i1 && $amps <= $current} {
+                if {$current == $i1} {
+                    return $v1
+                }
+                return [expr {$v1 + ($volts - $v1) * log($amps / $i1) / log($current / $i1)}]
+            }
+        }
+        set previous [list $volts $current]
+    }
+    error "the sweep does not reach [format %.3g $amps] A"
+}
+
+# Largest error of the fitted V_GS against the sweep: {mV celsius level}
+#
+# Levels are in nA per um. The error is fitted minus simulated.
+proc lasvo::fit::reproduce {fitted sweep width levels} {
+    set worst {}
+    foreach celsius [lsort -real [dict keys $sweep]] {
+        foreach level $levels {
+            set density [expr {$level * 1e-9}]
+            set simulated [sweep_vgs [dict get $sweep $celsius] [expr {$density * $width}]]
+            set error [expr {1000.0 * ([vgs $fitted $density $celsius] - $simulated)}]
+            set worst [larger $worst [list $error $celsius $level]]
+        }
+    }
+    return $worst
+}
+
+# The entry of larger magnitude, the first on a tie
+proc lasvo::fit::larger {first second} {
+    if {$first eq ""} {
+        return $second
+    }
+    if {abs([lindex $second 0]) > abs([lindex $first 0])} {
+        return $second
+    }
+    return $first
+}
+
+# Fit R = r0 (1 + tc1 (T - 27) + tc2 (T - 27)^2)
+proc lasvo::fit::resistor {ohms} {
+    set temperatures [lsort -real [dict keys $ohms]]
+    set rows [lmap celsius $temperatures {
+        set x [expr {$celsius - 27.0}]
+        list 1.0 $x [expr {$x * $x}] [dict get $ohms $celsius]
+    }]
+
+    # Normal equations of the quadratic
+    set matrix [lrepeat 3 [lrepeat 4 0.0]]
+    foreach row $rows {
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 4} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    lassign [gauss $matrix] r0 b c
+    set sum 0.0
+    foreach row $rows {
+        lassign $row one x square value
+        set sum [expr {$sum + (($r0 + $b * $x + $c * $square) / $value - 1.0) ** 2}]
+    }
+    return [dict create r0 $r0 tc1 [expr {$b / $r0}] tc2 [expr {$c / $r0}] \
+        errors [dict create r [expr {100.0 * sqrt($sum / [llength $rows])}]]]
+}
+
+# Solve a small augmented system by elimination
+proc lasvo::fit::gauss {matrix} {
+    set size [llength $matrix]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $matrix $pivot $column] == 0} {
+            error "the resistor fit is singular"
+        }
+        set swap [lindex $matrix $column]
+        lset matrix $column [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} continue
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set j $column} {$j <= $size} {incr j} {
+                lset matrix $row $j [expr {[lindex $matrix $row $j] - $factor * [lindex $matrix $column $j]}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Fit one corner's sweeps and check every bound
+#
+# Returns a dict with each device's laws, errors and worst reproduction
+# error {mV celsius level}, and the resistor's law. A bound that is
+# exceeded is an error that names the corner, the device and the figure.
+proc lasvo::fit::corner {folder settings} {
+    set name [file tail $folder]
+    set law [dict get $settings fit law]
+    set result {}
+    dict for {device entry} [dict get $settings devices] {
+        set where "fit $name $device"
+        set sweep [read_sweep [file join $folder $device.csv]]
+        if {[catch {device $sweep [dict get $entry w] [dict get $entry window] \
+                [dict get $settings fit top]} fitted]} {
+            error "$where: $fitted"
+        }
+        set errors [dict get $fitted errors]
+        check $where "RMS error of V_GS at [dict get $errors residual_at] C" \
+            [expr {1000.0 * [dict get $errors residual]}] [dict get $entry residual] mV
+        check $where "V_TH law residual" [expr {1000.0 * [dict get $errors vth]}] \
+            [dict get $law vth] mV
+        check $where "n law residual" [dict get $errors n] [dict get $law n] ""
+        check $where "specific current law residual" [dict get $errors ispec] \
+            [dict get $law ispec] %
+        if {[catch {reproduce $fitted $sweep [dict get $entry w] \
+                [dict get $settings fit levels]} worst]} {
+            error "$where: $worst"
+        }
+        lassign $worst error celsius level
+        check $where "V_GS error at $level nA/um and $celsius C" $error \
+            [dict get $entry reproduce] mV
+        dict set fitted worst $worst
+        dict unset fitted each
+        dict set result $device $fitted
+    }
+    set fitted [resistor [read_resistor [file join $folder resistor.csv]]]
+    check "fit $name resistor" "R law residual" [dict get $fitted errors r] [dict get $law r] %
+    dict set result resistor $fitted
+    return $result
+}
+
+# Refuse a figure whose magnitude exceeds its bound
+proc lasvo::fit::check {where figure value bound unit} {
+    if {abs($value) > $bound} {
+        error [format "%s: %s is %.3g%s, beyond the bound of %s%s" \
+            $where $figure $value $unit $bound $unit]
+    }
+}
+
+# Write a corner's fits as a generated Tcl file
+proc lasvo::fit::write {path corner fits source} {
+    set lines [list "# Fits at $corner" \
+        "#" "# Generated by `lasvo fit` from $source; do not edit." "" "set fit \{"]
+    dict for {device fitted} $fits {
+        lappend lines "    $device \{"
+        dict for {key value} $fitted {
+            if {$key in {errors worst}} {
+                lappend lines "        $key \{[format_dict $value]\}"
+            } else {
+                lappend lines "        $key [format %.6g $value]"
+            }
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
+    set partial $path.part
+    set channel [open $partial w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $partial $path
+}
+
+proc lasvo::fit::format_dict {values} {
+    set words {}
+    foreach value $values {
+        if {[string is double -strict $value] && ![string is integer -strict $value]} {
+            lappend words [format %.4g $value]
+        } else {
+            lappend words $value
+        }
+    }
+    return [join $words " "]
+}
+
+# Read a written fit file
+proc lasvo::fit::load {path} {
+    if {![file readable $path]} {
+        error "fit file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sandbox [interp create -safe]
+    try {
+        if {[catch {$sandbox eval $text} message]} {
+            error "fit file $path is garbled: $message"
+        }
+        if {![$sandbox eval {info exists fit}]} {
+            error "fit file $path sets no 'fit'"
+        }
+        return [$sandbox eval {set fit}]
+    } finally {
+        interp delete $sandbox
+    }
+}
+
+# Fit every corner and write the fit files and the report
+proc lasvo::fit::run {corners settings input output} {
+    set started [clock milliseconds]
+    set all {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set folder [file join $input $name]
+        if {![file isdirectory $folder]} {
+            error "fit $name: $folder is missing; run lasvo characterise first"
+        }
+        puts "fit: fitting $name"
+        dict set all $name [corner $folder $settings]
+    }
+
+    # Write only once every corner has passed
+    file mkdir $output
+    dict for {name fits} $all {
+        write [file join $output $name.tcl] $name $fits "build/char/$name"
+    }
+    set report [report $all]
+    set channel [open [file join $output report.md] w]
+    puts $channel $report
+    close $channel
+    puts $report
+    puts [format "fit: %d corners in %.1f s, written to %s" [dict size $all] \
+        [expr {([clock milliseconds] - $started) / 1000.0}] $output]
+}
+
+# Table of the fitted laws and their worst errors
+proc lasvo::fit::report {all} {
+    set lines [list \
+        "| Corner | Device | n_w at 27 C | n_t | V_TH at 27 C (mV) | k_t (mV) | I_spec at 27 C (nA/um) | Worst RMS error (mV) | Worst V_GS error (mV) |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    dict for {name fits} $all {
+        dict for {device fitted} $fits {
+            if {$device eq "resistor"} continue
+            dict with fitted {
+                lassign $worst error celsius level
+                lappend lines [format "| %s | %s | %.3f | %.3f | %.1f | %.1f | %.3g | %.2f | %+.2f at %s C, %s nA/um |" \
+                    $name $device $n0 $n_t [expr {1000 * $vth0}] [expr {1000 * $k_t}] \
+                    [expr {1e9 * $ispec0}] [expr {1000 * [dict get $errors residual]}] \
+                    $error $celsius $level]
+            }
+        }
+    }
+    lappend lines "" "| Corner | R at 27 C (kOhm) | tc1 (1/C) | tc2 (1/C2) | RMS error (%) |" "|---|---|---|---|---|"
+    dict for {name fits} $all {
+        dict with fits resistor {
+            lappend lines [format "| %s | %.2f | %.3g | %.3g | %.2g |" $name \
+                [expr {$r0 / 1000.0}] $tc1 $tc2 [dict get $errors r]]
+        }
+    }
+    return [join $lines \n]
+}
