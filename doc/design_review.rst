@@ -112,9 +112,13 @@ part of the tool will add the rest.
      - The tool characterises with the combined library, as signoff
        simulates. The datasheet also states the tc figure with the
        resistor of the other library, from a run outside CI.
-     - Not built yet. The characterisation tests will compare R at 27 C
-       with a hand calculation from the model card. The datasheet will
-       name the run outside CI.
+     - Built for the characterisation. ``lasvo characterise`` loads the
+       combined library with the corner's resistor section, and test
+       ``fit-1.3`` of ``tests/fit.test`` compares its R at 27 C with a hand
+       calculation from the model card (737381 ohm).
+       ``doc/characterisation.md`` states the resistor's temperature
+       dependence in both libraries. The datasheet's tc figure with the
+       drifting resistor is not built yet.
    * - 7
      - The simulation budget did not fit
      - The first list of benches came to about 1.2 s of simulated time. At

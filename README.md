@@ -24,8 +24,9 @@ On a fresh machine with the tools below, run from the repository root:
     make
     make check
 
-`make` runs the main job, which today draws the layouts of `vgs_pair` and
-`clock_gen` into `build/gds/`. `make check` runs the Tcl tests, rebuilds every netlist and
+`make` runs the main job, which today characterises the devices at every
+corner, fits their laws (see [doc/characterisation.md](doc/characterisation.md))
+and draws the layouts of `vgs_pair` and `clock_gen` into `build/gds/`. `make check` runs the Tcl tests, rebuilds every netlist and
 layout from source, runs the sign-off and prints the open items. It prints
 the wall time of each step.
 
@@ -101,6 +102,8 @@ that prints no value stops it with the deck's name and log.
 
 | Command | What it does |
 |---|---|
+| `bin/lasvo characterise [--jobs N] [--corners A,B]` | Sweeps each device of `design/char.tcl` and the bias resistor over temperature at each corner of `signoff/sc_vref.limits.toml`, one ngspice for each corner, and writes `build/char/CORNER/DEVICE.csv`. Needs `PDK_ROOT`. |
+| `bin/lasvo fit [--corners A,B]` | Fits the sweeps and writes `build/fit/CORNER.tcl` and `build/fit/report.md`. A fit beyond a bound of `design/char.tcl` stops it, and no fit file is written. |
 | `bin/lasvo layout CELL [--sizes FILE]` | Checks the sizes, draws CELL with Magic and writes `build/gds/CELL.gds`. A failed run leaves the previous GDS in place. `clock_gen` takes its sizes from `netlist/clock_gen.spice` and no `--sizes`. |
 | `bin/lasvo render CELL` | Renders `build/gds/CELL.gds` to `doc/CELL.png` with KLayout. |
 | `bin/lasvo review [DECK ...]` | Runs the review decks of `tests/cases/review/` with ngspice, each in `build/review/DECK/`, and prints their values. Needs `PDK_ROOT`. |
@@ -115,8 +118,8 @@ reason. They are printed as misses and do not fail the run.
 | Folder | Contents |
 |---|---|
 | `bin/` | the `lasvo` command |
-| `lib/lasvo/` | Tcl packages: sizes, netlist reader and deck runner, drawing primitives, layout runner, thick-oxide check of a GDS, rendering, waveform reading and the clock figures |
-| `design/` | sizes (today the starting sizes of the pair) |
+| `lib/lasvo/` | Tcl packages: sizes, corners, netlist reader and deck runner, characterisation and fit, drawing primitives, layout runner, thick-oxide check of a GDS, rendering, waveform reading and the clock figures |
+| `design/` | hand-written design inputs: the starting sizes of the pair and the characterisation settings |
 | `netlist/` | netlists of the cells, written apart from the layout |
 | `layout/` | Magic Tcl generators |
 | `benches/` | signoff benches and their post scripts |
