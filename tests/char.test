@@ -110,5 +110,11 @@ test char-6.2 {an unknown corner on the command line} -body {
     lasvo_in $root characterise --corners tt,nocorner
 } -result {1 {lasvo: no corner 'nocorner' (corners: tt, ss_cold, ff_hot, sf_cold, fs_hot)}}
 
+test char-6.3 {fit before characterise names the missing step} -body {
+    set copy [file join $scratch clone]
+    copy_repository $copy
+    lasvo_in $copy fit --corners tt
+} -match glob -result {1 {lasvo: fit tt: */build/char/tt is missing; run lasvo characterise first}}
+
 file delete -force $scratch
 cleanupTests
