@@ -10,9 +10,9 @@ CELLS := vgs_pair clock_gen
 # goes to stdout so that a log taken with a plain pipe keeps it.
 timed = TIMEFORMAT='time $(1): %1R s'; { time $(MAKE) --no-print-directory $(1) 2>&3; } 3>&2 2>&1
 
-.PHONY: all characterise fit netlist layout render test signoff pending rebuild check clean
+.PHONY: all characterise fit solve netlist layout render test signoff pending rebuild check clean
 
-all: characterise fit netlist layout
+all: characterise fit solve netlist layout
 
 characterise:
 	$(TCLSH) bin/lasvo characterise
@@ -20,7 +20,13 @@ characterise:
 fit:
 	$(TCLSH) bin/lasvo fit
 
-netlist: $(CELLS:%=netlist/%.spice)
+solve:
+	$(TCLSH) bin/lasvo solve
+
+# vgs_pair is generated from its template, clock_gen is written by hand
+netlist:
+	$(TCLSH) bin/lasvo netlist vgs_pair
+	@test -s netlist/clock_gen.spice || { echo "netlist: netlist/clock_gen.spice is missing" >&2; exit 1; }
 
 layout:
 	@for cell in $(CELLS); do \

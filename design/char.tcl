@@ -1,6 +1,8 @@
 # Devices of the characterisation
 #
-# MTK and MTN are one finger at the drawn size of the sensing pair. The bias
+# MTK and MTN are one finger at the drawn size of the sensing pair, and MTN
+# takes its finger width from design/solved.tcl, because the models are
+# binned in width and the solver sets it. The bias
 # devices are one finger at the lengths planned for the beta multiplier: an
 # NMOS pair of 8 um and a PMOS mirror of 20 um, the longest in the models.
 # Every device is diode-connected with its source and body on the rail, as
@@ -19,13 +21,13 @@
 
 set devices {
     mtk    {model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.0 l 20.0 stop 3.0
-            window {0.3 3.0} residual 3.0 reproduce 5.0}
-    mtn    {model sky130_fd_pr__nfet_01v8 type n w 2.0 l 4.0 stop 1.8
-            window {0.3 3.0} residual 3.0 reproduce 5.0}
+            window {0.3 3.0} top 500 residual 3.0 reproduce 5.0}
+    mtn    {model sky130_fd_pr__nfet_01v8 type n w solved l 4.0 stop 1.8
+            window {0.3 3.0} top 500 residual 3.0 reproduce 5.0}
     bias_n {model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.0 l 8.0 stop 3.0
-            window {0.3 3.0} residual 3.0 reproduce 5.0}
+            window {0.3 3.0} top 500 residual 3.0 reproduce 5.0}
     bias_p {model sky130_fd_pr__pfet_g5v0d10v5 type p w 2.0 l 20.0 stop 3.0
-            window {0.02 0.2} residual 10.0 reproduce 15.0}
+            window {0.02 0.2} top 1500 residual 10.0 reproduce 15.0}
 }
 
 # Gate sweep step, in V
@@ -38,15 +40,21 @@ set temperatures {start -40 stop 125 step 15}
 # coefficient out
 set resistor {model sky130_fd_pr__res_xhigh_po w 0.35 l 100.0 volts 0.1}
 
+# The MIM units of the capacitor array: C1, C2 and C_SPL from 4 um units,
+# the trim from 2 um units
+set capacitors {
+    unit {model sky130_fd_pr__cap_mim_m3_1 w 4.0 l 4.0}
+    trim {model sky130_fd_pr__cap_mim_m3_1 w 2.0 l 2.0}
+}
+
 # Fit bounds
 #
-# The model is fitted from the bottom of each window up to top, in nA/um,
-# and checked at the levels, in nA/um. A temperature law is refused when its
+# The fitted model is checked at the levels, in nA/um. A temperature law is
+# refused when its
 # RMS residual over the temperatures exceeds its bound: V_TH in mV, n as a
 # number, the specific current and R in per cent. Each bound alone moves
 # V_GS by at most about 3 mV near the operating point.
 set fit {
-    top 1500
     levels {10 100 1000}
     law {vth 3.0 n 0.03 ispec 6.0 r 0.5}
 }

@@ -63,6 +63,7 @@ test char-3.2 {a window that does not rise} -body {
     set channel [open design/char.tcl]
     set text [read $channel]
     close $channel
+    file copy -force design/solved.tcl [file join $scratch solved.tcl]
     lasvo::characterise::settings [scratch_file window.tcl \
         [string map {{window {0.3 3.0}} {window {3.0 0.3}}} $text]]
 } -returnCodes error -match glob -result {*device mtk has window '3.0 0.3', which does not rise}

@@ -105,7 +105,7 @@ test clock-2.1 {the layout command names a missing netlist} -setup {
     set lasvo::layout::root [file join $scratch tree]
     file mkdir [file join $scratch tree netlist]
 } -body {
-    lasvo::layout::build clock_gen [file join $scratch tree design start_sizes.tcl]
+    lasvo::layout::build clock_gen [file join $scratch tree design solved.tcl]
 } -cleanup {
     set lasvo::layout::root $saved
 } -returnCodes error -match glob -result {netlist */tree/netlist/clock_gen.spice is missing}
@@ -115,7 +115,7 @@ test clock-2.2 {the layout command names a garbled line} -setup {
     file mkdir [file join $scratch tree netlist]
     netlist tree/netlist/clock_gen.spice ".subckt clock_gen A Y VDD VSS\nXN Y A VSS\n.ends\n"
 } -body {
-    lasvo::layout::build clock_gen [file join $scratch tree design start_sizes.tcl]
+    lasvo::layout::build clock_gen [file join $scratch tree design solved.tcl]
 } -cleanup {
     set lasvo::layout::root $saved
 } -returnCodes error -match glob -result {*/tree/netlist/clock_gen.spice:2: XN calls VSS, which is neither*}

@@ -21,26 +21,27 @@ proc scratch_file {name text} {
     return $path
 }
 
-# Hand calculations from the raw sweep of MTN at tt and 20 C
+# Hand calculations from the raw sweep of MTN (fingers of 2.22/4 um) at tt
+# and 20 C
 #
-# Two points in the subthreshold window (0.34 and 1.63 nA/um):
-#   V1 = 0.35 V, I1 = 0.681559 nA;  V2 = 0.41 V, I2 = 3.26136 nA
+# Two points in the subthreshold window (0.34 and 1.65 nA/um):
+#   V1 = 0.35 V, I1 = 0.765280 nA;  V2 = 0.41 V, I2 = 3.66648 nA
 #   U_T = 8.617333e-5 x 293.15 = 25.2619 mV
-#   n = (V2 - V1) / (U_T ln(I2 / I1)) = 60 mV / (25.2619 mV x 1.56553) = 1.517
+#   n = (V2 - V1) / (U_T ln(I2 / I1)) = 60 mV / (25.2619 mV x 1.56676) = 1.516
 # The model's weak-inversion line gives V_TH from one point and the fitted
 # specific current I_spec (A per um) at 20 C:
-#   V_TH = V1 - n U_T ln(I1 / (2 um x I_spec))
-# which reads about 6 mV high, because the two-point n lies 2 % above the
+#   V_TH = V1 - n U_T ln(I1 / (2.22 um x I_spec))
+# which reads about 7 mV high, because the two-point n lies 2 % above the
 # model's weak-inversion n_w and the model's moderate-inversion term is left
 # out. Both checks catch a factor of 2.
-set at20 [lasvo::fit::temperature [dict get $mtn 20] 2.0 20 {0.3 3.0} 1500]
+set at20 [lasvo::fit::temperature [dict get $mtn 20] 2.22 20 {0.3 3.0} 500]
 test fit-1.1 {n at 20 C against two points of the raw sweep} -body {
-    set hand [expr {0.06 / (8.617333e-5 * 293.15 * log(3.26136009e-9 / 6.81559035e-10))}]
+    set hand [expr {0.06 / (8.617333e-5 * 293.15 * log(3.66647584e-9 / 7.65279751e-10))}]
     list [format %.3f $hand] [expr {abs([dict get $at20 nw] / $hand - 1.0) < 0.03}]
-} -result {1.517 1}
+} -result {1.516 1}
 test fit-1.2 {V_TH at 20 C against the weak-inversion line} -body {
     set thermal [expr {8.617333e-5 * 293.15}]
-    set hand [expr {0.35 - 1.517 * $thermal * log(6.81559035e-10 / (2.0 * [dict get $at20 ispec]))}]
+    set hand [expr {0.35 - 1.516 * $thermal * log(7.65279751e-10 / (2.22 * [dict get $at20 ispec]))}]
     expr {abs([dict get $at20 vth] - $hand) < 0.010}
 } -result 1
 
@@ -60,6 +61,13 @@ test fit-1.3 {R at 27 C against the model card} -body {
     set fitted [lasvo::fit::resistor [lasvo::fit::read_resistor [file join $cases resistor.csv]]]
     list [format %.0f $hand] [expr {abs([dict get $fitted r0] / $hand - 1.0) < 5e-4}]
 } -result {737381 1}
+
+# MIM units from the model card: C = 2 fF/um2 x (w + 0.15 um) x (l + 0.15 um)
+test fit-1.4 {MIM units at tt against the model card} -body {
+    set farads [lasvo::fit::read_capacitors [file join $cases capacitors.csv] {unit trim}]
+    list [format %.3f [expr {2.0 * 4.15 * 4.15}]] [format %.3f [expr {1e15 * [dict get $farads unit]}]] \
+        [format %.3f [expr {2.0 * 2.15 * 2.15}]] [format %.3f [expr {1e15 * [dict get $farads trim]}]]
+} -result {34.445 34.445 9.245 9.245}
 
 # Recovery of a known model
 proc synthetic {parameters celsius} {
@@ -86,7 +94,7 @@ proc synthetic {parameters celsius} {
 }
 test fit-2.1 {a sweep made from the model gives its parameters back} -body {
     set known {nw 1.8 ns 1.1 vth 0.6 ispec 2e-8}
-    set found [lasvo::fit::temperature [synthetic $known 27] 1.0 27 {0.3 3.0} 1500]
+    set found [lasvo::fit::temperature [synthetic $known 27] 1.0 27 {0.3 3.0} 500]
     list [format %.3f [dict get $found nw]] [format %.3f [dict get $found ns]] \
         [format %.4f [dict get $found vth]] [format %.3g [dict get $found ispec]] \
         [expr {[dict get $found rms] < 1e-4}]
@@ -95,6 +103,7 @@ test fit-2.1 {a sweep made from the model gives its parameters back} -body {
 # Each bound, just past and just short of the figure reached
 set settings [lasvo::characterise::settings design/char.tcl]
 dict set settings devices [dict create mtn [dict get $settings devices mtn]]
+dict set settings devices mtn w 2.22
 set reached [lasvo::fit::corner $cases $settings]
 set figures [list \
     {devices mtn residual} [expr {1000 * [dict get $reached mtn errors residual]}] \
@@ -125,14 +134,23 @@ test fit-4.1 {the larger magnitude wins, given second} -body {
 test fit-4.2 {the larger magnitude wins, given first} -body {
     lasvo::fit::larger {-2.0 125 1000} {1.0 -40 10}
 } -result {-2.0 125 1000}
-test fit-4.3 {the worst V_GS error picks the larger of two temperatures} -body {
-    # Shift the 125 C sweep up by 3 mV, so that its error is the worst
-    set shifted $mtn
-    dict set shifted 125 [lmap {v i} [dict get $mtn 125] {list [expr {$v + 0.003}] $i}]
-    set shifted [dict map {t points} $shifted {concat {*}$points}]
-    set fitted [lasvo::fit::device $mtn 2.0 {0.3 3.0} 1500]
-    lrange [lasvo::fit::reproduce $fitted $shifted 2.0 {10 100}] 1 2
-} -result {125 100}
+# Shift one temperature's sweep up by 3 mV, so that its error is the worst
+proc shifted_worst {celsius} {
+    set shifted [dict map {t points} $::mtn {
+        if {$t == $celsius} {
+            set points [concat {*}[lmap {v i} $points {list [expr {$v + 0.003}] $i}]]
+        }
+        set points
+    }]
+    set fitted [lasvo::fit::device $::mtn 2.22 {0.3 3.0} 500]
+    lindex [lasvo::fit::reproduce $fitted $shifted 2.22 {10 100}] 1
+}
+test fit-4.3 {the worst V_GS error is found at the hot end} -body {
+    shifted_worst 125
+} -result 125
+test fit-4.4 {the worst V_GS error is found at the cold end} -body {
+    shifted_worst -40
+} -result -40
 
 # Bad input
 test fit-5.1 {missing sweep} -body {
@@ -146,7 +164,7 @@ test fit-5.3 {a sweep with the wrong header} -body {
 } -returnCodes error -match glob -result {*header.csv:1: expected the header temp_c,vgs_v,id_a}
 test fit-5.4 {a sweep that never reaches the window} -body {
     set flat [dict create 27 {0.1 1e-12 0.2 1e-12 0.3 1e-12}]
-    lasvo::fit::temperature [dict get $flat 27] 1.0 27 {0.3 3.0} 1500
+    lasvo::fit::temperature [dict get $flat 27] 1.0 27 {0.3 3.0} 500
 } -returnCodes error -result {only 0 points lie in the window at 27 C}
 test fit-5.5 {a level beyond the sweep} -body {
     lasvo::fit::sweep_vgs {0.1 1e-12 0.2 1e-11} 1e-9
@@ -154,6 +172,9 @@ test fit-5.5 {a level beyond the sweep} -body {
 test fit-5.6 {a resistor sweep with two temperatures} -body {
     lasvo::fit::read_resistor [scratch_file short.csv "temp_c,r_ohm\n-40,737375\n27,737381\n"]
 } -returnCodes error -match glob -result {*short.csv holds 2 temperatures, and the fit needs 3}
+test fit-5.6.1 {a capacitor file without the trim unit} -body {
+    lasvo::fit::read_capacitors [scratch_file caps.csv "name,w_um,l_um,c_f\nunit,4.0,4.0,3.4445E-14\n"] {unit trim}
+} -returnCodes error -match glob -result {*caps.csv holds no capacitor 'trim'}
 test fit-5.7 {a garbled fit file} -body {
     lasvo::fit::load [scratch_file bad.tcl "set fit \{\n"]
 } -returnCodes error -match glob -result {fit file *bad.tcl is garbled: *}

@@ -81,7 +81,7 @@ test layout-3.2 {bad sizes leave the previous GDS in place} -setup {
 test layout-3.3 {missing option value} -body {
     lasvo layout vgs_pair --sizes
 } -result {1 {lasvo: option --sizes needs a value}}
-test layout-3.4 {draws the starting sizes with Magic} -body {
+test layout-3.4 {draws the solved sizes with Magic} -body {
     lassign [lasvo layout vgs_pair] status output
     list $status [lindex [split $output \n] end] \
         [expr {[file size build/gds/vgs_pair.gds] > 10000}]
@@ -99,7 +99,7 @@ proc thick_oxide {gds} {
         [dict get $report straddle] [dict get $report near]
 }
 
-test layout-4.1 {HVI covers each MTK group whole at the starting sizes} -body {
+test layout-4.1 {HVI covers each MTK group whole at the solved sizes} -body {
     puts "layout: reading build/gds/vgs_pair.gds with KLayout"
     thick_oxide build/gds/vgs_pair.gds
 } -result {2 2 {} {}}
@@ -109,8 +109,10 @@ set copy [file join $scratch repository]
 copy_repository $copy
 
 # Draw a sizes file in the copy and read its thick oxide
-proc range_case {name} {
-    set sizes [file join $::root tests cases sizes $name.tcl]
+proc range_case {name {sizes ""}} {
+    if {$sizes eq ""} {
+        set sizes [file join $::root tests cases sizes $name.tcl]
+    }
     puts "layout: drawing $name in $::copy"
     lassign [lasvo_in $::copy layout vgs_pair --sizes $sizes] status output
     if {$status} {
@@ -121,6 +123,9 @@ proc range_case {name} {
     return [list [expr {[lindex $result 0] == $groups}] \
         [expr {[lindex $result 1] == $groups}] {*}[lrange $result 2 end]]
 }
+test layout-4.1.1 {HVI covers each MTK group whole at the starting sizes} -body {
+    range_case start_sizes [file join $root design start_sizes.tcl]
+} -result {1 1 {} {}}
 test layout-4.2 {HVI covers the MTK group of the smallest sizes} -body {
     range_case range_smallest
 } -result {1 1 {} {}}
@@ -133,10 +138,10 @@ test layout-4.4 {HVI covers three MTK groups wider than MTN} -body {
 test layout-4.5 {HVI covers four groups of the largest devices} -body {
     range_case range_largest
 } -result {1 1 {} {}}
-test layout-4.6 {the HVI check catches the planted shrunk region} -body {
+test layout-4.6 {the HVI check catches the planted shrunk region at the starting sizes} -body {
     puts "layout: planting tests/faults/vgs_pair_hvi_shrunk.patch in $copy"
     plant $copy vgs_pair_hvi_shrunk.patch
-    lassign [lasvo_in $copy layout vgs_pair] status output
+    lassign [lasvo_in $copy layout vgs_pair --sizes [file join $root design start_sizes.tcl]] status output
     if {$status} {
         error "the planted copy was not drawn:\n$output"
     }

@@ -4,14 +4,16 @@ package require lasvo::spice
 package require lasvo::corners
 
 namespace eval lasvo::characterise {
-    variable device_keys {model type w l stop window residual reproduce}
+    variable device_keys {model type w l stop window top residual reproduce}
     variable resistor_keys {model w l volts}
+    variable capacitor_keys {model w l}
 }
 
 # Read the characterisation settings in a safe interpreter
 proc lasvo::characterise::settings {path} {
     variable device_keys
     variable resistor_keys
+    variable capacitor_keys
     if {![file readable $path]} {
         error "settings file $path cannot be read"
     }
@@ -24,7 +26,7 @@ proc lasvo::characterise::settings {path} {
             error "settings file $path is garbled: $message"
         }
         set result {}
-        foreach name {devices step temperatures resistor fit} {
+        foreach name {devices step temperatures resistor capacitors fit} {
             if {![$sandbox eval [list info exists $name]]} {
                 error "settings file $path sets no '$name'"
             }
@@ -34,8 +36,21 @@ proc lasvo::characterise::settings {path} {
         interp delete $sandbox
     }
 
-    # Check the devices
+    # Take a finger width of `solved` from the solved sizing beside it
     set where "settings file $path"
+    set solved [file join [file dirname $path] solved.tcl]
+    dict for {device entry} [dict get $result devices] {
+        if {[dict exists $entry w] && [dict get $entry w] eq "solved"} {
+            if {$device ni {mtk mtn}} {
+                error "$where: only mtk and mtn can take their width from the solved sizing"
+            }
+            package require lasvo::sizes
+            set sizes [lasvo::sizes::load $solved vgs_pair]
+            dict set result devices $device w [dict get $sizes $device w]
+        }
+    }
+
+    # Check the devices
     set step [dict get $result step]
     if {![string is double -strict $step] || $step <= 0} {
         error "$where: step '$step' is not a positive voltage"
@@ -50,7 +65,7 @@ proc lasvo::characterise::settings {path} {
         if {[dict get $entry type] ni {n p}} {
             error "$where: device $device has type '[dict get $entry type]' (expected n or p)"
         }
-        foreach key {w l stop residual reproduce} {
+        foreach key {w l stop top residual reproduce} {
             positive [dict get $entry $key] "$where: device $device has $key"
         }
         set window [dict get $entry window]
@@ -67,10 +82,9 @@ proc lasvo::characterise::settings {path} {
 
     # Check the fit bounds
     set fit [dict get $result fit]
-    if {[catch {dict size $fit}] || [lsort [dict keys $fit]] ne {law levels top}} {
-        error "$where: fit must give exactly top, levels and law"
+    if {[catch {dict size $fit}] || [lsort [dict keys $fit]] ne {law levels}} {
+        error "$where: fit must give exactly levels and law"
     }
-    positive [dict get $fit top] "$where: fit has top"
     foreach level [dict get $fit levels] {
         positive $level "$where: fit has level"
     }
@@ -84,6 +98,13 @@ proc lasvo::characterise::settings {path} {
     set resistor [dict get $result resistor]
     if {[catch {dict size $resistor}] || [lsort [dict keys $resistor]] ne [lsort $resistor_keys]} {
         error "$where: resistor must give exactly [join $resistor_keys {, }]"
+    }
+    dict for {capacitor entry} [dict get $result capacitors] {
+        if {[catch {dict size $entry}] || [lsort [dict keys $entry]] ne [lsort $capacitor_keys]} {
+            error "$where: capacitor $capacitor must give exactly [join $capacitor_keys {, }]"
+        }
+        positive [dict get $entry w] "$where: capacitor $capacitor has w"
+        positive [dict get $entry l] "$where: capacitor $capacitor has l"
     }
 
     # Expand the temperatures
@@ -141,6 +162,12 @@ proc lasvo::characterise::deck {corner settings} {
     dict with settings resistor {
         lappend lines "VR r 0 $volts" "X_resistor r 0 0 $model w=$w l=$l"
     }
+    dict for {capacitor entry} [dict get $settings capacitors] {
+        dict with entry {
+            lappend lines "VC_$capacitor c_$capacitor 0 dc 0 ac 1" \
+                "X_$capacitor c_$capacitor 0 $model w=$w l=$l"
+        }
+    }
 
     # Sweep each device at each temperature
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale"
@@ -155,6 +182,13 @@ proc lasvo::characterise::deck {corner settings} {
             "let r_ohm = [dict get $settings resistor volts] / -i(VR)" \
             "echo \"r_ohm $index = \$&r_ohm\""
         incr index
+    }
+
+    # Capacitors from their admittance at 1 kHz
+    lappend lines "option temp=27" "ac lin 1 1k 1k"
+    foreach capacitor [dict keys [dict get $settings capacitors]] {
+        lappend lines "let c_$capacitor = abs(i(VC_$capacitor)) / (2 * pi * 1k)" \
+            "echo \"c_f $capacitor = \$&c_$capacitor\""
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
@@ -197,7 +231,8 @@ proc lasvo::characterise::write_file {path text} {
 # Characterise every device at the given corners
 #
 # Runs one ngspice for each corner, at most jobs at once, and writes
-# CORNER/DEVICE.csv and CORNER/resistor.csv under the output folder.
+# CORNER/DEVICE.csv, CORNER/resistor.csv and CORNER/capacitors.csv under
+# the output folder.
 proc lasvo::characterise::run {corners settings output jobs} {
     set total [llength $corners]
     set list {}
@@ -241,6 +276,15 @@ proc lasvo::characterise::run {corners settings output jobs} {
             incr index
         }
         write_file [file join $output $name resistor.csv] [join $csv \n]\n
+        set csv [list "name,w_um,l_um,c_f"]
+        dict for {capacitor entry} [dict get $settings capacitors] {
+            set key "c_f $capacitor"
+            if {![dict exists $values $key]} {
+                error "characterise $name: the run printed no '$key'"
+            }
+            lappend csv "$capacitor,[dict get $entry w],[dict get $entry l],[dict get $values $key]"
+        }
+        write_file [file join $output $name capacitors.csv] [join $csv \n]\n
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     puts [format "characterise: %d corners in %.1f s, written to %s" $total $seconds $output]

@@ -251,8 +251,8 @@ proc lasvo::fit::determinant {a b c d e f g h i} {
 proc lasvo::fit::device {sweep width window top} {
     variable t0
     set temperatures [lsort -real [dict keys $sweep]]
-    if {[llength $temperatures] < 3} {
-        error "the sweep holds [llength $temperatures] temperatures, and the fit needs 3"
+    if {[llength $temperatures] < 4} {
+        error "the sweep holds [llength $temperatures] temperatures, and the fit needs 4"
     }
     set each {}
     set worst {0.0 {}}
@@ -264,36 +264,108 @@ proc lasvo::fit::device {sweep width window top} {
         }
     }
 
-    # Temperature laws
+    # Temperature laws, each a parabola in its variable
     set xs [lmap celsius $temperatures {expr {($celsius + 273.15) / $t0 - 1.0}}]
     set logs [lmap celsius $temperatures {expr {log(($celsius + 273.15) / $t0)}}]
     foreach key {nw ns vth ispec} {
         set column($key) [lmap celsius $temperatures {dict get $each $celsius $key}]
     }
-    lassign [line $xs $column(nw)] n0 n_t n_error
-    lassign [line $xs $column(ns)] ns0 ns_t ns_error
-    lassign [line $xs $column(vth)] vth0 k_t vth_error
-    lassign [line $logs [lmap value $column(ispec) {expr {log($value)}}]] \
-        log_ispec exponent ispec_error
+    lassign [quadratic $xs $column(nw)] n0 n_t n_t2 n_error
+    lassign [quadratic $xs $column(ns)] ns0 ns_t ns_t2 ns_error
+    lassign [quadratic $xs $column(vth)] vth0 k_t k_t2 vth_error
+    lassign [quadratic $logs [lmap value $column(ispec) {expr {log($value)}}]] \
+        log_ispec exponent exponent2 ispec_error
     return [dict create \
-        n0 $n0 n_t $n_t ns0 $ns0 ns_t $ns_t vth0 $vth0 k_t $k_t \
-        ispec0 [expr {exp($log_ispec)}] ispec_exp $exponent \
+        n0 $n0 n_t $n_t n_t2 $n_t2 ns0 $ns0 ns_t $ns_t ns_t2 $ns_t2 \
+        vth0 $vth0 k_t $k_t k_t2 $k_t2 \
+        ispec0 [expr {exp($log_ispec)}] ispec_exp $exponent ispec_exp2 $exponent2 \
         errors [dict create n $n_error ns $ns_error vth $vth_error \
             ispec [expr {100.0 * (exp($ispec_error) - 1.0)}] \
             residual [lindex $worst 0] residual_at [lindex $worst 1]] \
         each $each]
 }
 
+# Least-squares parabola y = a + b x + c x^2: {a b c rms}
+proc lasvo::fit::quadratic {xs ys} {
+    if {[llength $xs] < 4 || [llength $xs] != [llength $ys]} {
+        error "a temperature law needs at least four temperatures"
+    }
+    set matrix [lrepeat 3 [lrepeat 4 0.0]]
+    foreach x $xs y $ys {
+        set row [list 1.0 $x [expr {$x * $x}] $y]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 4} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    lassign [gauss $matrix] a b c
+    set sum 0.0
+    foreach x $xs y $ys {
+        set sum [expr {$sum + ($a + $b * $x + $c * $x * $x - $y) ** 2}]
+    }
+    return [list $a $b $c [expr {sqrt($sum / [llength $xs])}]]
+}
+
 # Parameters of a device fit at a temperature
 proc lasvo::fit::at {fitted celsius} {
+    foreach key {table each} {
+        if {[dict exists $fitted $key]} {
+            return [interpolate [dict get $fitted $key] $celsius]
+        }
+    }
+    return [law $fitted $celsius]
+}
+
+# Parameters of the temperature laws at a temperature
+proc lasvo::fit::law {fitted celsius} {
     variable t0
     set x [expr {($celsius + 273.15) / $t0 - 1.0}]
+    set log [expr {log(($celsius + 273.15) / $t0)}]
     dict with fitted {
         return [dict create \
-            nw [expr {$n0 + $n_t * $x}] ns [expr {$ns0 + $ns_t * $x}] \
-            vth [expr {$vth0 + $k_t * $x}] \
-            ispec [expr {$ispec0 * (($celsius + 273.15) / $t0) ** $ispec_exp}]]
+            nw [expr {$n0 + $n_t * $x + $n_t2 * $x * $x}] \
+            ns [expr {$ns0 + $ns_t * $x + $ns_t2 * $x * $x}] \
+            vth [expr {$vth0 + $k_t * $x + $k_t2 * $x * $x}] \
+            ispec [expr {$ispec0 * exp($ispec_exp * $log + $ispec_exp2 * $log * $log)}]]
     }
+}
+
+# Parameters between the fitted temperatures
+#
+# Each parameter, the specific current in its logarithm, follows the cubic
+# through the four nearest temperatures, so that the slope in temperature
+# stays smooth. Outside the table the end cubic is extended.
+proc lasvo::fit::interpolate {table celsius} {
+    set temperatures [lsort -real [dict keys $table]]
+    set count [llength $temperatures]
+    if {$count < 4} {
+        error "the fit table holds $count temperatures, and interpolation needs 4"
+    }
+    set first 0
+    while {$first < $count - 4 && [lindex $temperatures [expr {$first + 2}]] < $celsius} {
+        incr first
+    }
+    set nodes [lrange $temperatures $first [expr {$first + 3}]]
+    set result {}
+    foreach key {nw ns vth ispec} {
+        set sum 0.0
+        foreach node $nodes {
+            set weight 1.0
+            foreach other $nodes {
+                if {$other != $node} {
+                    set weight [expr {$weight * ($celsius - $other) / ($node - $other)}]
+                }
+            }
+            set value [dict get $table $node $key]
+            if {$key eq "ispec"} {
+                set value [expr {log($value)}]
+            }
+            set sum [expr {$sum + $weight * $value}]
+        }
+        dict set result $key [expr {$key eq "ispec" ? exp($sum) : $sum}]
+    }
+    return $result
 }
 
 # V_GS of the fitted laws at a current per um and a temperature
@@ -417,7 +489,7 @@ proc lasvo::fit::corner {folder settings} {
         set where "fit $name $device"
         set sweep [read_sweep [file join $folder $device.csv]]
         if {[catch {device $sweep [dict get $entry w] [dict get $entry window] \
-                [dict get $settings fit top]} fitted]} {
+                [dict get $entry top]} fitted]} {
             error "$where: $fitted"
         }
         set errors [dict get $fitted errors]
@@ -436,12 +508,47 @@ proc lasvo::fit::corner {folder settings} {
         check $where "V_GS error at $level nA/um and $celsius C" $error \
             [dict get $entry reproduce] mV
         dict set fitted worst $worst
+        dict set fitted table [dict get $fitted each]
         dict unset fitted each
-        dict set result $device $fitted
+        dict set result $device [dict merge \
+            [dict create model [dict get $entry model] w [dict get $entry w] \
+                l [dict get $entry l] window [dict get $entry window] \
+                top [dict get $entry top]] $fitted]
     }
     set fitted [resistor [read_resistor [file join $folder resistor.csv]]]
     check "fit $name resistor" "R law residual" [dict get $fitted errors r] [dict get $law r] %
     dict set result resistor $fitted
+    dict set result capacitors [read_capacitors [file join $folder capacitors.csv] \
+        [dict keys [dict get $settings capacitors]]]
+    return $result
+}
+
+# Read the capacitors CSV into a dict of name and farads
+proc lasvo::fit::read_capacitors {path names} {
+    if {![file exists $path]} {
+        error "capacitor file $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "name,w_um,l_um,c_f"} {
+        error "$path:1: expected the header name,w_um,l_um,c_f"
+    }
+    set result {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        lassign [split $line ,] name w l farads
+        if {[llength [split $line ,]] != 4 || ![string is double -strict $farads] || $farads <= 0} {
+            error "$path:$number: cannot read '$line'"
+        }
+        dict set result $name $farads
+    }
+    foreach name $names {
+        if {![dict exists $result $name]} {
+            error "$path holds no capacitor '$name'"
+        }
+    }
     return $result
 }
 
@@ -460,10 +567,18 @@ proc lasvo::fit::write {path corner fits source} {
     dict for {device fitted} $fits {
         lappend lines "    $device \{"
         dict for {key value} $fitted {
-            if {$key in {errors worst}} {
-                lappend lines "        $key \{[format_dict $value]\}"
-            } else {
+            if {$key eq "table"} {
+                lappend lines "        table \{"
+                dict for {celsius parameters} $value {
+                    lappend lines "            $celsius \{[join [lmap {name number} $parameters {
+                        format "%s %.8g" $name $number
+                    }] { }]\}"
+                }
+                lappend lines "        \}"
+            } elseif {[string is double -strict $value]} {
                 lappend lines "        $key [format %.6g $value]"
+            } else {
+                lappend lines "        $key \{[format_dict $value]\}"
             }
         }
         lappend lines "    \}"
@@ -545,7 +660,7 @@ proc lasvo::fit::report {all} {
         "|---|---|---|---|---|---|---|---|---|"]
     dict for {name fits} $all {
         dict for {device fitted} $fits {
-            if {$device eq "resistor"} continue
+            if {$device in {resistor capacitors}} continue
             dict with fitted {
                 lassign $worst error celsius level
                 lappend lines [format "| %s | %s | %.3f | %.3f | %.1f | %.1f | %.3g | %.2f | %+.2f at %s C, %s nA/um |" \

@@ -46,7 +46,7 @@ proc lasvo::layout::build {cell sizes_file} {
         lasvo::sizes::load $sizes_file $entry
         set reader [list lasvo::sizes::load [file normalize $sizes_file] $entry]
     } else {
-        set default [file join $root design start_sizes.tcl]
+        set default [file join $root design solved.tcl]
         if {[file normalize $sizes_file] ne [file normalize $default]} {
             error "$cell is drawn from its netlist and takes no sizes file"
         }

@@ -1,11 +1,11 @@
 * Delta V_GS of the sized pair at one process corner
 *
-* Both devices of netlist/vgs_pair.spice are diode-connected and fed with a
-* constant 100 nA at 27 C. The deck loads the tt section; the other corners
+* Both devices of the pair at the starting sizes are diode-connected and
+* fed with a constant 100 nA at 27 C. The deck loads the tt section; the other corners
 * were run by changing it to ss, ff, sf and fs.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../../netlist/vgs_pair.spice
+.include vgs_pair_start.spice
 
 XPAIR dk dk 0 dn dn 0 0 vgs_pair
 IMTK 0 dk dc 100n

@@ -1,14 +1,14 @@
 * Delta V_GS of the sized pair under three bias laws
 *
-* Both devices of netlist/vgs_pair.spice are diode-connected and fed with
-* 100 nA at 27 C. The laws are a constant current, PTAT with a flat resistor
+* Both devices of the pair at the starting sizes are diode-connected and
+* fed with 100 nA at 27 C. The laws are a constant current, PTAT with a flat resistor
 * (the combined library) and PTAT over the drifting resistor of the
 * libs.tech/ngspice library. The resistor ratios R(27 C)/R(T) are typed from
 * the 0p35 cell in resistor_ngspice.sp. Scaling MTN's current by 50/ratio
 * stands for a ratio S_TN/S_TK other than 50, because its fingers are equal.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../../netlist/vgs_pair.spice
+.include vgs_pair_start.spice
 
 XPAIR dk dk 0 dn dn 0 0 vgs_pair
 IMTK 0 dk dc 100n

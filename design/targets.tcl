@@ -1,0 +1,52 @@
+# Targets of the reference
+#
+# The output is 1.0 V at tt and 27 C with the trim at code 8, and the zero
+# slope of the output sits at 42.5 C, the middle of -40 to 125 C. The
+# external clock runs at 10 kHz and each phase lasts one clock period.
+
+set output 1.0
+set zero_tc 42.5
+set clock 10e3
+
+# Sensing pair
+#
+# MTK keeps its drawn fingers, and the solver sets the width of MTN's
+# fingers for the ratio. Lengths must match the characterised devices.
+set pair {
+    current 100e-9
+    mtk {w 2.0 l 20.0 nf 2}
+    mtn {l 4.0 nf 12}
+    groups 2
+    dummies 1
+}
+
+# Capacitor array
+#
+# C1, C2 and C_SPL are whole numbers of the unit, the trim is binary in trim
+# units. The trim step must lie within 0.85 to 1.05 % of C1, so that codes 0
+# to 15 cover the corner spread of Delta V_GS (about 3.9 % each way) and
+# leave room for mismatch. C2 may add up to c2_trim trim units to its units,
+# to land code 8 nearer the output. C_p is the parasitic at C1's input
+# plate, and the recharge of C1 with all trim on must take at most a fifth
+# of a phase.
+set capacitors {
+    unit unit
+    trim trim
+    bits 4
+    code 8
+    step {0.85 1.05}
+    c2_trim 3
+    parasitic 0.2e-12
+    recharge 5
+}
+
+# Beta-multiplier bias
+#
+# The core runs at about 25 nA, set by K and a whole number of resistor
+# segments. K is at least 4, so that a millivolt of offset in the pair moves
+# the current by little against n U_T ln K. The mirror multiplies the core
+# current by a whole number to about the pair current.
+set bias {
+    core 25e-9
+    k {4 8}
+}

@@ -1,0 +1,432 @@
+# Sizing of the reference from the fits
+package provide lasvo::solve 0.1
+package require lasvo::fit
+package require lasvo::characterise
+
+namespace eval lasvo::solve {
+    # Temperature range of the specification, in C
+    variable range {-40 125}
+
+    # Step of the temperature derivative, in C
+    variable delta 0.5
+
+    # Ratio search, S_TN/S_TK
+    variable ratio_range {1.0 1000.0}
+
+    # Grid of drawn widths, in um
+    variable grid 0.005
+
+    # Largest relative difference between MTN's drawn and characterised
+    # finger width, since the models are binned in width
+    variable tolerance 0.005
+}
+
+# Read the targets in a safe interpreter
+proc lasvo::solve::targets {path} {
+    if {![file readable $path]} {
+        error "targets file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sandbox [interp create -safe]
+    try {
+        if {[catch {$sandbox eval $text} message]} {
+            error "targets file $path is garbled: $message"
+        }
+        set result {}
+        foreach name {output zero_tc clock pair capacitors bias} {
+            if {![$sandbox eval [list info exists $name]]} {
+                error "targets file $path sets no '$name'"
+            }
+            dict set result $name [$sandbox eval [list set $name]]
+        }
+    } finally {
+        interp delete $sandbox
+    }
+    foreach key {output zero_tc clock} {
+        if {![string is double -strict [dict get $result $key]]} {
+            error "targets file $path: $key is not a number"
+        }
+    }
+    return $result
+}
+
+# Pair current at a temperature: mirror x n_w U_T ln K / R
+#
+# n_w is the bias NMOS's weak-inversion slope factor and R the resistor's
+# law, both from the corner's fits. n_w follows its quadratic law, which the
+# zerotc bench writes out as the same expression.
+proc lasvo::solve::pair_current {fits bias celsius} {
+    set nw [dict get [lasvo::fit::law [dict get $fits bias_n] $celsius] nw]
+    set resistor [dict get $fits resistor]
+    set x [expr {$celsius - 27.0}]
+    set ohms [expr {[dict get $resistor r0] * (1.0 + [dict get $resistor tc1] * $x \
+        + [dict get $resistor tc2] * $x * $x)}]
+    set segments [dict get $bias segments]
+    return [expr {[dict get $bias mirror] * $nw * [lasvo::fit::thermal $celsius] \
+        * log([dict get $bias k]) / ($segments * $ohms)}]
+}
+
+# Delta V_GS of the pair at a temperature, MTN's width given per um of MTK
+proc lasvo::solve::dvgs {fits widths current celsius} {
+    lassign $widths mtk mtn
+    return [expr {[lasvo::fit::vgs [dict get $fits mtk] [expr {$current / $mtk}] $celsius] \
+        - [lasvo::fit::vgs [dict get $fits mtn] [expr {$current / $mtn}] $celsius]}]
+}
+
+# Slope of Delta V_GS in V/K at a temperature, with the pair current's law
+proc lasvo::solve::slope {fits widths bias celsius} {
+    variable delta
+    set high [expr {$celsius + $delta}]
+    set low [expr {$celsius - $delta}]
+    return [expr {([dvgs $fits $widths [pair_current $fits $bias $high] $high] \
+        - [dvgs $fits $widths [pair_current $fits $bias $low] $low]) / (2.0 * $delta)}]
+}
+
+# Total widths of MTK and MTN for a ratio S_TN/S_TK
+proc lasvo::solve::widths {pair ratio} {
+    dict with pair {
+        set mtk_width [expr {[dict get $mtk w] * [dict get $mtk nf]}]
+        set mtn_width [expr {$ratio * $mtk_width / [dict get $mtk l] * [dict get $mtn l]}]
+    }
+    return [list $mtk_width $mtn_width]
+}
+
+# Ratio S_TN/S_TK that puts the zero slope at a temperature
+#
+# The slope rises with the ratio, because a lower current density in MTN
+# makes its V_GS fall faster with temperature. Bisection in ln ratio.
+proc lasvo::solve::zero_tc_ratio {fits pair bias celsius} {
+    variable ratio_range
+    lassign $ratio_range low high
+    set slope_low [slope $fits [widths $pair $low] $bias $celsius]
+    set slope_high [slope $fits [widths $pair $high] $bias $celsius]
+    if {$slope_low * $slope_high > 0} {
+        error [format "no ratio from %g to %g gives a zero slope at %g C (slopes %.3g and %.3g uV/K)" \
+            $low $high $celsius [expr {1e6 * $slope_low}] [expr {1e6 * $slope_high}]]
+    }
+    for {set iteration 0} {$iteration < 60} {incr iteration} {
+        set middle [expr {sqrt($low * $high)}]
+        set value [slope $fits [widths $pair $middle] $bias $celsius]
+        if {($value > 0) == ($slope_high > 0)} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# Refuse a trim code beyond the range, within half a step of its ends
+proc lasvo::solve::reach {needed codes output name} {
+    if {$needed < -0.5 || $needed > $codes + 0.5} {
+        error [format "the trim cannot reach %.3f V at %s: it needs code %.2f, outside 0 to %d" \
+            $output $name $needed $codes]
+    }
+}
+
+# Refuse a C1 that the pair current cannot recharge within the phase
+#
+# The charge is (C1 + C_p) Delta V_GS and the allowance I_pair T_phase /
+# factor, both in coulombs.
+proc lasvo::solve::recharge {charge allowed factor name} {
+    if {$charge > $allowed} {
+        error [format "C1 cannot recharge at %s: (C1 + C_p) Delta V_GS = %.4g pC exceeds I_pair T_phase / %s = %.4g pC" \
+            $name [expr {$charge * 1e12}] $factor [expr {$allowed * 1e12}]]
+    }
+}
+
+# Refuse a current density outside the range that a device's fit covers
+proc lasvo::solve::fitted_range {device density low top where} {
+    if {$density < $low || $density > $top} {
+        error [format "%s carries %.4g nA/um at %s, outside its fit from %s to %s nA/um" \
+            $device $density $where $low $top]
+    }
+}
+
+# Core current and segments for one K: {amps segments}
+proc lasvo::solve::core {fits k segment_ohms target} {
+    set nw [dict get [lasvo::fit::law [dict get $fits bias_n] 27.0] nw]
+    set volts [expr {$nw * [lasvo::fit::thermal 27.0] * log($k)}]
+    set segments [expr {max(1, round($volts / $target / $segment_ohms))}]
+    return [list [expr {$volts / ($segments * $segment_ohms)}] $segments]
+}
+
+# Solve the sizing from the fits of every corner
+#
+# fits is a dict of corner name and fit, corners the corner dicts of the
+# specification with tt first. Returns the solved dict, or an error that
+# names the rule that the sizing breaks.
+proc lasvo::solve::solve {targets fits corners} {
+    variable grid
+    variable range
+    variable tolerance
+    set pair [dict get $targets pair]
+    set typical [dict get $fits tt]
+    set zero_tc [dict get $targets zero_tc]
+
+    # Lengths must be those characterised
+    foreach device {mtk mtn} {
+        set drawn [dict get $pair $device l]
+        set characterised [dict get $typical $device l]
+        if {abs($drawn - $characterised) > 1e-9} {
+            error "$device is drawn at L = $drawn um but characterised at $characterised um"
+        }
+    }
+
+    # Bias core: the K whose whole segments come closest to the target, and
+    # the fewer segments where two come within 1 % of each other
+    set target [dict get $targets bias core]
+    set segment_ohms [dict get $typical resistor r0]
+    set options {}
+    foreach k [dict get $targets bias k] {
+        lassign [core $typical $k $segment_ohms $target] amps segments
+        lappend options [list [expr {abs($amps / $target - 1.0)}] $k $segments $amps]
+    }
+    set options [lsort -real -index 0 $options]
+    set best [lindex $options 0]
+    foreach option $options {
+        if {[lindex $option 0] <= [lindex $best 0] + 0.01 && [lindex $option 2] < [lindex $best 2]} {
+            set best $option
+        }
+    }
+    lassign $best miss k segments core_amps
+    set mirror [expr {max(1, round([dict get $pair current] / $core_amps))}]
+    set bias [dict create k $k segments $segments mirror $mirror]
+
+    # Ratio at tt, drawn on the width grid
+    set ratio [zero_tc_ratio $typical $pair $bias $zero_tc]
+    lassign [widths $pair $ratio] mtk_width mtn_width
+    set finger [expr {$grid * round($mtn_width / [dict get $pair mtn nf] / $grid)}]
+    if {$finger < 0.42 || $finger > 10.0} {
+        error [format "MTN fingers of %.3f um are outside the model's 0.42 to 10 um" $finger]
+    }
+    set mtn_width [expr {$finger * [dict get $pair mtn nf]}]
+    set characterised [dict get $typical mtn w]
+    if {abs($finger / $characterised - 1.0) > $tolerance} {
+        return -code error -errorcode [list LASVO WIDTH $finger] [format \
+            "MTN fingers of %.3f um were characterised at %.3f um; characterise them at the drawn width" \
+            $finger $characterised]
+    }
+    set drawn [expr {$mtn_width / [dict get $pair mtn l] / ($mtk_width / [dict get $pair mtk l])}]
+    set widths [list $mtk_width $mtn_width]
+
+    # Capacitors for the output at tt and 27 C with the trim at code 8
+    set caps [dict get $targets capacitors]
+    set unit [dict get $typical capacitors [dict get $caps unit]]
+    set trim [dict get $typical capacitors [dict get $caps trim]]
+    set code [dict get $caps code]
+    set output [dict get $targets output]
+    set dvgs_typical [dvgs $typical $widths [pair_current $typical $bias 27.0] 27.0]
+    lassign [dict get $caps step] step_low step_high
+    set first [expr {int(ceil($trim / ($step_high / 100.0) / $unit))}]
+    set last [expr {int(floor($trim / ($step_low / 100.0) / $unit))}]
+    if {$first > $last} {
+        error [format "no whole C1 puts the trim step of %.3g fF within %s to %s %% of C1" \
+            [expr {$trim * 1e15}] $step_low $step_high]
+    }
+    set best {}
+    for {set c1 $first} {$c1 <= $last} {incr c1} {
+        set ideal [expr {($c1 * $unit + $code * $trim) * $dvgs_typical / $output}]
+        for {set extra 0} {$extra <= [dict get $caps c2_trim]} {incr extra} {
+            set c2 [expr {max(1, round(($ideal - $extra * $trim) / $unit))}]
+            set farads [expr {$c2 * $unit + $extra * $trim}]
+            set volts [expr {($c1 * $unit + $code * $trim) / $farads * $dvgs_typical}]
+            set miss [expr {abs($volts - $output)}]
+            if {$best eq "" || $miss < [lindex $best 0]} {
+                set best [list $miss $c1 $c2 $extra $farads $volts]
+            }
+        }
+    }
+    lassign $best miss c1 c2 c2_trim c2_farads volts_typical
+    set codes [expr {(1 << [dict get $caps bits]) - 1}]
+
+    # Every corner: ratio, pair current, trim reach, recharge and model range
+    set period [expr {1.0 / [dict get $targets clock]}]
+    set predictions {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set corner_fits [dict get $fits $name]
+        set celsius [dict get $corner temp]
+        set current [pair_current $corner_fits $bias $celsius]
+        set delta [dvgs $corner_fits $widths $current $celsius]
+
+        # Trim code that lands nearest the output
+        set needed [expr {($output * $c2_farads / $delta - $c1 * $unit) / $trim}]
+        reach $needed $codes $output $name
+
+        # Recharge of C1 with every trim unit on
+        set charge [expr {($c1 * $unit + $codes * $trim + [dict get $caps parasitic]) * $delta}]
+        set allowed [expr {$current * $period / [dict get $caps recharge]}]
+        recharge $charge $allowed [dict get $caps recharge] $name
+
+        # Current densities inside each fit's range over the whole temperature range
+        foreach celsius_edge $range {
+            set edge_current [pair_current $corner_fits $bias $celsius_edge]
+            foreach {device width} [list mtk $mtk_width mtn $mtn_width] {
+                set density [expr {$edge_current / $width * 1e9}]
+                lassign [dict get $corner_fits $device window] low
+                fitted_range $device $density $low [dict get $corner_fits $device top] \
+                    "$name and $celsius_edge C"
+            }
+        }
+
+        dict set predictions $name [dict create \
+            temp $celsius vdd [dict get $corner vdd] \
+            ratio [zero_tc_ratio $corner_fits $pair $bias $zero_tc] \
+            pair $current ib [expr {$current / $mirror}] dvgs $delta \
+            recharge [expr {$allowed / $charge}] \
+            code [format %.2f $needed] \
+            law [list nw0 [dict get $corner_fits bias_n n0] nw_t [dict get $corner_fits bias_n n_t] \
+                nw_t2 [dict get $corner_fits bias_n n_t2] \
+                r0 [dict get $corner_fits resistor r0] tc1 [dict get $corner_fits resistor tc1] \
+                tc2 [dict get $corner_fits resistor tc2]]]
+    }
+
+    return [dict create \
+        vgs_pair [dict create mtk [dict get $pair mtk] \
+            mtn [dict create w $finger l [dict get $pair mtn l] nf [dict get $pair mtn nf]] \
+            groups [dict get $pair groups] dummies [dict get $pair dummies]] \
+        ratio $drawn ratio_exact $ratio \
+        capacitors [dict create unit_f $unit trim_f $trim c1 $c1 c2 $c2 c2_trim $c2_trim \
+            trim [lmap bit [lrange {1 2 4 8 16 32} 0 [expr {[dict get $caps bits] - 1}]] {set bit}] \
+            code $code step_pct [expr {100.0 * $trim / ($c1 * $unit)}] output $volts_typical] \
+        bias [dict merge $bias [dict create core $core_amps ohms [expr {$segments * $segment_ohms}] \
+            pair [expr {$mirror * $core_amps}]]] \
+        corners $predictions]
+}
+
+# Write the solved sizing as a generated Tcl file
+proc lasvo::solve::write {path solved} {
+    set lines [list "# Solved sizing" "#" \
+        "# Generated by `lasvo solve` from design/targets.tcl and the fits in" \
+        "# build/fit; do not edit. Currents in A, resistance in ohm, capacitance in F." ""]
+    lappend lines "set vgs_pair \{"
+    dict for {key value} [dict get $solved vgs_pair] {
+        lappend lines "    $key [list $value]"
+    }
+    lappend lines "\}" "" "set ratio [format %.4g [dict get $solved ratio]]" ""
+    foreach name {capacitors bias} {
+        lappend lines "set $name \{"
+        dict for {key value} [dict get $solved $name] {
+            lappend lines "    $key [number $value]"
+        }
+        lappend lines "\}" ""
+    }
+    lappend lines "# Predictions at each corner: the ratio for zero TC, the pair current and" \
+        "# I_B at the corner's temperature (neither depends on the supply in the" \
+        "# bias law), Delta V_GS there and the trim code that it needs, and the" \
+        "# laws of n_w and R behind I_B, and the recharge margin of C1" "set corners \{"
+    dict for {name prediction} [dict get $solved corners] {
+        lappend lines "    $name \{"
+        dict for {key value} $prediction {
+            if {$key eq "law"} {
+                lappend lines "        law \{[join [lmap item $value {number $item}] { }]\}"
+            } else {
+                lappend lines "        $key [number $value]"
+            }
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
+    set partial $path.part
+    set channel [open $partial w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $partial $path
+}
+
+# Format a number to six figures, and leave anything else
+proc lasvo::solve::number {value} {
+    if {[string is integer -strict $value]} {
+        return $value
+    }
+    if {[string is double -strict $value]} {
+        return [format %.6g $value]
+    }
+    return [list $value]
+}
+
+# Read a solved file in a safe interpreter
+proc lasvo::solve::load {path} {
+    if {![file readable $path]} {
+        error "solved file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sandbox [interp create -safe]
+    try {
+        if {[catch {$sandbox eval $text} message]} {
+            error "solved file $path is garbled: $message"
+        }
+        set result {}
+        foreach name {vgs_pair ratio capacitors bias corners} {
+            if {![$sandbox eval [list info exists $name]]} {
+                error "solved file $path sets no '$name'"
+            }
+            dict set result $name [$sandbox eval [list set $name]]
+        }
+    } finally {
+        interp delete $sandbox
+    }
+    return $result
+}
+
+# Solve from the fit files and write the solved file
+#
+# When the drawn MTN finger differs from the characterised one, the devices
+# are characterised and fitted again at the drawn width, up to rounds times.
+proc lasvo::solve::run {targets_path corners settings char_folder fit_folder output jobs {rounds 4}} {
+    set targets [targets $targets_path]
+    if {[dict get [lindex $corners 0] name] ne "tt"} {
+        error "the first corner must be tt"
+    }
+    for {set round 1} {1} {incr round} {
+        set fits {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set path [file join $fit_folder $name.tcl]
+            if {![file exists $path]} {
+                error "$path is missing; run lasvo fit first"
+            }
+            dict set fits $name [lasvo::fit::load $path]
+        }
+        if {![catch {solve $targets $fits $corners} solved options]} {
+            break
+        }
+        lassign [dict get $options -errorcode] group kind width
+        if {$group ne "LASVO" || $kind ne "WIDTH"} {
+            return -options $options $solved
+        }
+        if {$round >= $rounds} {
+            error "MTN's width did not settle in $rounds rounds: $solved"
+        }
+        puts "solve: $solved, round [expr {$round + 1}]"
+        dict set settings devices mtn w $width
+        lasvo::characterise::run $corners $settings $char_folder $jobs
+        lasvo::fit::run $corners $settings $char_folder $fit_folder
+    }
+    write $output $solved
+
+    # Summary
+    set caps [dict get $solved capacitors]
+    set bias [dict get $solved bias]
+    puts [format "solve: S_TN/S_TK %.2f drawn (%.2f exact), MTN %d fingers of %s/%s um" \
+        [dict get $solved ratio] [dict get $solved ratio_exact] \
+        [dict get $solved vgs_pair mtn nf] [dict get $solved vgs_pair mtn w] [dict get $solved vgs_pair mtn l]]
+    puts [format "solve: C1 %d units, C2 %d units and %d trim units, trim step %.3f %% of C1, %.4f V at code %d" \
+        [dict get $caps c1] [dict get $caps c2] [dict get $caps c2_trim] [dict get $caps step_pct] \
+        [dict get $caps output] [dict get $caps code]]
+    puts [format "solve: K %d, R %.3f MOhm in %d segments, core %.2f nA, mirror %d, pair %.1f nA" \
+        [dict get $bias k] [expr {[dict get $bias ohms] / 1e6}] [dict get $bias segments] \
+        [expr {[dict get $bias core] * 1e9}] [dict get $bias mirror] [expr {[dict get $bias pair] * 1e9}]]
+    dict for {name prediction} [dict get $solved corners] {
+        puts [format "solve: %-8s ratio for zero TC %.2f, I_pair %.1f nA at %s C, Delta V_GS %.1f mV, code %s" \
+            $name [dict get $prediction ratio] [expr {[dict get $prediction pair] * 1e9}] \
+            [dict get $prediction temp] [expr {[dict get $prediction dvgs] * 1e3}] [dict get $prediction code]]
+    }
+    puts "solve: wrote $output"
+    return $solved
+}

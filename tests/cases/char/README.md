@@ -1,9 +1,12 @@
 # Characterisation cases
 
-`tt/` holds ngspice output of `bin/lasvo characterise --corners tt`, run at
-commit 1c54689 with the settings of `design/char.tcl` of that commit. The
-MTK and MTN files keep the sweeps at -40, 20 and 125 C only, filtered with
+`tt/` holds ngspice output of `bin/lasvo characterise`, with MTN's fingers
+at 2.22 um, as `bin/lasvo solve` left them on 2026-12-25. The MTK and MTN
+files keep the sweeps at -40, 5, 20, 80 and 125 C between 0.1 and 2000 nA
+per um of a 2 um width, filtered with
 
-    awk -F, 'NR==1 || $1==-40 || $1==20 || $1==125' build/char/tt/mtn.csv
+    awk -F, -v w=2 'NR==1 || (($1==-40 || $1==5 || $1==20 || $1==80 || $1==125) \
+        && $3/w >= 1e-10 && $3/w <= 2e-6)' build/char/tt/mtn.csv
 
-and `resistor.csv` is copied whole. The fit tests read them as they are.
+and `resistor.csv` and `capacitors.csv` are copied whole. The fit tests
+read them as they are.
