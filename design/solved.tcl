@@ -5,12 +5,12 @@
 
 set vgs_pair {
     mtk {w 2.0 l 20.0 nf 2}
-    mtn {w 2.21 l 4.0 nf 12}
+    mtn {w 2.215 l 4.0 nf 12}
     groups 2
     dummies 1
 }
 
-set ratio 33.15
+set ratio 33.22
 
 set capacitors {
     unit_f 3.4445e-14
@@ -21,7 +21,7 @@ set capacitors {
     trim {1 2 4 8}
     code 8
     step_pct 1.0323
-    output 1.00228
+    output 1.00247
 }
 
 set bias {
@@ -41,56 +41,56 @@ set corners {
     tt {
         temp 27
         vdd 3.3
-        ratio 33.1755
+        ratio 33.1907
         pair 1.03486e-07
         ib 2.58716e-08
-        dvgs 0.436861
-        recharge 3.83856
-        code 7.76
+        dvgs 0.436942
+        recharge 3.83785
+        code 7.74
         law {nw0 2.12818 nw_t -0.325603 nw_t2 -0.813896 r0 737381 tc1 -1.45236e-07 tc2 -3.97256e-09}
     }
     ss_cold {
         temp -40
         vdd 2
-        ratio 36.5442
+        ratio 36.5634
         pair 7.08623e-08
         ib 1.77156e-08
-        dvgs 0.437879
-        recharge 2.62234
-        code 7.52
+        dvgs 0.43794
+        recharge 2.62198
+        code 7.5
         law {nw0 2.12784 nw_t -0.315424 nw_t2 -0.819408 r0 847982 tc1 -1.42807e-07 tc2 -3.82618e-09}
     }
     ff_hot {
         temp 125
         vdd 5
-        ratio 29.0014
+        ratio 29.0123
         pair 1.46717e-07
         ib 3.66792e-08
-        dvgs 0.436119
-        recharge 5.45134
-        code 7.94
+        dvgs 0.436232
+        recharge 5.44993
+        code 7.91
         law {nw0 2.12813 nw_t -0.328162 nw_t2 -0.822673 r0 626779 tc1 -1.48022e-07 tc2 -4.13873e-09}
     }
     sf_cold {
         temp -40
         vdd 2
-        ratio 28.8467
+        ratio 28.859
         pair 9.59723e-08
         ib 2.39931e-08
-        dvgs 0.421486
-        recharge 3.68971
-        code 11.58
+        dvgs 0.421559
+        recharge 3.68906
+        code 11.56
         law {nw0 2.12761 nw_t -0.326368 nw_t2 -0.818113 r0 626779 tc1 -1.48022e-07 tc2 -4.13873e-09}
     }
     fs_hot {
         temp 125
         vdd 5
-        ratio 36.6472
+        ratio 36.664
         pair 1.08627e-07
         ib 2.71566e-08
-        dvgs 0.447681
-        recharge 3.93184
-        code 5.23
+        dvgs 0.447779
+        recharge 3.93098
+        code 5.21
         law {nw0 2.12864 nw_t -0.324658 nw_t2 -0.807681 r0 847982 tc1 -1.42807e-07 tc2 -3.82618e-09}
     }
 }

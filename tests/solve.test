@@ -42,8 +42,8 @@ proc pair {nw celsius} {
 # The fitted parameters at 42 and 43 C, from tests/cases/solve/tt.tcl:
 #   MTK  42 C: V_TH 0.753703, n_w 2.016250, n_s 1.133011, I_spec 7.05960 nA/um
 #        43 C: V_TH 0.752295, n_w 2.014696, n_s 1.133416, I_spec 7.07257 nA/um
-#   MTN  42 C: V_TH 0.544852, n_w 1.481430, n_s 1.044349, I_spec 98.4186 nA/um
-#        43 C: V_TH 0.544171, n_w 1.481359, n_s 1.043111, I_spec 98.4313 nA/um
+#   MTN  42 C: V_TH 0.544863, n_w 1.481456, n_s 1.044367, I_spec 98.4108 nA/um
+#        43 C: V_TH 0.544182, n_w 1.481385, n_s 1.043129, I_spec 98.4234 nA/um
 #   bias n_w 2.109875 at 42 C and 2.108510 at 43 C
 # MTK is 4 um wide and MTN 0.8 um per unit of the ratio (S_TK = 4/20, L_N
 # = 4 um). The ratio is where Delta V_GS is equal at 42 and 43 C, found by
@@ -51,8 +51,8 @@ proc pair {nw celsius} {
 proc slope {ratio} {
     set k42 [model 0.7537029 2.0162499 1.1330110 7.0596019e-9 4.0 [pair 2.1098753 42] 42]
     set k43 [model 0.7522952 2.0146963 1.1334158 7.0725749e-9 4.0 [pair 2.1085104 43] 43]
-    set n42 [model 0.5448518 1.4814297 1.0443490 9.8418590e-8 [expr {0.8 * $ratio}] [pair 2.1098753 42] 42]
-    set n43 [model 0.5441711 1.4813586 1.0431109 9.8431280e-8 [expr {0.8 * $ratio}] [pair 2.1085104 43] 43]
+    set n42 [model 0.5448628 1.4814556 1.0443672 9.8410780e-8 [expr {0.8 * $ratio}] [pair 2.1098753 42] 42]
+    set n43 [model 0.5441821 1.4813845 1.0431286 9.8423440e-8 [expr {0.8 * $ratio}] [pair 2.1085104 43] 43]
     return [expr {($k43 - $n43) - ($k42 - $n42)}]
 }
 test solve-1.1 {the ratio at tt against the hand calculation} -body {
@@ -68,20 +68,20 @@ test solve-1.1 {the ratio at tt against the hand calculation} -body {
 # Hand calculation of C1/C2 at tt and 27 C
 #
 # At 27 C: MTK V_TH 0.774830, n_w 2.036077, n_s 1.128384, I_spec 6.88204 nA/um;
-# MTN V_TH 0.555320, n_w 1.482795, n_s 1.065956, I_spec 98.7872 nA/um; bias
-# n_w 2.12818. MTN is drawn as 12 fingers of 2.21 um. With C_u = 34.445 fF
+# MTN V_TH 0.555331, n_w 1.482821, n_s 1.065983, I_spec 98.7800 nA/um; bias
+# n_w 2.12818. MTN is drawn as 12 fingers of 2.215 um. With C_u = 34.445 fF
 # (2 fF/um2 x 4.15 um x 4.15 um) and C_t = 9.245 fF (2.15 um x 2.15 um), 26
 # units for C1, 12 units and one trim unit for C2 and code 8:
 #   V = (26 C_u + 8 C_t) / (12 C_u + C_t) x Delta V_GS = 2.2943 x Delta V_GS
 test solve-1.2 {C1/C2 and the output at code 8 against the hand calculation} -body {
     set amps [pair 2.12818 27]
     set delta [expr {[model 0.7748300 2.0360766 1.1283840 6.8820404e-9 4.0 $amps 27] \
-        - [model 0.5553204 1.4827951 1.0659564 9.8787183e-8 26.52 $amps 27]}]
+        - [model 0.5553308 1.4828211 1.0659830 9.8780003e-8 26.58 $amps 27]}]
     set volts [expr {(26 * 34.445 + 8 * 9.245) / (12 * 34.445 + 9.245) * $delta}]
     set caps [dict get $solved capacitors]
     list [dict get $caps c1] [dict get $caps c2] [dict get $caps c2_trim] [format %.4f $volts] \
         [expr {abs([dict get $caps output] - $volts) < 0.001}]
-} -result {26 12 1 1.0023 1}
+} -result {26 12 1 1.0025 1}
 test solve-1.3 {the trim step lies in 0.85 to 1.05 % of C1} -body {
     format %.3f [expr {100 * 9.245 / (26 * 34.445)}]
 } -result 1.032
@@ -135,7 +135,7 @@ test solve-3.3 {a three-bit trim cannot hold code 8} -body {
     set short $targets
     dict set short capacitors bits 3
     lasvo::solve::solve $short $fits $corners
-} -returnCodes error -match glob -result {the trim cannot reach 1.000 V at tt: it needs code 7.76, outside 0 to 7}
+} -returnCodes error -match glob -result {the trim cannot reach 1.000 V at tt: it needs code 7.74, outside 0 to 7}
 test solve-3.4 {MTN fingers below the model's width are refused} -body {
     set narrow $targets
     dict set narrow pair mtn nf 64
@@ -155,7 +155,7 @@ test solve-3.6 {MTN characterised at another width is refused} -body {
     dict set other tt mtn w 2.0
     catch {lasvo::solve::solve $targets $other $corners} message options
     list [lrange [dict get $options -errorcode] 0 1] $message
-} -result {{LASVO WIDTH} {MTN fingers of 2.210 um were characterised at 2.000 um; characterise them at the drawn width}}
+} -result {{LASVO WIDTH} {MTN fingers of 2.215 um were characterised at 2.000 um; characterise them at the drawn width}}
 test solve-3.7 {garbled targets} -body {
     set path [file join $scratch targets.tcl]
     set channel [open $path w]
