@@ -33,10 +33,14 @@ part of the tool will add the rest.
        100 nA, mirrored by about 4 from a 25 nA core. The solver refuses a
        sizing that breaks (C1 + C_p) ΔV_GS ≤ I_pair T_phase / 5 at the
        slowest corner.
-     - Not built yet. The solver tests will add a case just past the
-       recharge inequality. The signoff benches will add a transient at
-       ss_cold that prints the error of the C1 plate at the end of each
-       phase, which must stay under 0.2 mV.
+     - Built for the solver. ``lasvo solve`` refuses a sizing that breaks
+       the inequality at any corner, with all trim on (the solved C1 of
+       26 units leaves a margin of 2.62 at ss_cold). Tests ``solve-2.5``
+       and ``solve-2.6`` of ``tests/solve.test`` hold a charge 0.1 % past
+       and short of the allowance, and ``solve-3.1`` and ``solve-3.2`` a
+       whole sizing 1 % past and short of the ss_cold margin. The
+       transient at ss_cold that prints the C1 plate's error is not built
+       yet; it needs ``sc_vref``.
    * - 2
      - The sampler passes the amplifier's slew to the filter
      - With S6 closed for the whole of phase 2, the filter sees V1 ramp up
@@ -97,9 +101,12 @@ part of the tool will add the rest.
        zero slope at 42.5 C. The zerotc bench feeds the pair from the
        predicted I_B(T), places that ratio on the simulated curve and
        prints 999 where the curve has no zero slope.
-     - Not built yet. The zerotc row of signoff will run at every corner.
-       The solver tests will check the zero-slope finder on a parabola
-       worked by hand and on a curve with no zero slope.
+     - Built. The ``zerotc`` bench of signoff runs on the extracted
+       ``vgs_pair`` at every corner and holds row ``zero_tc_placement``
+       (5.0 to 9.6 C at commit 25f973a, see ``doc/sizing.md``). Tests
+       ``solve-5.1`` to ``solve-5.11`` of ``tests/solve.test`` check the
+       zero-slope finder on a parabola with its vertex worked by hand, on
+       curves with no zero slope (999) and on short or garbled sweeps.
    * - 6
      - The facts on the bias resistor were wrong
      - The body of ``res_xhigh_po`` is 2.0 kOhm per square of effective

@@ -18,21 +18,28 @@ Each corner runs in its own ngspice with one thread in
 
 Every device is one finger, diode-connected with its source and body on the
 rail, as MTK and MTN are in the reference. The gate is swept in steps of
-5 mV at each temperature from -40 to 125 C in steps of 15 C.
+5 mV at each temperature from -40 to 125 C in steps of 15 C. The MIM units
+of the capacitor array are measured at 27 C from their admittance at 1 kHz.
 
-| Device | Model | W/L (um) | Sweep (V) | Window (nA/um) |
-|---|---|---|---|---|
-| `mtk` | `nfet_g5v0d10v5` | 2 / 20 | 0 to 3.0 | 0.3 to 3 |
-| `mtn` | `nfet_01v8` | 2 / 4 | 0 to 1.8 | 0.3 to 3 |
-| `bias_n` | `nfet_g5v0d10v5` | 2 / 8 | 0 to 3.0 | 0.3 to 3 |
-| `bias_p` | `pfet_g5v0d10v5` | 2 / 20 | 0 to 3.0 (V_SG) | 0.02 to 0.2 |
-| resistor | `res_xhigh_po` | 0.35 / 100 | 0.1 V | |
+| Device | Model | W/L (um) | Sweep (V) | Window (nA/um) | Fit up to (nA/um) |
+|---|---|---|---|---|---|
+| `mtk` | `nfet_g5v0d10v5` | 2 / 20 | 0 to 3.0 | 0.3 to 3 | 500 |
+| `mtn` | `nfet_01v8` | from `design/solved.tcl` (2.215) / 4 | 0 to 1.8 | 0.3 to 3 | 500 |
+| `bias_n` | `nfet_g5v0d10v5` | 2 / 8 | 0 to 3.0 | 0.3 to 3 | 500 |
+| `bias_p` | `pfet_g5v0d10v5` | 2 / 20 | 0 to 3.0 (V_SG) | 0.02 to 0.2 | 1500 |
+| resistor | `res_xhigh_po` | 0.35 / 100 | 0.1 V | | |
+| `unit` | `cap_mim_m3_1` | 4 / 4 | | | |
+| `trim` | `cap_mim_m3_1` | 2 / 2 | | | |
 
 The bias lengths are those planned for the beta multiplier, an NMOS pair of
-8 um and a PMOS mirror of 20 um. The window is the subthreshold region, where
-the local slope of ln I_D against V_GS is flat within a few per cent at every
+8 um and a PMOS mirror of 20 um. MTN takes the finger width that the solver
+draws, because the models are binned in width (see
+[sizing.md](sizing.md)). The window is the subthreshold region, where the
+local slope of ln I_D against V_GS is flat within a few per cent at every
 temperature. Below it the junction leakage bends the curve, so the fit
-starts at its bottom.
+starts at its bottom. The NMOS fits stop at 500 nA/um, well above the
+operating points, so that the model spends its freedom where the zero-TC
+solution needs it.
 
 ## Model
 
@@ -52,23 +59,36 @@ steeper in V_GS than their body factor in strong inversion (n_s near 1.1).
 
 At each temperature V_TH, n_w and n_s are linear in V_GS for a given I_spec,
 so the fit solves them by least squares over the points from the bottom of
-the window to 1.5 uA/um, and searches I_spec by a scan and a golden-section
-search. The temperature laws, with T0 = 300.15 K (27 C), are
+the window to the fit's top, and searches I_spec by a scan and a
+golden-section search. `build/fit/CORNER.tcl` keeps these parameters for
+each temperature, and the solver takes them between the temperatures by
+cubic interpolation. The file also holds the temperature laws, with
+T0 = 300.15 K (27 C),
 
-    n_w = n0 + n_t (T/T0 - 1),   n_s = ns0 + ns_t (T/T0 - 1)
-    V_TH = V_TH0 + k_T (T/T0 - 1),   I_spec = I_spec0 (T/T0)^x
+    n_w = n0 + n_t (T/T0 - 1) + n_t2 (T/T0 - 1)^2,   n_s likewise
+    V_TH = V_TH0 + k_T (T/T0 - 1) + k_T2 (T/T0 - 1)^2
+    I_spec = I_spec0 exp(x ln(T/T0) + x2 ln(T/T0)^2)
 
-and the resistor follows R = R0 (1 + tc1 (T - 27) + tc2 (T - 27)^2).
-`build/fit/CORNER.tcl` holds the laws and each one's RMS residual over the
-temperatures, and `build/fit/report.md` the table below.
+with each law's RMS residual over the temperatures, and the resistor's
+R = R0 (1 + tc1 (T - 27) + tc2 (T - 27)^2). The bias law uses the law of
+n_w, which the zerotc bench writes out as the same expression.
+`build/fit/report.md` holds the table below.
 
-Two simpler laws were tried first, in scratch runs on the same sweeps at tt
-on 2026-12-25. With one slope
-factor taken from the window and the EKV interpolation above it, MTK's V_GS
-came out up to 53 mV off at 100 nA/um, because the single n cannot bend from
-the subthreshold slope to the square law. With the single n fitted freely
-over the whole range, the errors fell to 8 mV at 10 nA/um, but n then read
-1.6 for MTK against its subthreshold slope of 2.2, which the bias law needs.
+The laws carry a quadratic term because the linear laws, V_TH = V_TH0 +
+k_T (T/T0 - 1) and its like, left about 1 mV of error in the change of
+Delta V_GS over -40 to 125 C at the operating points. The zero-TC solution
+can afford about 0.2 mV there, which is also why the solver uses the
+interpolated parameters and not the laws.
+
+Three simpler forms were tried first, in scratch runs on the same sweeps at
+tt on 2026-12-25. With one slope factor taken from the window and the EKV
+interpolation above it, MTK's V_GS came out up to 53 mV off at 100 nA/um,
+because the single n cannot bend from the subthreshold slope to the square
+law. With the single n fitted freely over the whole range, the errors fell
+to 8 mV at 10 nA/um, but n then read 1.6 for MTK against its subthreshold
+slope of 2.2, which the bias law needs. The present model with linear laws,
+fitted up to 1.5 uA/um, put the zero slope of the pair at tt outside -40 to
+125 C in the zerotc bench (999), with a slope error of about 20 uV/K.
 
 ## Bounds
 
@@ -82,7 +102,7 @@ over the whole range, the errors fell to 8 mV at 10 nA/um, but n then read
 | n_w law residual | 0.03 | 0.03 x U_T x ln(10) is 1.8 mV at a tenth of I_spec |
 | I_spec law residual | 6 % | n_w U_T ln(1.06) is 3 mV for MTK |
 | R law residual | 0.5 % | |
-| V_GS of the laws against the sweep at 10, 100 and 1000 nA/um, -40 to 125 C | 5 mV (PMOS 15 mV) | see below |
+| V_GS of the model against the sweep at 10, 100 and 1000 nA/um, -40 to 125 C | 5 mV (PMOS 15 mV) | see below |
 
 5 mV of V_GS is 1.1 % of Delta V_GS, which the amplifier scales to 1.0 V,
 and so lies well inside the trim range. The bound covers the offset of the
@@ -94,33 +114,34 @@ under 1 % of the 2.0 V supply.
 ## Results
 
 This is the run of `bin/lasvo characterise` and `bin/lasvo fit` at commit
-ffd53fa on 2026-12-25, on this machine's 8 cores. Characterisation of the
-five corners took 1.4 s (3.2 s with `--jobs 2`) and the fit 8.0 s. The
-worst V_GS error is that of the temperature laws against the sweep at 10,
-100 and 1000 nA/um and every temperature.
+25f973a on 2026-12-25, on this machine's 8 cores. Characterisation of the
+five corners took 1.6 s (3.7 s with `--jobs 2`) and the fit 8.1 s. The
+worst V_GS error is that of the model, with the parameters of each
+temperature, against the sweep at 10, 100 and 1000 nA/um. The columns n_t
+and k_t are the laws' linear terms.
 
 | Corner | Device | n_w at 27 C | n_t | V_TH at 27 C (mV) | k_t (mV) | I_spec at 27 C (nA/um) | Worst RMS error (mV) | Worst V_GS error (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | mtk | 2.016 | -0.311 | 774.3 | -432.3 | 6.87 | 0.87 | -2.28 at 125 C, 1000 nA/um |
-| tt | mtn | 1.491 | -0.043 | 553.9 | -205.4 | 92.1 | 0.21 | -4.49 at -40 C, 1000 nA/um |
-| tt | bias_n | 2.096 | -0.356 | 773.7 | -425.5 | 16.4 | 0.49 | +1.09 at 125 C, 1000 nA/um |
-| tt | bias_p | 1.594 | -0.421 | 1198.8 | -335.9 | 1.22e+03 | 7.13 | +10.84 at 125 C, 100 nA/um |
-| ss_cold | mtk | 2.019 | -0.315 | 795.1 | -432.2 | 6.67 | 0.90 | -2.35 at 125 C, 1000 nA/um |
-| ss_cold | mtn | 1.492 | -0.043 | 570.2 | -205.2 | 89 | 0.21 | -4.49 at -40 C, 1000 nA/um |
-| ss_cold | bias_n | 2.096 | -0.347 | 795.9 | -425.5 | 15.9 | 0.48 | +1.00 at 125 C, 1000 nA/um |
-| ss_cold | bias_p | 1.596 | -0.423 | 1236.7 | -337.3 | 1.18e+03 | 6.96 | +10.79 at 125 C, 100 nA/um |
-| ff_hot | mtk | 2.016 | -0.327 | 753.4 | -432.4 | 7.05 | 0.86 | -2.06 at 125 C, 1000 nA/um |
-| ff_hot | mtn | 1.491 | -0.044 | 537.6 | -205.4 | 95.2 | 0.21 | -4.46 at -40 C, 1000 nA/um |
-| ff_hot | bias_n | 2.095 | -0.359 | 751.5 | -425.4 | 16.8 | 0.50 | +1.16 at 125 C, 1000 nA/um |
-| ff_hot | bias_p | 1.592 | -0.419 | 1160.9 | -334.6 | 1.27e+03 | 7.30 | +10.86 at 125 C, 100 nA/um |
-| sf_cold | mtk | 2.014 | -0.317 | 727.5 | -432.7 | 6.94 | 0.87 | -2.28 at 125 C, 1000 nA/um |
-| sf_cold | mtn | 1.491 | -0.044 | 524.4 | -205.2 | 92.5 | 0.21 | -4.49 at -40 C, 1000 nA/um |
-| sf_cold | bias_n | 2.095 | -0.356 | 723.9 | -425.6 | 16.5 | 0.49 | +1.12 at 125 C, 1000 nA/um |
-| sf_cold | bias_p | 1.597 | -0.418 | 1276.1 | -335.9 | 1.19e+03 | 6.96 | +10.72 at 125 C, 100 nA/um |
-| fs_hot | mtk | 2.021 | -0.326 | 821.0 | -431.9 | 6.79 | 0.88 | -2.11 at 125 C, 1000 nA/um |
-| fs_hot | mtn | 1.491 | -0.042 | 583.4 | -205.5 | 91.7 | 0.21 | -4.49 at -40 C, 1000 nA/um |
-| fs_hot | bias_n | 2.097 | -0.355 | 823.5 | -425.3 | 16.3 | 0.49 | +1.05 at 125 C, 1000 nA/um |
-| fs_hot | bias_p | 1.590 | -0.424 | 1121.4 | -336.3 | 1.27e+03 | 7.32 | +10.94 at 125 C, 100 nA/um |
+| tt | mtk | 2.033 | -0.333 | 774.9 | -422.9 | 6.9 | 0.31 | -4.04 at 125 C, 1000 nA/um |
+| tt | mtn | 1.484 | -0.060 | 555.4 | -218.0 | 98.4 | 0.19 | -1.18 at -40 C, 1000 nA/um |
+| tt | bias_n | 2.128 | -0.326 | 771.6 | -419.4 | 15.2 | 0.49 | +2.37 at -25 C, 1000 nA/um |
+| tt | bias_p | 1.579 | -0.478 | 1197.5 | -341.0 | 1.21e+03 | 7.13 | -12.11 at 125 C, 10 nA/um |
+| ss_cold | mtk | 2.035 | -0.337 | 795.8 | -422.8 | 6.72 | 0.31 | -4.14 at 125 C, 1000 nA/um |
+| ss_cold | mtn | 1.484 | -0.061 | 571.6 | -217.1 | 95.6 | 0.17 | -1.27 at -40 C, 1000 nA/um |
+| ss_cold | bias_n | 2.128 | -0.315 | 794.0 | -419.7 | 14.9 | 0.48 | +2.29 at 5 C, 1000 nA/um |
+| ss_cold | bias_p | 1.580 | -0.481 | 1235.3 | -342.6 | 1.17e+03 | 6.96 | -11.69 at 125 C, 10 nA/um |
+| ff_hot | mtk | 2.034 | -0.350 | 753.9 | -422.8 | 7.06 | 0.33 | -3.99 at 125 C, 1000 nA/um |
+| ff_hot | mtn | 1.483 | -0.061 | 539.1 | -218.5 | 101 | 0.18 | -1.21 at -40 C, 1000 nA/um |
+| ff_hot | bias_n | 2.128 | -0.328 | 749.3 | -419.5 | 15.5 | 0.49 | +2.36 at 20 C, 1000 nA/um |
+| ff_hot | bias_p | 1.577 | -0.475 | 1159.6 | -339.4 | 1.26e+03 | 7.30 | -12.54 at 125 C, 10 nA/um |
+| sf_cold | mtk | 2.033 | -0.344 | 728.0 | -422.9 | 6.93 | 0.33 | -4.03 at 125 C, 1000 nA/um |
+| sf_cold | mtn | 1.484 | -0.062 | 526.0 | -217.1 | 98.2 | 0.17 | -1.12 at -25 C, 1000 nA/um |
+| sf_cold | bias_n | 2.128 | -0.326 | 721.7 | -419.5 | 15.2 | 0.49 | +2.44 at -25 C, 1000 nA/um |
+| sf_cold | bias_p | 1.583 | -0.474 | 1274.8 | -341.0 | 1.17e+03 | 6.96 | -11.72 at 125 C, 10 nA/um |
+| fs_hot | mtk | 2.035 | -0.343 | 821.8 | -422.7 | 6.85 | 0.31 | -4.15 at 125 C, 1000 nA/um |
+| fs_hot | mtn | 1.484 | -0.060 | 584.7 | -217.9 | 98.4 | 0.18 | -1.20 at -40 C, 1000 nA/um |
+| fs_hot | bias_n | 2.129 | -0.325 | 821.5 | -419.4 | 15.1 | 0.48 | +2.31 at 5 C, 1000 nA/um |
+| fs_hot | bias_p | 1.575 | -0.481 | 1120.1 | -341.1 | 1.26e+03 | 7.32 | -12.54 at 125 C, 10 nA/um |
 
 | Corner | R at 27 C (kOhm) | tc1 (1/C) | tc2 (1/C2) | RMS error (%) |
 |---|---|---|---|---|
@@ -131,9 +152,9 @@ worst V_GS error is that of the temperature laws against the sweep at 10,
 | fs_hot | 847.98 | -1.43e-07 | -3.83e-09 | 2.4e-05 |
 
 The worst MTK and MTN errors lie at the ends of the range, in strong
-inversion. At the plan's operating points, 25 nA/um in MTK and 2.5 nA/um in
-MTN, the error of the laws stays within -0.8 to +0.9 mV at every temperature
-and corner. The PMOS fit is poorer: its n_s of about 25 and I_spec of
+inversion. At the solved operating points, 25.9 nA/um in MTK and 3.9 nA/um
+in MTN at tt and 27 C, the model's error stays within -0.21 to +0.30 mV at
+every characterised temperature and corner (a scratch check of this run). The PMOS fit is poorer: its n_s of about 25 and I_spec of
 1.2 uA/um have no physical meaning, and only its V_SG is used.
 
 ## Hand checks
@@ -143,12 +164,13 @@ ngspice output committed in `tests/cases/char/tt/`.
 
 | Figure | Hand calculation | Fit |
 |---|---|---|
-| n_w of MTN at tt and 20 C | 1.517, from 0.35 V at 0.68 nA and 0.41 V at 3.26 nA: 60 mV / (25.26 mV x ln 4.785) | 1.488 at 20 C, within 3 % |
-| V_TH of MTN at tt and 20 C | 0.35 V - 1.517 x 25.26 mV x ln(0.68 nA / (2 um x I_spec)) | within 10 mV |
+| n_w of MTN at tt and 20 C | 1.516, from 0.35 V at 0.763 nA and 0.41 V at 3.657 nA: 60 mV / (25.26 mV x ln 4.791) | 1.484 at 20 C, within 3 % |
+| V_TH of MTN at tt and 20 C | 0.35 V - 1.516 x 25.26 mV x ln(0.763 nA / (2.215 um x I_spec)) | within 10 mV |
 | R of `res_xhigh_po`, 0.35 by 100 um, at 27 C | body 2000 ohm/sq x 99.94 um / (0.294 - 0.0228) um = 737157 ohm, two heads of 111.85 ohm, 737381 ohm in all | 737381 ohm, within 0.05 % |
+| MIM units at tt | 2 fF/um2 x 4.15 um x 4.15 um = 34.445 fF, and 2.15 um x 2.15 um = 9.245 fF | 34.445 and 9.245 fF |
 
 The two-point n sits 2 % above the fitted n_w, because the window already
-feels moderate inversion, and the hand V_TH reads about 6 mV high for the
+feels moderate inversion, and the hand V_TH reads about 7 mV high for the
 same reason.
 
 ## The bias resistor in the kit's two libraries

@@ -19,21 +19,24 @@ bench can bias them as it needs.
 
 ## Sizes
 
-The starting sizes follow the plan's sizing facts at 100 nA in each device.
-The solver replaces them once it exists.
+The sizes come from the solver (see [sizing.md](sizing.md)), which sets
+MTN's finger width for a zero slope of the output at 42.5 C. They live in
+one Tcl dict, `vgs_pair` in the generated `design/solved.tcl`, from which
+`lasvo netlist` writes `netlist/vgs_pair.spice` and the generator draws the
+layout, each after checking the dict.
 
 | Device | Type | Finger W/L (um) | Fingers | S = W/L |
 |---|---|---|---|---|
 | MTK | `nfet_g5v0d10v5` | 2 / 20 | 2 | 0.2 |
-| MTN | `nfet_01v8` | 2 / 4 | 20 | 10 |
-| Dummy | `nfet_01v8` | 2 / 4 | 1 at each end | |
+| MTN | `nfet_01v8` | 2.215 / 4 | 12 | 6.645 |
+| Dummy | `nfet_01v8` | 2.215 / 4 | 1 at each end | |
 
-S_TN/S_TK is 50. Note that this ratio is far from zero TC under the
-bias that the reference will have. With 100 nA at 27 C following a PTAT law,
+S_TN/S_TK is 33.22. The starting sizes of `design/start_sizes.tcl` (MTN 20
+fingers of 2/4 um, a ratio of 50) remain for the tests and the review decks.
+That ratio was far from zero TC: with 100 nA at 27 C following a PTAT law,
 Delta V_GS at tt spans 447.3 to 459.3 mV from -40 to 125 C, a box TC of
-161 ppm/C, and the zero-slope ratio is about 29 (the second review's
-case R2, `tests/cases/review/pair_current_laws.sp`). The sizes live in one Tcl dict, `vgs_pair` in
-`design/start_sizes.tcl`, which the generator checks before it draws.
+161 ppm/C (the second review's case R2,
+`tests/cases/review/pair_current_laws.sp`).
 
 | Key | Meaning | Accepted |
 |---|---|---|
@@ -104,9 +107,12 @@ group's diffusion.
 
 | Stage | State |
 |---|---|
-| Schematic | `netlist/vgs_pair.spice`, written by hand |
+| Schematic | `netlist/vgs_pair.spice`, generated from `cells/vgs_pair.spice.in` and `design/solved.tcl` |
 | Layout | `layout/vgs_pair.tcl` |
 | DRC | clean in Magic and KLayout through signoff; thick oxide over each MTK group checked by `tests/layout.test` |
-| LVS | 24 devices and 7 ports match |
-| Extraction | 143.7 fF of wiring |
-| Simulation | not built yet: the zerotc bench comes with the solver |
+| LVS | 16 devices (10 after netgen merges parallel fingers) and 7 ports match |
+| Extraction | 107.9 fF of wiring |
+| Simulation | `zerotc` bench, zero slope within 5.0 to 9.6 C of 42.5 C at every corner (see [sizing.md](sizing.md)) |
+
+The LVS, extraction and simulation figures are from `signoff run
+signoff/sc_vref.toml` at commit 25f973a on 2026-12-25.
