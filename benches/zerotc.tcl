@@ -31,15 +31,13 @@ if {![dict exists $solved corners $corner]} {
 set prediction [dict get $solved corners $corner]
 set predicted [dict get $prediction ratio]
 set drawn [dict get $solved ratio]
-set bias [dict get $solved bias]
 
-# Pair current of the bias law at the corner, in temper
-dict with prediction law {}
-set celsius "(temper + 273.15)"
-set x "($celsius / 300.15 - 1)"
-set current [format {%s * (%s + %s * %s + %s * %s * %s) * 8.617333262e-5 * %s * %s / (%s * %s * (1 + %s * (temper - 27) + %s * (temper - 27) * (temper - 27)))} \
-    [dict get $bias mirror] $nw0 $nw_t $x $nw_t2 $x $x $celsius [expr {log([dict get $bias k])}] \
-    [dict get $bias segments] $r0 $tc1 $tc2]
+# Pair current of the bias law at the corner, a table in temper
+set table [dict get $prediction pair_law]
+if {[llength $table] < 4 || [llength $table] % 2} {
+    fail "design/solved.tcl holds no pair current table for corner $corner"
+}
+set current "pwl(temper, [join $table {, }])"
 
 # One pair for each ratio, MTN's current scaled by drawn / ratio
 set lines [list "* Zero-TC placement at $corner" \

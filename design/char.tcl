@@ -7,7 +7,10 @@
 # NMOS pair of 8 um and a PMOS mirror of 20 um, the longest in the models.
 # Every device is diode-connected with its source and body on the rail, as
 # MTK and MTN are in the reference, and swept in V_GS (V_SG for the PMOS)
-# from 0 V to its stop.
+# from 0 V to its stop. bias_nb is the bias NMOS with its source 0.1 V
+# above its body, because M2 of the beta multiplier sits on the resistor
+# with its body on VSS, and the thick NMOS raises V_GS by about 0.47 V for
+# each volt of V_SB.
 #
 # The window is the subthreshold region in nA per um of width, where the
 # local slope of ln I_D against V_GS is flat within a few per cent at every
@@ -26,8 +29,18 @@ set devices {
             window {0.3 3.0} top 500 residual 3.0 reproduce 5.0}
     bias_n {model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.0 l 8.0 stop 3.0
             window {0.3 3.0} top 500 residual 3.0 reproduce 5.0}
+    bias_nb {model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.0 l 8.0 stop 3.0 vsb 0.1
+            window {0.3 3.0} top 500 residual 3.0 reproduce 5.0}
     bias_p {model sky130_fd_pr__pfet_g5v0d10v5 type p w 2.0 l 20.0 stop 3.0
             window {0.02 0.2} top 1500 residual 10.0 reproduce 15.0}
+}
+
+# The bias devices again with the drain held vds from the source, for the
+# output conductance of M2 and of the PMOS mirror, whose drains sit far from
+# their gates at high supply
+set drains {
+    bias_n {vds 2.5}
+    bias_p {vds 2.5}
 }
 
 # Gate sweep step, in V

@@ -44,9 +44,18 @@ set capacitors {
 #
 # The core runs at about 25 nA, set by K and a whole number of resistor
 # segments. K is at least 4, so that a millivolt of offset in the pair moves
-# the current by little against n U_T ln K. The mirror multiplies the core
-# current by a whole number to about the pair current.
+# the current by little against U_T ln K. M1 gets enough fingers to stay at
+# or below a fifth of its specific current. The mirror multiplies the core
+# current by a whole number to about the pair current, and the amplifier's
+# output to about 150 nA. The start-up couples X to VDD through a MIM
+# capacitor, so that the injector pulls the PMOS gates down while the bias
+# is off, and the sense device, a copy of M1, discharges X once it runs.
 set bias {
     core 25e-9
     k {4 8}
+    inversion 0.2
+    amplifier 150e-9
+    resistor {w 0.35 l 100.0}
+    startup {cap {w 10.0 l 10.0} sense {nf 2} inject {w 0.42 l 0.5}}
+    dummies 1
 }

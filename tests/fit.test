@@ -21,27 +21,27 @@ proc scratch_file {name text} {
     return $path
 }
 
-# Hand calculations from the raw sweep of MTN (fingers of 2.215/4 um) at tt
+# Hand calculations from the raw sweep of MTN (fingers of 2.145/4 um) at tt
 # and 20 C
 #
 # Two points in the subthreshold window (0.34 and 1.65 nA/um):
-#   V1 = 0.35 V, I1 = 0.763377 nA;  V2 = 0.41 V, I2 = 3.65727 nA
+#   V1 = 0.35 V, I1 = 0.736734 nA;  V2 = 0.41 V, I2 = 3.52834 nA
 #   U_T = 8.617333e-5 x 293.15 = 25.2619 mV
-#   n = (V2 - V1) / (U_T ln(I2 / I1)) = 60 mV / (25.2619 mV x 1.56673) = 1.516
+#   n = (V2 - V1) / (U_T ln(I2 / I1)) = 60 mV / (25.2619 mV x 1.56637) = 1.516
 # The model's weak-inversion line gives V_TH from one point and the fitted
 # specific current I_spec (A per um) at 20 C:
-#   V_TH = V1 - n U_T ln(I1 / (2.215 um x I_spec))
+#   V_TH = V1 - n U_T ln(I1 / (2.145 um x I_spec))
 # which reads about 7 mV high, because the two-point n lies 2 % above the
 # model's weak-inversion n_w and the model's moderate-inversion term is left
 # out. Both checks catch a factor of 2.
-set at20 [lasvo::fit::temperature [dict get $mtn 20] 2.215 20 {0.3 3.0} 500]
+set at20 [lasvo::fit::temperature [dict get $mtn 20] 2.145 20 {0.3 3.0} 500]
 test fit-1.1 {n at 20 C against two points of the raw sweep} -body {
-    set hand [expr {0.06 / (8.617333e-5 * 293.15 * log(3.65726586e-9 / 7.63376614e-10))}]
+    set hand [expr {0.06 / (8.617333e-5 * 293.15 * log(3.52833893e-9 / 7.36734474e-10))}]
     list [format %.3f $hand] [expr {abs([dict get $at20 nw] / $hand - 1.0) < 0.03}]
 } -result {1.516 1}
 test fit-1.2 {V_TH at 20 C against the weak-inversion line} -body {
     set thermal [expr {8.617333e-5 * 293.15}]
-    set hand [expr {0.35 - 1.516 * $thermal * log(7.63376614e-10 / (2.215 * [dict get $at20 ispec]))}]
+    set hand [expr {0.35 - 1.516 * $thermal * log(7.36734474e-10 / (2.145 * [dict get $at20 ispec]))}]
     expr {abs([dict get $at20 vth] - $hand) < 0.010}
 } -result 1
 
@@ -103,7 +103,8 @@ test fit-2.1 {a sweep made from the model gives its parameters back} -body {
 # Each bound, just past and just short of the figure reached
 set settings [lasvo::characterise::settings design/char.tcl]
 dict set settings devices [dict create mtn [dict get $settings devices mtn]]
-dict set settings devices mtn w 2.215
+dict set settings devices mtn w 2.145
+dict set settings drains {}
 set reached [lasvo::fit::corner $cases $settings]
 set figures [list \
     {devices mtn residual} [expr {1000 * [dict get $reached mtn errors residual]}] \
@@ -142,8 +143,8 @@ proc shifted_worst {celsius} {
         }
         set points
     }]
-    set fitted [lasvo::fit::device $::mtn 2.215 {0.3 3.0} 500]
-    lindex [lasvo::fit::reproduce $fitted $shifted 2.215 {10 100}] 1
+    set fitted [lasvo::fit::device $::mtn 2.145 {0.3 3.0} 500]
+    lindex [lasvo::fit::reproduce $fitted $shifted 2.145 {10 100}] 1
 }
 test fit-4.3 {the worst V_GS error is found at the hot end} -body {
     shifted_worst 125

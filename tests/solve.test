@@ -30,29 +30,22 @@ proc model {vth nw ns ispec width amps celsius} {
     return [expr {$vth + $thermal * ($ns * $f + ($nw - $ns) * $g)}]
 }
 
-# Pair current of the bias law: mirror 4, K 4, four segments of 737381 ohm
-proc pair {nw celsius} {
-    set x [expr {$celsius - 27.0}]
-    set ohms [expr {737381 * (1 - 1.45236e-7 * $x - 3.97256e-9 * $x * $x)}]
-    return [expr {4 * $nw * 8.617333262e-5 * ($celsius + 273.15) * log(4) / (4 * $ohms)}]
-}
-
 # Hand calculation of the ratio at tt
 #
 # The fitted parameters at 42 and 43 C, from tests/cases/solve/tt.tcl:
 #   MTK  42 C: V_TH 0.753703, n_w 2.016250, n_s 1.133011, I_spec 7.05960 nA/um
 #        43 C: V_TH 0.752295, n_w 2.014696, n_s 1.133416, I_spec 7.07257 nA/um
-#   MTN  42 C: V_TH 0.544863, n_w 1.481456, n_s 1.044367, I_spec 98.4108 nA/um
-#        43 C: V_TH 0.544182, n_w 1.481385, n_s 1.043129, I_spec 98.4234 nA/um
-#   bias n_w 2.109875 at 42 C and 2.108510 at 43 C
+#   MTN  42 C: V_TH 0.545031, n_w 1.481834, n_s 1.044682, I_spec 98.3191 nA/um
+#        43 C: V_TH 0.544351, n_w 1.481762, n_s 1.043440, I_spec 98.3325 nA/um
+# and the solver's pair current, 112.829 nA at 42 C and 113.110 nA at 43 C.
 # MTK is 4 um wide and MTN 0.8 um per unit of the ratio (S_TK = 4/20, L_N
 # = 4 um). The ratio is where Delta V_GS is equal at 42 and 43 C, found by
 # bisection.
 proc slope {ratio} {
-    set k42 [model 0.7537029 2.0162499 1.1330110 7.0596019e-9 4.0 [pair 2.1098753 42] 42]
-    set k43 [model 0.7522952 2.0146963 1.1334158 7.0725749e-9 4.0 [pair 2.1085104 43] 43]
-    set n42 [model 0.5448628 1.4814556 1.0443672 9.8410780e-8 [expr {0.8 * $ratio}] [pair 2.1098753 42] 42]
-    set n43 [model 0.5441821 1.4813845 1.0431286 9.8423440e-8 [expr {0.8 * $ratio}] [pair 2.1085104 43] 43]
+    set k42 [model 0.7537029 2.0162501 1.1330108 7.0595997e-9 4.0 112.8290e-9 42]
+    set k43 [model 0.7522952 2.0146964 1.1334156 7.0725725e-9 4.0 113.1098e-9 43]
+    set n42 [model 0.5450306 1.4818338 1.0446823 9.8319144e-8 [expr {0.8 * $ratio}] 112.8290e-9 42]
+    set n43 [model 0.5443510 1.4817623 1.0434401 9.8332516e-8 [expr {0.8 * $ratio}] 113.1098e-9 43]
     return [expr {($k43 - $n43) - ($k42 - $n42)}]
 }
 test solve-1.1 {the ratio at tt against the hand calculation} -body {
@@ -63,28 +56,47 @@ test solve-1.1 {the ratio at tt against the hand calculation} -body {
         if {[slope $middle] < 0} {set low $middle} else {set high $middle}
     }
     list [format %.1f $low] [expr {abs([dict get $solved ratio_exact] / $low - 1.0) < 0.01}]
-} -result {33.2 1}
+} -result {32.1 1}
 
 # Hand calculation of C1/C2 at tt and 27 C
 #
-# At 27 C: MTK V_TH 0.774830, n_w 2.036077, n_s 1.128384, I_spec 6.88204 nA/um;
-# MTN V_TH 0.555331, n_w 1.482821, n_s 1.065983, I_spec 98.7800 nA/um; bias
-# n_w 2.12818. MTN is drawn as 12 fingers of 2.215 um. With C_u = 34.445 fF
-# (2 fF/um2 x 4.15 um x 4.15 um) and C_t = 9.245 fF (2.15 um x 2.15 um), 26
-# units for C1, 12 units and one trim unit for C2 and code 8:
+# At 27 C: MTK V_TH 0.774830, n_w 2.036076, n_s 1.128385, I_spec 6.88205 nA/um;
+# MTN V_TH 0.555334, n_w 1.483207, n_s 1.065418, I_spec 98.2950 nA/um; pair
+# current 108.526 nA. MTN is drawn as 12 fingers of 2.145 um. With
+# C_u = 34.445 fF (2 fF/um2 x 4.15 um x 4.15 um) and C_t = 9.245 fF
+# (2.15 um x 2.15 um), 26 units for C1, 12 units and one trim unit for C2
+# and code 8:
 #   V = (26 C_u + 8 C_t) / (12 C_u + C_t) x Delta V_GS = 2.2943 x Delta V_GS
 test solve-1.2 {C1/C2 and the output at code 8 against the hand calculation} -body {
-    set amps [pair 2.12818 27]
-    set delta [expr {[model 0.7748300 2.0360766 1.1283840 6.8820404e-9 4.0 $amps 27] \
-        - [model 0.5553308 1.4828211 1.0659830 9.8780003e-8 26.58 $amps 27]}]
+    set amps 108.5265e-9
+    set delta [expr {[model 0.7748300 2.0360758 1.1283848 6.8820518e-9 4.0 $amps 27] \
+        - [model 0.5553340 1.4832069 1.0654179 9.8295021e-8 25.74 $amps 27]}]
     set volts [expr {(26 * 34.445 + 8 * 9.245) / (12 * 34.445 + 9.245) * $delta}]
     set caps [dict get $solved capacitors]
     list [dict get $caps c1] [dict get $caps c2] [dict get $caps c2_trim] [format %.4f $volts] \
         [expr {abs([dict get $caps output] - $volts) < 0.001}]
-} -result {26 12 1 1.0025 1}
+} -result {26 12 1 1.0024 1}
 test solve-1.3 {the trim step lies in 0.85 to 1.05 % of C1} -body {
     format %.3f [expr {100 * 9.245 / (26 * 34.445)}]
 } -result 1.032
+
+# Hand calculation of I_B at tt and 27 C
+#
+# In weak inversion M2's source sits at V_R = I R, and with its body on VSS
+# that raises its V_GS by b V_R, so I = m U_T ln K / R with m = n_w / (1 + b).
+# From the fits at 27 C and M2's density of 0.647 nA/um: n_w 2.12877, and
+# V_GS 0.602417 V with the source on the body and 0.648919 V with it 0.1 V
+# above, so b = 0.465 and m = 1.453. With U_T = 25.865 mV, K = 4 and three
+# segments of 737381 ohm, I = 1.453 x 25.865 mV x 1.3863 / 2.2121 MOhm
+# = 23.55 nA. The solver adds moderate inversion and the drain voltages,
+# and lies within 15 % of this.
+test solve-1.5 {I_B at tt against the hand calculation of m k T ln K / (q R)} -body {
+    set b [expr {(0.648919 - 0.602417) / 0.1}]
+    set m [expr {2.12877 / (1.0 + $b)}]
+    set hand [expr {$m * 8.617333262e-5 * 300.15 * log(4) / (3 * 737381)}]
+    set core [lasvo::solve::core_current [dict get $fits tt] [dict get $solved bias] 27 3.3]
+    list [format %.2f [expr {$hand * 1e9}]] [expr {abs($core / $hand - 1.0) < 0.15}]
+} -result {23.55 1}
 
 # The committed solved file is what the solver writes from the committed fits
 test solve-1.4 {design/solved.tcl follows from tests/cases/solve} -body {
@@ -135,12 +147,12 @@ test solve-3.3 {a three-bit trim cannot hold code 8} -body {
     set short $targets
     dict set short capacitors bits 3
     lasvo::solve::solve $short $fits $corners
-} -returnCodes error -match glob -result {the trim cannot reach 1.000 V at tt: it needs code 7.74, outside 0 to 7}
+} -returnCodes error -match glob -result {the trim cannot reach 1.000 V at tt: it needs code 7.75, outside 0 to 7}
 test solve-3.4 {MTN fingers below the model's width are refused} -body {
     set narrow $targets
     dict set narrow pair mtn nf 64
     lasvo::solve::solve $narrow $fits $corners
-} -returnCodes error -match glob -result {MTN fingers of 0.41* um are outside the model's 0.42 to 10 um}
+} -returnCodes error -match glob -result {MTN fingers of 0.4* um are outside the model's 0.42 to 10 um}
 test solve-3.5 {a current density just above the fitted range is refused} -body {
     lasvo::solve::fitted_range mtk 500.1 0.3 500 "ff_hot and 125 C"
 } -returnCodes error -result {mtk carries 500.1 nA/um at ff_hot and 125 C, outside its fit from 0.3 to 500 nA/um}
@@ -155,7 +167,7 @@ test solve-3.6 {MTN characterised at another width is refused} -body {
     dict set other tt mtn w 2.0
     catch {lasvo::solve::solve $targets $other $corners} message options
     list [lrange [dict get $options -errorcode] 0 1] $message
-} -result {{LASVO WIDTH} {MTN fingers of 2.215 um were characterised at 2.000 um; characterise them at the drawn width}}
+} -result {{LASVO WIDTH} {MTN fingers of 2.140 um were characterised at 2.000 um; characterise them at the drawn width}}
 test solve-3.7 {garbled targets} -body {
     set path [file join $scratch targets.tcl]
     set channel [open $path w]

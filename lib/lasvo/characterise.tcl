@@ -26,7 +26,7 @@ proc lasvo::characterise::settings {path} {
             error "settings file $path is garbled: $message"
         }
         set result {}
-        foreach name {devices step temperatures resistor capacitors fit} {
+        foreach name {devices drains step temperatures resistor capacitors fit} {
             if {![$sandbox eval [list info exists $name]]} {
                 error "settings file $path sets no '$name'"
             }
@@ -59,8 +59,15 @@ proc lasvo::characterise::settings {path} {
         if {![regexp {^[a-z][a-z0-9_]*$} $device]} {
             error "$where: device name '$device' is not a lower-case word"
         }
-        if {[catch {dict size $entry}] || [lsort [dict keys $entry]] ne [lsort $device_keys]} {
-            error "$where: device $device must give exactly [join $device_keys {, }]"
+        set given [lsort [dict keys [dict remove $entry vsb]]]
+        if {[catch {dict size $entry}] || $given ne [lsort $device_keys]} {
+            error "$where: device $device must give exactly [join $device_keys {, }], and may give vsb"
+        }
+        if {[dict exists $entry vsb]} {
+            positive [dict get $entry vsb] "$where: device $device has vsb"
+            if {[dict get $entry type] ne "n"} {
+                error "$where: only an NMOS device can take vsb"
+            }
         }
         if {[dict get $entry type] ni {n p}} {
             error "$where: device $device has type '[dict get $entry type]' (expected n or p)"
@@ -78,6 +85,17 @@ proc lasvo::characterise::settings {path} {
         if {$low >= $high} {
             error "$where: device $device has window '$window', which does not rise"
         }
+    }
+
+    # Check the drain sweeps
+    dict for {device entry} [dict get $result drains] {
+        if {![dict exists $result devices $device]} {
+            error "$where: drain sweep of $device, which is not a device"
+        }
+        if {[catch {dict size $entry}] || [dict keys $entry] ne "vds"} {
+            error "$where: drain sweep of $device must give exactly vds"
+        }
+        positive [dict get $entry vds] "$where: drain sweep of $device has vds"
     }
 
     # Check the fit bounds
@@ -149,13 +167,36 @@ proc lasvo::characterise::deck {corner settings} {
 
     # Each device diode-connected, with a meter in its gate line
     dict for {device entry} [dict get $settings devices] {
+        # A device with vsb has its source that far above its body, and the
+        # sweep sets V_GS from the source
+        set source 0
+        if {[dict exists $entry vsb]} {
+            set source s_$device
+            lappend lines "VS_$device $source 0 [dict get $entry vsb]"
+        }
         dict with entry {
-            lappend lines "VG_$device g_$device 0 0"
+            lappend lines "VG_$device g_$device $source 0"
             lappend lines "VM_$device g_$device x_$device 0"
             if {$type eq "n"} {
-                lappend lines "X_$device x_$device x_$device 0 0 $model w=$w l=$l"
+                lappend lines "X_$device x_$device x_$device $source 0 $model w=$w l=$l"
             } else {
                 lappend lines "X_$device 0 0 x_$device x_$device $model w=$w l=$l"
+            }
+        }
+    }
+    # The same devices with the drain held vds from the source
+    dict for {device entry} [dict get $settings drains] {
+        set name ${device}_drain
+        set vds [dict get $entry vds]
+        dict with settings devices $device {
+            lappend lines "VG_$name g_$name 0 0" "VM_$name g_$name x_$name 0"
+            if {$type eq "n"} {
+                lappend lines "VD_$name d_$name 0 $vds" \
+                    "X_$name d_$name x_$name 0 0 $model w=$w l=$l"
+            } else {
+                # Hold the drain vds below the swept source
+                lappend lines "E_$name e_$name 0 x_$name 0 1" "VD_$name e_$name d_$name $vds" \
+                    "X_$name d_$name 0 x_$name x_$name $model w=$w l=$l"
             }
         }
     }
@@ -177,6 +218,12 @@ proc lasvo::characterise::deck {corner settings} {
         dict for {device entry} [dict get $settings devices] {
             lappend lines "dc VG_$device 0 [dict get $entry stop] [dict get $settings step]" \
                 "wrdata ${device}_$index i(VM_$device)"
+        }
+        foreach device [dict keys [dict get $settings drains]] {
+            set name ${device}_drain
+            set meter [expr {[dict get $settings devices $device type] eq "n" ? "VD_$name" : "VM_$name"}]
+            lappend lines "dc VG_$name 0 [dict get $settings devices $device stop] [dict get $settings step]" \
+                "wrdata ${name}_$index i($meter)"
         }
         lappend lines "op" \
             "let r_ohm = [dict get $settings resistor volts] / -i(VR)" \
@@ -253,17 +300,21 @@ proc lasvo::characterise::run {corners settings output jobs} {
     foreach corner $corners values $results {
         set name [dict get $corner name]
         set run [file join $output $name run]
-        dict for {device entry} [dict get $settings devices] {
-            set rows [points $settings $device]
+        set sweeps [dict keys [dict get $settings devices]]
+        foreach device [dict keys [dict get $settings drains]] {
+            lappend sweeps ${device}_drain
+        }
+        foreach sweep $sweeps {
+            set rows [points $settings [regsub {_drain$} $sweep ""]]
             set csv [list "temp_c,vgs_v,id_a"]
             set index 0
             foreach temperature [dict get $settings temperatures] {
-                foreach {volts amps} [read_sweep [file join $run ${device}_$index] $rows] {
+                foreach {volts amps} [read_sweep [file join $run ${sweep}_$index] $rows] {
                     lappend csv "$temperature,$volts,$amps"
                 }
                 incr index
             }
-            write_file [file join $output $name $device.csv] [join $csv \n]\n
+            write_file [file join $output $name $sweep.csv] [join $csv \n]\n
         }
         set csv [list "temp_c,r_ohm"]
         set index 0

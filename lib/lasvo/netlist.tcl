@@ -35,8 +35,8 @@ proc lasvo::netlist::fill {text values where} {
             }
         }
         for {set index 1} {$index <= $count} {incr index} {
-            set filled [string map [list @i@ $index] $line]
-            foreach key [regexp -all -inline {@[A-Za-z_.]+@} $filled] {
+            set filled [string map [list @i@ $index @i+1@ [expr {$index + 1}]] $line]
+            foreach key [regexp -all -inline {@[A-Za-z_.]+[0-9A-Za-z_.]*@} $filled] {
                 set name [string trim $key @]
                 if {![dict exists $values $name]} {
                     error "$where:$number: unknown value $key"
@@ -52,17 +52,42 @@ proc lasvo::netlist::fill {text values where} {
     return [join $lines \n]
 }
 
+# Values of a beta_bias dict, each path joined with dots
+proc lasvo::netlist::bias_values {sizes} {
+    set values {}
+    flatten $sizes "" values
+    set segments [dict get $sizes resistor segments]
+    dict set values resistor.inner [expr {$segments - 2}]
+    dict set values resistor.before [expr {$segments - 1}]
+    return $values
+}
+
+proc lasvo::netlist::flatten {entry prefix name} {
+    upvar 1 $name values
+    dict for {key value} $entry {
+        if {[llength $value] > 1 && [llength $value] % 2 == 0 && ![catch {dict size $value}]} {
+            flatten $value $prefix$key. values
+        } else {
+            dict set values $prefix$key $value
+        }
+    }
+}
+
 # Write netlist/CELL.spice from cells/CELL.spice.in and a sizes file
 proc lasvo::netlist::write {root cell sizes_path} {
     set template [file join $root cells $cell.spice.in]
     if {![file exists $template]} {
         error "no template cells/$cell.spice.in"
     }
-    set sizes [lasvo::sizes::load $sizes_path $cell]
+    if {$cell eq "beta_bias"} {
+        set values [bias_values [lasvo::sizes::load_bias $sizes_path]]
+    } else {
+        set values [values [lasvo::sizes::load $sizes_path $cell]]
+    }
     set channel [open $template r]
     set text [read $channel]
     close $channel
-    set filled [fill $text [values $sizes] cells/$cell.spice.in]
+    set filled [fill $text $values cells/$cell.spice.in]
 
     # Mark the output as generated under its title
     set lines [split $filled \n]

@@ -126,3 +126,54 @@ proc lasvo::sizes::length {entry key range where} {
 proc lasvo::sizes::integer {entry key range where} {
     return [expr {[field $entry $key integer $range $where]}]
 }
+
+# Read the beta_bias dict of a solved file and check it
+proc lasvo::sizes::load_bias {path} {
+    if {![file readable $path]} {
+        error "sizes file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sandbox [interp create -safe]
+    try {
+        if {[catch {$sandbox eval $text} message]} {
+            error "sizes file $path is garbled: $message"
+        }
+        if {![$sandbox eval {info exists beta_bias}]} {
+            error "sizes file $path sets no 'beta_bias'"
+        }
+        set sizes [$sandbox eval {set beta_bias}]
+    } finally {
+        interp delete $sandbox
+    }
+    return [check_bias $sizes "$path (beta_bias)"]
+}
+
+# Check a beta_bias dict
+proc lasvo::sizes::check_bias {sizes where} {
+    set paths {
+        n.w length n.l length p.w length p.l length m1 count m2 count
+        outputs.ik count outputs.in count outputs.ia count
+        resistor.w length resistor.l length resistor.segments count
+        startup.cap.w length startup.cap.l length startup.sense.nf count
+        startup.inject.w length startup.inject.l length dummies count
+    }
+    foreach {path kind} $paths {
+        set keys [split $path .]
+        if {[catch {dict get $sizes {*}$keys} value]} {
+            error "$where: missing $path"
+        }
+        if {$kind eq "count"} {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "$where: $path is '$value', not a whole count of at least 1"
+            }
+        } elseif {![string is double -strict $value] || $value <= 0} {
+            error "$where: $path is '$value', not a positive length"
+        }
+    }
+    if {[dict get $sizes resistor segments] < 2} {
+        error "$where: the resistor needs at least 2 segments"
+    }
+    return $sizes
+}

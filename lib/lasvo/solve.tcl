@@ -16,6 +16,9 @@ namespace eval lasvo::solve {
     # Grid of drawn widths, in um
     variable grid 0.005
 
+    # Voltage of the MTK output's load, the gate of MTK, in V
+    variable load 0.9
+
     # Largest relative difference between MTN's drawn and characterised
     # finger width, since the models are binned in width
     variable tolerance 0.005
@@ -52,20 +55,130 @@ proc lasvo::solve::targets {path} {
     return $result
 }
 
-# Pair current at a temperature: mirror x n_w U_T ln K / R
+# Core current of the beta multiplier at a temperature and supply
 #
-# n_w is the bias NMOS's weak-inversion slope factor and R the resistor's
-# law, both from the corner's fits. n_w follows its quadratic law, which the
-# zerotc bench writes out as the same expression.
-proc lasvo::solve::pair_current {fits bias celsius} {
-    set nw [dict get [lasvo::fit::law [dict get $fits bias_n] $celsius] nw]
+# M1 (m1 fingers) is diode-connected and M2 (K times as many) carries R in
+# its source, with both bodies on VSS. Both gates sit at one voltage, so
+#
+#     V_GS1(I1 / W1) = I2 R(T) + V_GS2(I2 / (K W1), V_SB = I2 R(T), V_DS2)
+#
+# where V_GS2 is taken between the fits of the bias NMOS with its source on
+# its body and with the source raised by vsb, linearly in V_SB, and moved
+# for its drain voltage by the output conductance of the drain sweeps. M4
+# feeds M1 with M3's current (I2), corrected for their different drain
+# voltages. In weak inversion this gives I = m U_T ln K / R with
+# m = n_w / (1 + b), b the body-effect slope of V_GS. Returns the current in
+# M3 and R (I2); bisection in ln I.
+proc lasvo::solve::core_current {fits bias celsius {vdd 3.3}} {
+    set plain [dict get $fits bias_n]
+    set raised [dict get $fits bias_nb]
+    set vsb [dict get $raised vsb]
+    set ohms [resistance $fits $bias $celsius]
+    set width [expr {[dict get $bias m1] * [dict get $plain w]}]
+    set pwidth [dict get $fits bias_p w]
+    set k [dict get $bias k]
+    set low [expr {log(1e-12)}]
+    set high [expr {log(1e-5)}]
+    for {set iteration 0} {$iteration < 60} {incr iteration} {
+        set middle [expr {($low + $high) / 2.0}]
+        set amps [expr {exp($middle)}]
+        set volts [expr {$amps * $ohms}]
+
+        # M3 and M2
+        set source_gate [lasvo::fit::vgs [dict get $fits bias_p] [expr {$amps / $pwidth}] $celsius]
+        set density [expr {$amps / ($k * $width)}]
+        set second [body $plain $raised $vsb $density $volts $celsius]
+        set drain [expr {$vdd - $source_gate - $volts - $second}]
+        set density [expr {$density * exp(-[conductance $fits bias_n $density $celsius] * $drain)}]
+        set second [body $plain $raised $vsb $density $volts $celsius]
+
+        # M4 and M1
+        set first [lasvo::fit::vgs $plain [expr {$amps / $width}] $celsius]
+        set feed [expr {$amps * exp([conductance $fits bias_p [expr {$amps / $pwidth}] $celsius] \
+            * ($vdd - $first - $source_gate))}]
+        set first [lasvo::fit::vgs $plain [expr {$feed / $width}] $celsius]
+
+        if {$first - $volts - $second < 0} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {exp(($low + $high) / 2.0)}]
+}
+
+# V_GS of the bias NMOS at a density and a source-body voltage
+proc lasvo::solve::body {plain raised vsb density volts celsius} {
+    set base [lasvo::fit::vgs $plain $density $celsius]
+    return [expr {$base + ([lasvo::fit::vgs $raised $density $celsius] - $base) * $volts / $vsb}]
+}
+
+# Resistance of the bias resistor at a temperature
+proc lasvo::solve::resistance {fits bias celsius} {
     set resistor [dict get $fits resistor]
     set x [expr {$celsius - 27.0}]
-    set ohms [expr {[dict get $resistor r0] * (1.0 + [dict get $resistor tc1] * $x \
-        + [dict get $resistor tc2] * $x * $x)}]
-    set segments [dict get $bias segments]
-    return [expr {[dict get $bias mirror] * $nw * [lasvo::fit::thermal $celsius] \
-        * log([dict get $bias k]) / ($segments * $ohms)}]
+    return [expr {[dict get $bias segments] * [dict get $resistor r0] \
+        * (1.0 + [dict get $resistor tc1] * $x + [dict get $resistor tc2] * $x * $x)}]
+}
+
+# Output conductance g (1/V) of a device at a density (A/um) and temperature
+#
+# Linear between the table's temperatures and in ln density between its
+# densities, and held at the table's ends.
+proc lasvo::solve::conductance {fits device density celsius} {
+    set table [dict get $fits drains $device table]
+    set temperatures [lsort -real [dict keys $table]]
+    set celsius [expr {min(max($celsius, [lindex $temperatures 0]), [lindex $temperatures end])}]
+    set upper [lindex $temperatures end]
+    set lower [lindex $temperatures 0]
+    foreach t $temperatures {
+        if {$t <= $celsius} {set lower $t}
+    }
+    foreach t [lreverse $temperatures] {
+        if {$t >= $celsius} {set upper $t}
+    }
+    set values {}
+    foreach t [list $lower $upper] {
+        set row [dict get $table $t]
+        set nano [expr {min(max($density * 1e9, [lindex $row 0]), [lindex $row end-1])}]
+        set value [lindex $row 1]
+        set previous {}
+        foreach {d g} $row {
+            if {$previous ne "" && $nano >= [lindex $previous 0] && $nano <= $d} {
+                lassign $previous dp gp
+                set value [expr {$gp + ($g - $gp) * log($nano / $dp) / log(double($d) / $dp)}]
+            }
+            set previous [list $d $g]
+        }
+        lappend values $value
+    }
+    lassign $values g_lower g_upper
+    if {$upper == $lower} {
+        return $g_lower
+    }
+    return [expr {$g_lower + ($g_upper - $g_lower) * ($celsius - $lower) / double($upper - $lower)}]
+}
+
+# Current of one PMOS output finger into a load voltage
+proc lasvo::solve::output_current {fits bias celsius vdd load} {
+    set amps [core_current $fits $bias $celsius $vdd]
+    set pwidth [dict get $fits bias_p w]
+    set source_gate [lasvo::fit::vgs [dict get $fits bias_p] [expr {$amps / $pwidth}] $celsius]
+    return [expr {$amps * exp([conductance $fits bias_p [expr {$amps / $pwidth}] $celsius] \
+        * ($vdd - $load - $source_gate))}]
+}
+
+# Pair current at a temperature and supply: the mirror's MTK output, into
+# the load of MTK's gate
+proc lasvo::solve::pair_current {fits bias celsius {vdd 3.3}} {
+    variable load
+    return [expr {[dict get $bias mirror] * [output_current $fits $bias $celsius $vdd $load]}]
+}
+
+# m(T) of the bias law I_B = m k T ln K / (q R), from the core current
+proc lasvo::solve::slope_factor {fits bias celsius {vdd 3.3}} {
+    return [expr {[core_current $fits $bias $celsius $vdd] * [resistance $fits $bias $celsius] \
+        / ([lasvo::fit::thermal $celsius] * log([dict get $bias k]))}]
 }
 
 # Delta V_GS of the pair at a temperature, MTN's width given per um of MTK
@@ -76,12 +189,23 @@ proc lasvo::solve::dvgs {fits widths current celsius} {
 }
 
 # Slope of Delta V_GS in V/K at a temperature, with the pair current's law
-proc lasvo::solve::slope {fits widths bias celsius} {
+proc lasvo::solve::slope {fits widths bias celsius {vdd 3.3}} {
     variable delta
     set high [expr {$celsius + $delta}]
     set low [expr {$celsius - $delta}]
-    return [expr {([dvgs $fits $widths [pair_current $fits $bias $high] $high] \
-        - [dvgs $fits $widths [pair_current $fits $bias $low] $low]) / (2.0 * $delta)}]
+    return [expr {([dvgs $fits $widths [pair_current $fits $bias $high $vdd] $high] \
+        - [dvgs $fits $widths [pair_current $fits $bias $low $vdd] $low]) / (2.0 * $delta)}]
+}
+
+# Temperatures of the pair current's table, in C
+proc lasvo::solve::range_steps {} {
+    variable range
+    lassign $range low high
+    set steps {}
+    for {set celsius $low} {$celsius <= $high} {incr celsius 5} {
+        lappend steps $celsius
+    }
+    return $steps
 }
 
 # Total widths of MTK and MTN for a ratio S_TN/S_TK
@@ -97,18 +221,18 @@ proc lasvo::solve::widths {pair ratio} {
 #
 # The slope rises with the ratio, because a lower current density in MTN
 # makes its V_GS fall faster with temperature. Bisection in ln ratio.
-proc lasvo::solve::zero_tc_ratio {fits pair bias celsius} {
+proc lasvo::solve::zero_tc_ratio {fits pair bias celsius {vdd 3.3}} {
     variable ratio_range
     lassign $ratio_range low high
-    set slope_low [slope $fits [widths $pair $low] $bias $celsius]
-    set slope_high [slope $fits [widths $pair $high] $bias $celsius]
+    set slope_low [slope $fits [widths $pair $low] $bias $celsius $vdd]
+    set slope_high [slope $fits [widths $pair $high] $bias $celsius $vdd]
     if {$slope_low * $slope_high > 0} {
         error [format "no ratio from %g to %g gives a zero slope at %g C (slopes %.3g and %.3g uV/K)" \
             $low $high $celsius [expr {1e6 * $slope_low}] [expr {1e6 * $slope_high}]]
     }
     for {set iteration 0} {$iteration < 60} {incr iteration} {
         set middle [expr {sqrt($low * $high)}]
-        set value [slope $fits [widths $pair $middle] $bias $celsius]
+        set value [slope $fits [widths $pair $middle] $bias $celsius $vdd]
         if {($value > 0) == ($slope_high > 0)} {
             set high $middle
         } else {
@@ -145,12 +269,25 @@ proc lasvo::solve::fitted_range {device density low top where} {
     }
 }
 
-# Core current and segments for one K: {amps segments}
-proc lasvo::solve::core {fits k segment_ohms target} {
-    set nw [dict get [lasvo::fit::law [dict get $fits bias_n] 27.0] nw]
-    set volts [expr {$nw * [lasvo::fit::thermal 27.0] * log($k)}]
-    set segments [expr {max(1, round($volts / $target / $segment_ohms))}]
-    return [list [expr {$volts / ($segments * $segment_ohms)}] $segments]
+# M1 fingers, segments and core current for one K: {fingers segments amps}
+#
+# M1 gets the fewest fingers that hold it at or below the target inversion
+# level at tt and 27 C, and the segments the whole count whose current lies
+# nearest the target.
+proc lasvo::solve::core {fits k target inversion} {
+    set device [dict get $fits bias_n]
+    set ispec [dict get [lasvo::fit::at $device 27.0] ispec]
+    set fingers [expr {int(ceil($target / ($inversion * $ispec * [dict get $device w])))}]
+    set best {}
+    for {set segments 1} {$segments <= 40} {incr segments} {
+        set bias [dict create k $k m1 $fingers segments $segments mirror 1]
+        set amps [core_current $fits $bias 27.0]
+        set miss [expr {abs($amps / $target - 1.0)}]
+        if {$best eq "" || $miss < [lindex $best 0]} {
+            set best [list $miss $segments $amps]
+        }
+    }
+    return [list $fingers [lindex $best 1] [lindex $best 2]]
 }
 
 # Solve the sizing from the fits of every corner
@@ -178,11 +315,10 @@ proc lasvo::solve::solve {targets fits corners} {
     # Bias core: the K whose whole segments come closest to the target, and
     # the fewer segments where two come within 1 % of each other
     set target [dict get $targets bias core]
-    set segment_ohms [dict get $typical resistor r0]
     set options {}
     foreach k [dict get $targets bias k] {
-        lassign [core $typical $k $segment_ohms $target] amps segments
-        lappend options [list [expr {abs($amps / $target - 1.0)}] $k $segments $amps]
+        lassign [core $typical $k $target [dict get $targets bias inversion]] fingers segments amps
+        lappend options [list [expr {abs($amps / $target - 1.0)}] $k $segments $amps $fingers]
     }
     set options [lsort -real -index 0 $options]
     set best [lindex $options 0]
@@ -191,9 +327,10 @@ proc lasvo::solve::solve {targets fits corners} {
             set best $option
         }
     }
-    lassign $best miss k segments core_amps
+    lassign $best miss k segments core_amps m1
     set mirror [expr {max(1, round([dict get $pair current] / $core_amps))}]
-    set bias [dict create k $k segments $segments mirror $mirror]
+    set bias [dict create k $k m1 $m1 segments $segments mirror $mirror]
+    set segment_ohms [dict get $typical resistor r0]
 
     # Ratio at tt, drawn on the width grid
     set ratio [zero_tc_ratio $typical $pair $bias $zero_tc]
@@ -202,8 +339,12 @@ proc lasvo::solve::solve {targets fits corners} {
     if {$finger < 0.42 || $finger > 10.0} {
         error [format "MTN fingers of %.3f um are outside the model's 0.42 to 10 um" $finger]
     }
-    set mtn_width [expr {$finger * [dict get $pair mtn nf]}]
     set characterised [dict get $typical mtn w]
+    if {abs($finger / $characterised - 1.0) <= $tolerance} {
+        # Keep the characterised width, so that a fresh run draws the same
+        set finger $characterised
+    }
+    set mtn_width [expr {$finger * [dict get $pair mtn nf]}]
     if {abs($finger / $characterised - 1.0) > $tolerance} {
         return -code error -errorcode [list LASVO WIDTH $finger] [format \
             "MTN fingers of %.3f um were characterised at %.3f um; characterise them at the drawn width" \
@@ -249,7 +390,8 @@ proc lasvo::solve::solve {targets fits corners} {
         set name [dict get $corner name]
         set corner_fits [dict get $fits $name]
         set celsius [dict get $corner temp]
-        set current [pair_current $corner_fits $bias $celsius]
+        set vdd [dict get $corner vdd]
+        set current [pair_current $corner_fits $bias $celsius $vdd]
         set delta [dvgs $corner_fits $widths $current $celsius]
 
         # Trim code that lands nearest the output
@@ -263,7 +405,7 @@ proc lasvo::solve::solve {targets fits corners} {
 
         # Current densities inside each fit's range over the whole temperature range
         foreach celsius_edge $range {
-            set edge_current [pair_current $corner_fits $bias $celsius_edge]
+            set edge_current [pair_current $corner_fits $bias $celsius_edge $vdd]
             foreach {device width} [list mtk $mtk_width mtn $mtn_width] {
                 set density [expr {$edge_current / $width * 1e9}]
                 lassign [dict get $corner_fits $device window] low
@@ -273,16 +415,28 @@ proc lasvo::solve::solve {targets fits corners} {
         }
 
         dict set predictions $name [dict create \
-            temp $celsius vdd [dict get $corner vdd] \
-            ratio [zero_tc_ratio $corner_fits $pair $bias $zero_tc] \
+            temp $celsius vdd $vdd \
+            ratio [zero_tc_ratio $corner_fits $pair $bias $zero_tc $vdd] \
             pair $current ib [expr {$current / $mirror}] dvgs $delta \
             recharge [expr {$allowed / $charge}] \
             code [format %.2f $needed] \
-            law [list nw0 [dict get $corner_fits bias_n n0] nw_t [dict get $corner_fits bias_n n_t] \
-                nw_t2 [dict get $corner_fits bias_n n_t2] \
-                r0 [dict get $corner_fits resistor r0] tc1 [dict get $corner_fits resistor tc1] \
-                tc2 [dict get $corner_fits resistor tc2]]]
+            m [slope_factor $corner_fits $bias $celsius $vdd] \
+            pair_law [concat {*}[lmap step [range_steps] {
+                list $step [pair_current $corner_fits $bias $step $vdd]
+            }]]]
     }
+
+    # Beta multiplier sizes
+    set bias_targets [dict get $targets bias]
+    set cell [dict create \
+        n [dict create w [dict get $typical bias_n w] l [dict get $typical bias_n l]] \
+        p [dict create w [dict get $typical bias_p w] l [dict get $typical bias_p l]] \
+        m1 $m1 m2 [expr {$k * $m1}] \
+        outputs [dict create ik $mirror in $mirror \
+            ia [expr {max(1, round([dict get $bias_targets amplifier] / $core_amps))}]] \
+        resistor [dict merge [dict get $bias_targets resistor] [dict create segments $segments]] \
+        startup [dict get $bias_targets startup] \
+        dummies [dict get $bias_targets dummies]]
 
     return [dict create \
         vgs_pair [dict create mtk [dict get $pair mtk] \
@@ -294,6 +448,7 @@ proc lasvo::solve::solve {targets fits corners} {
             code $code step_pct [expr {100.0 * $trim / ($c1 * $unit)}] output $volts_typical] \
         bias [dict merge $bias [dict create core $core_amps ohms [expr {$segments * $segment_ohms}] \
             pair [expr {$mirror * $core_amps}]]] \
+        beta_bias $cell \
         corners $predictions]
 }
 
@@ -314,15 +469,26 @@ proc lasvo::solve::write {path solved} {
         }
         lappend lines "\}" ""
     }
+    lappend lines "# Beta multiplier: unit fingers, M1 and M2 fingers, PMOS fingers of each" \
+        "# output, the resistor's segments and the start-up devices" "set beta_bias \{"
+    dict for {key value} [dict get $solved beta_bias] {
+        lappend lines "    $key [list $value]"
+    }
+    lappend lines "\}" ""
     lappend lines "# Predictions at each corner: the ratio for zero TC, the pair current and" \
         "# I_B at the corner's temperature (neither depends on the supply in the" \
-        "# bias law), Delta V_GS there and the trim code that it needs, and the" \
-        "# laws of n_w and R behind I_B, and the recharge margin of C1" "set corners \{"
+        "# bias law), Delta V_GS there, the recharge margin of C1, the trim code" \
+        "# that it needs, m of the bias law there, and the pair current from -40 to" \
+        "# 125 C" "set corners \{"
     dict for {name prediction} [dict get $solved corners] {
         lappend lines "    $name \{"
         dict for {key value} $prediction {
-            if {$key eq "law"} {
-                lappend lines "        law \{[join [lmap item $value {number $item}] { }]\}"
+            if {$key eq "pair_law"} {
+                lappend lines "        pair_law \{"
+                foreach {celsius amps} $value {
+                    lappend lines "            $celsius [format %.6g $amps]"
+                }
+                lappend lines "        \}"
             } else {
                 lappend lines "        $key [number $value]"
             }
@@ -362,7 +528,7 @@ proc lasvo::solve::load {path} {
             error "solved file $path is garbled: $message"
         }
         set result {}
-        foreach name {vgs_pair ratio capacitors bias corners} {
+        foreach name {vgs_pair ratio capacitors bias beta_bias corners} {
             if {![$sandbox eval [list info exists $name]]} {
                 error "solved file $path sets no '$name'"
             }
@@ -429,4 +595,23 @@ proc lasvo::solve::run {targets_path corners settings char_folder fit_folder out
     }
     puts "solve: wrote $output"
     return $solved
+}
+
+# Value of a {celsius value ...} table at a temperature, linearly between
+# its rows
+proc lasvo::solve::table_at {table celsius} {
+    set previous {}
+    foreach {t value} $table {
+        if {$celsius == $t} {
+            return $value
+        }
+        if {$previous ne ""} {
+            lassign $previous t1 v1
+            if {$celsius > $t1 && $celsius < $t} {
+                return [expr {$v1 + ($value - $v1) * ($celsius - $t1) / double($t - $t1)}]
+            }
+        }
+        set previous [list $t $value]
+    }
+    error "$celsius C lies outside the table from [lindex $table 0] to [lindex $table end-1] C"
 }

@@ -1,7 +1,7 @@
 # Characterisation cases
 
 `tt/` holds ngspice output of `bin/lasvo characterise`, with MTN's fingers
-at 2.215 um, as `bin/lasvo solve` left them on 2026-12-25. The MTK and MTN
+at 2.145 um, as `bin/lasvo solve` left them on 2026-12-25. The MTK and MTN
 files keep the sweeps at -40, 5, 20, 80 and 125 C between 0.1 and 2000 nA
 per um of a 2 um width, filtered with
 
