@@ -4,7 +4,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
 TCLSH := tclsh
-CELLS := vgs_pair clock_gen
+CELLS := vgs_pair clock_gen beta_bias
 
 # Run a target and print its wall time, also when it fails. The time line
 # goes to stdout so that a log taken with a plain pipe keeps it.
@@ -23,9 +23,11 @@ fit:
 solve:
 	$(TCLSH) bin/lasvo solve
 
-# vgs_pair is generated from its template, clock_gen is written by hand
+# vgs_pair and beta_bias are generated from their templates, clock_gen is
+# written by hand
 netlist:
 	$(TCLSH) bin/lasvo netlist vgs_pair
+	$(TCLSH) bin/lasvo netlist beta_bias
 	@test -s netlist/clock_gen.spice || { echo "netlist: netlist/clock_gen.spice is missing" >&2; exit 1; }
 
 layout:

@@ -23,11 +23,11 @@ if {![file readable $log]} {
 set channel [open $log r]
 set text [read $channel]
 close $channel
-if {![regexp -line {^\s*ik_a\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $text -> amps]} {
+if {![regexp -line {^\s*ik_a\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)} $text -> amps]} {
     fail "run.log holds no ik_a"
 }
 
-# Predicted I_B at the run's temperature
+# Predicted I_B at the run's temperature and the corner's supply
 if {[catch {lasvo::solve::load [file join $root design solved.tcl]} solved]} {
     fail $solved
 }
@@ -41,6 +41,18 @@ if {[catch {lasvo::solve::table_at [dict get $solved corners $corner pair_law] $
     fail $pair
 }
 set predicted [expr {$pair / $mirror}]
+
+# Move the prediction to the run's supply, where it differs from the corner's
+if {[info exists env(SIGNOFF_VDD)]} {
+    set supply [dict get $solved corners $corner supply]
+    if {[catch {
+        set scale [expr {[lasvo::solve::table_at $supply $env(SIGNOFF_VDD)] \
+            / [lasvo::solve::table_at $supply [dict get $solved corners $corner vdd]]}]
+    } message]} {
+        fail $message
+    }
+    set predicted [expr {$predicted * $scale}]
+}
 
 # Compare
 set simulated [expr {$amps / $fingers}]

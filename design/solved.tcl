@@ -50,8 +50,9 @@ set beta_bias {
 # Predictions at each corner: the ratio for zero TC, the pair current and
 # I_B at the corner's temperature (neither depends on the supply in the
 # bias law), Delta V_GS there, the recharge margin of C1, the trim code
-# that it needs, m of the bias law there, and the pair current from -40 to
-# 125 C
+# that it needs, m of the bias law there, the pair current from -40 to
+# 125 C at the corner's supply, and at the corner's temperature from 2.0
+# to 5.0 V
 set corners {
     tt {
         temp 27
@@ -98,6 +99,13 @@ set corners {
             115 1.30298e-07
             120 1.31302e-07
             125 1.32285e-07
+        }
+        supply {
+            2.0 9.85859e-08
+            2.5 1.02361e-07
+            3.3 1.08526e-07
+            4.2 1.15652e-07
+            5.0 1.22157e-07
         }
     }
     ss_cold {
@@ -146,6 +154,13 @@ set corners {
             120 1.05257e-07
             125 1.06076e-07
         }
+        supply {
+            2.0 6.67079e-08
+            2.5 7.01044e-08
+            3.3 7.56818e-08
+            4.2 8.21701e-08
+            5.0 8.81309e-08
+        }
     }
     ff_hot {
         temp 125
@@ -192,6 +207,13 @@ set corners {
             115 1.68241e-07
             120 1.69412e-07
             125 1.70566e-07
+        }
+        supply {
+            2.0 1.44487e-07
+            2.5 1.48724e-07
+            3.3 1.55594e-07
+            4.2 1.63457e-07
+            5.0 1.70566e-07
         }
     }
     sf_cold {
@@ -240,6 +262,13 @@ set corners {
             120 1.42514e-07
             125 1.43633e-07
         }
+        supply {
+            2.0 9.03393e-08
+            2.5 9.45084e-08
+            3.3 1.01351e-07
+            4.2 1.09306e-07
+            5.0 1.16611e-07
+        }
     }
     fs_hot {
         temp 125
@@ -286,6 +315,13 @@ set corners {
             115 1.26234e-07
             120 1.27086e-07
             125 1.27929e-07
+        }
+        supply {
+            2.0 1.06778e-07
+            2.5 1.10192e-07
+            3.3 1.15746e-07
+            4.2 1.22131e-07
+            5.0 1.27929e-07
         }
     }
 }

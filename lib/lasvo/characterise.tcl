@@ -2,6 +2,7 @@
 package provide lasvo::characterise 0.1
 package require lasvo::spice
 package require lasvo::corners
+package require lasvo::sizes
 
 namespace eval lasvo::characterise {
     variable device_keys {model type w l stop window top residual reproduce}
@@ -14,27 +15,8 @@ proc lasvo::characterise::settings {path} {
     variable device_keys
     variable resistor_keys
     variable capacitor_keys
-    if {![file readable $path]} {
-        error "settings file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set sandbox [interp create -safe]
-    try {
-        if {[catch {$sandbox eval $text} message]} {
-            error "settings file $path is garbled: $message"
-        }
-        set result {}
-        foreach name {devices drains step temperatures resistor capacitors fit} {
-            if {![$sandbox eval [list info exists $name]]} {
-                error "settings file $path sets no '$name'"
-            }
-            dict set result $name [$sandbox eval [list set $name]]
-        }
-    } finally {
-        interp delete $sandbox
-    }
+    set result [lasvo::sizes::read_vars $path \
+        {devices drains step temperatures resistor capacitors fit} settings]
 
     # Take a finger width of `solved` from the solved sizing beside it
     set where "settings file $path"
@@ -266,15 +248,6 @@ proc lasvo::characterise::read_sweep {path rows} {
     return $result
 }
 
-# Write a file through a temporary name, so that a failure leaves the old one
-proc lasvo::characterise::write_file {path text} {
-    set partial $path.part
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $path
-}
-
 # Characterise every device at the given corners
 #
 # Runs one ngspice for each corner, at most jobs at once, and writes
@@ -314,7 +287,7 @@ proc lasvo::characterise::run {corners settings output jobs} {
                 }
                 incr index
             }
-            write_file [file join $output $name $sweep.csv] [join $csv \n]\n
+            lasvo::sizes::write_file [file join $output $name $sweep.csv] [join $csv \n]\n
         }
         set csv [list "temp_c,r_ohm"]
         set index 0
@@ -326,7 +299,7 @@ proc lasvo::characterise::run {corners settings output jobs} {
             lappend csv "$temperature,[dict get $values $key]"
             incr index
         }
-        write_file [file join $output $name resistor.csv] [join $csv \n]\n
+        lasvo::sizes::write_file [file join $output $name resistor.csv] [join $csv \n]\n
         set csv [list "name,w_um,l_um,c_f"]
         dict for {capacitor entry} [dict get $settings capacitors] {
             set key "c_f $capacitor"
@@ -335,7 +308,7 @@ proc lasvo::characterise::run {corners settings output jobs} {
             }
             lappend csv "$capacitor,[dict get $entry w],[dict get $entry l],[dict get $values $key]"
         }
-        write_file [file join $output $name capacitors.csv] [join $csv \n]\n
+        lasvo::sizes::write_file [file join $output $name capacitors.csv] [join $csv \n]\n
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     puts [format "characterise: %d corners in %.1f s, written to %s" $total $seconds $output]

@@ -1,5 +1,6 @@
 # Device and resistor fits
 package provide lasvo::fit 0.1
+package require lasvo::sizes
 
 namespace eval lasvo::fit {
     # Boltzmann constant over the electron charge, in V/K
@@ -651,11 +652,7 @@ proc lasvo::fit::write {path corner fits source} {
         lappend lines "    \}"
     }
     lappend lines "\}"
-    set partial $path.part
-    set channel [open $partial w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $partial $path
+    lasvo::sizes::write_file $path [join $lines \n]\n
 }
 
 proc lasvo::fit::format_dict {values} {
@@ -672,24 +669,7 @@ proc lasvo::fit::format_dict {values} {
 
 # Read a written fit file
 proc lasvo::fit::load {path} {
-    if {![file readable $path]} {
-        error "fit file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set sandbox [interp create -safe]
-    try {
-        if {[catch {$sandbox eval $text} message]} {
-            error "fit file $path is garbled: $message"
-        }
-        if {![$sandbox eval {info exists fit}]} {
-            error "fit file $path sets no 'fit'"
-        }
-        return [$sandbox eval {set fit}]
-    } finally {
-        interp delete $sandbox
-    }
+    return [dict get [lasvo::sizes::read_vars $path fit fit] fit]
 }
 
 # Fit every corner and write the fit files and the report

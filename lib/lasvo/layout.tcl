@@ -7,10 +7,12 @@ namespace eval lasvo::layout {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # Cells with a generator, and what each is drawn from: an entry of the
-    # sizes file, or the cell's own netlist in netlist/
+    # sizes file, the beta_bias dict of the sizes file, or the cell's own
+    # netlist in netlist/
     variable cells {
         vgs_pair {sizes vgs_pair}
         clock_gen {netlist clock_gen}
+        beta_bias {bias beta_bias}
     }
 }
 
@@ -45,6 +47,9 @@ proc lasvo::layout::build {cell sizes_file} {
     if {$source eq "sizes"} {
         lasvo::sizes::load $sizes_file $entry
         set reader [list lasvo::sizes::load [file normalize $sizes_file] $entry]
+    } elseif {$source eq "bias"} {
+        lasvo::sizes::load_bias $sizes_file
+        set reader [list lasvo::sizes::load_bias [file normalize $sizes_file]]
     } else {
         set default [file join $root design solved.tcl]
         if {[file normalize $sizes_file] ne [file normalize $default]} {

@@ -11,27 +11,48 @@ namespace eval lasvo::sizes {
     variable dummies_range {1 2}
 }
 
-# Read a sizes file in a safe interpreter and return the named dict
-proc lasvo::sizes::load {path name} {
+# Read variables of a Tcl file in a safe interpreter
+#
+# Returns a dict of each name and its value. kind names the file in the
+# errors (sizes, settings, targets).
+proc lasvo::sizes::read_vars {path names kind} {
     if {![file readable $path]} {
-        error "sizes file $path cannot be read"
+        error "$kind file $path cannot be read"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-
     set sandbox [interp create -safe]
     try {
         if {[catch {$sandbox eval $text} message]} {
-            error "sizes file $path is garbled: $message"
+            error "$kind file $path is garbled: $message"
         }
-        if {![$sandbox eval [list info exists $name]]} {
-            error "sizes file $path sets no '$name'"
+        set result {}
+        foreach name $names {
+            if {![$sandbox eval [list info exists $name]]} {
+                error "$kind file $path sets no '$name'"
+            }
+            dict set result $name [$sandbox eval [list set $name]]
         }
-        set sizes [$sandbox eval [list set $name]]
     } finally {
         interp delete $sandbox
     }
+    return $result
+}
+
+# Write a text file through a temporary name, so that a failure leaves the
+# old one in place
+proc lasvo::sizes::write_file {path text} {
+    set partial $path.part
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $path
+}
+
+# Read a sizes file and return the named dict, checked
+proc lasvo::sizes::load {path name} {
+    set sizes [dict get [read_vars $path [list $name] sizes] $name]
     return [check $sizes "$path ($name)"]
 }
 
@@ -129,24 +150,7 @@ proc lasvo::sizes::integer {entry key range where} {
 
 # Read the beta_bias dict of a solved file and check it
 proc lasvo::sizes::load_bias {path} {
-    if {![file readable $path]} {
-        error "sizes file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set sandbox [interp create -safe]
-    try {
-        if {[catch {$sandbox eval $text} message]} {
-            error "sizes file $path is garbled: $message"
-        }
-        if {![$sandbox eval {info exists beta_bias}]} {
-            error "sizes file $path sets no 'beta_bias'"
-        }
-        set sizes [$sandbox eval {set beta_bias}]
-    } finally {
-        interp delete $sandbox
-    }
+    set sizes [dict get [read_vars $path beta_bias sizes] beta_bias]
     return [check_bias $sizes "$path (beta_bias)"]
 }
 
@@ -174,6 +178,11 @@ proc lasvo::sizes::check_bias {sizes where} {
     }
     if {[dict get $sizes resistor segments] < 2} {
         error "$where: the resistor needs at least 2 segments"
+    }
+
+    # The template and the extraction name the 0.35 um resistor cell
+    if {abs([dict get $sizes resistor w] - 0.35) > 1e-9} {
+        error "$where: resistor.w is [dict get $sizes resistor w] um, and the cell is drawn at 0.35 um only"
     }
     return $sizes
 }

@@ -2,6 +2,7 @@
 package provide lasvo::solve 0.1
 package require lasvo::fit
 package require lasvo::characterise
+package require lasvo::sizes
 
 namespace eval lasvo::solve {
     # Temperature range of the specification, in C
@@ -26,27 +27,7 @@ namespace eval lasvo::solve {
 
 # Read the targets in a safe interpreter
 proc lasvo::solve::targets {path} {
-    if {![file readable $path]} {
-        error "targets file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set sandbox [interp create -safe]
-    try {
-        if {[catch {$sandbox eval $text} message]} {
-            error "targets file $path is garbled: $message"
-        }
-        set result {}
-        foreach name {output zero_tc clock pair capacitors bias} {
-            if {![$sandbox eval [list info exists $name]]} {
-                error "targets file $path sets no '$name'"
-            }
-            dict set result $name [$sandbox eval [list set $name]]
-        }
-    } finally {
-        interp delete $sandbox
-    }
+    set result [lasvo::sizes::read_vars $path {output zero_tc clock pair capacitors bias} targets]
     foreach key {output zero_tc clock} {
         if {![string is double -strict [dict get $result $key]]} {
             error "targets file $path: $key is not a number"
@@ -423,6 +404,9 @@ proc lasvo::solve::solve {targets fits corners} {
             m [slope_factor $corner_fits $bias $celsius $vdd] \
             pair_law [concat {*}[lmap step [range_steps] {
                 list $step [pair_current $corner_fits $bias $step $vdd]
+            }]] \
+            supply [concat {*}[lmap supply {2.0 2.5 3.3 4.2 5.0} {
+                list $supply [pair_current $corner_fits $bias $celsius $supply]
             }]]]
     }
 
@@ -478,13 +462,14 @@ proc lasvo::solve::write {path solved} {
     lappend lines "# Predictions at each corner: the ratio for zero TC, the pair current and" \
         "# I_B at the corner's temperature (neither depends on the supply in the" \
         "# bias law), Delta V_GS there, the recharge margin of C1, the trim code" \
-        "# that it needs, m of the bias law there, and the pair current from -40 to" \
-        "# 125 C" "set corners \{"
+        "# that it needs, m of the bias law there, the pair current from -40 to" \
+        "# 125 C at the corner's supply, and at the corner's temperature from 2.0" \
+        "# to 5.0 V" "set corners \{"
     dict for {name prediction} [dict get $solved corners] {
         lappend lines "    $name \{"
         dict for {key value} $prediction {
-            if {$key eq "pair_law"} {
-                lappend lines "        pair_law \{"
+            if {$key in {pair_law supply}} {
+                lappend lines "        $key \{"
                 foreach {celsius amps} $value {
                     lappend lines "            $celsius [format %.6g $amps]"
                 }
@@ -496,11 +481,7 @@ proc lasvo::solve::write {path solved} {
         lappend lines "    \}"
     }
     lappend lines "\}"
-    set partial $path.part
-    set channel [open $partial w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $partial $path
+    lasvo::sizes::write_file $path [join $lines \n]\n
 }
 
 # Format a number to six figures, and leave anything else
@@ -516,28 +497,7 @@ proc lasvo::solve::number {value} {
 
 # Read a solved file in a safe interpreter
 proc lasvo::solve::load {path} {
-    if {![file readable $path]} {
-        error "solved file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set sandbox [interp create -safe]
-    try {
-        if {[catch {$sandbox eval $text} message]} {
-            error "solved file $path is garbled: $message"
-        }
-        set result {}
-        foreach name {vgs_pair ratio capacitors bias beta_bias corners} {
-            if {![$sandbox eval [list info exists $name]]} {
-                error "solved file $path sets no '$name'"
-            }
-            dict set result $name [$sandbox eval [list set $name]]
-        }
-    } finally {
-        interp delete $sandbox
-    }
-    return $result
+    return [lasvo::sizes::read_vars $path {vgs_pair ratio capacitors bias beta_bias corners} solved]
 }
 
 # Solve from the fit files and write the solved file

@@ -10,8 +10,9 @@ voltages of two diode-connected NMOS devices in subthreshold, a thick-oxide
 `nfet_g5v0d10v5` (MTK) and a thin-oxide `nfet_01v8` (MTN), scaled by a
 switched-capacitor amplifier. Lasvo characterises the devices, fits their
 laws and solves the sizing for 1.0 V with a zero slope at 42.5 C. The first
-cell in the repository is that pair, `vgs_pair`. Its netlist and its Magic
-Tcl layout both follow the solved sizes. The second is the clock
+cell in the repository is that pair, `vgs_pair`, and the second its bias,
+the beta multiplier `beta_bias`. The netlists and Magic Tcl layouts of both
+follow the solved sizes. The third is the clock
 generator `clock_gen`, which divides the external 10 kHz clock by two into
 the switch phases. Its layout generator reads the sizes from its
 hand-written netlist.
@@ -27,9 +28,9 @@ On a fresh machine with the tools below, run from the repository root:
 
 `make` runs the main job, which today characterises the devices at every
 corner, fits their laws (see [doc/characterisation.md](doc/characterisation.md)),
-solves the sizing (see [doc/sizing.md](doc/sizing.md)), writes the pair's
-netlist and draws the layouts of `vgs_pair` and `clock_gen` into
-`build/gds/`. `make check` runs the Tcl tests, rebuilds every netlist and
+solves the sizing (see [doc/sizing.md](doc/sizing.md)), writes the netlists
+of the pair and the bias and draws the layouts of `vgs_pair`, `clock_gen`
+and `beta_bias` into `build/gds/`. `make check` runs the Tcl tests, rebuilds every netlist and
 layout from source, runs the sign-off and prints the open items. It prints
 the wall time of each step.
 
@@ -53,17 +54,16 @@ built yet.
 
 | Cell | Contents | DRC | LVS | Area | Wiring capacitance |
 |---|---|---|---|---|---|
-| `vgs_pair` | MTK and MTN, interdigitated in one row, see [doc/vgs_pair.md](doc/vgs_pair.md) | clean | match | 1194.9 um2 | 107.9 fF |
-| `beta_bias` | Beta-multiplier bias | not built yet | | | |
+| `vgs_pair` | MTK and MTN, interdigitated in one row, see [doc/vgs_pair.md](doc/vgs_pair.md) | clean | match | 1187.1 um2 | 107.8 fF |
+| `beta_bias` | Beta-multiplier bias with its start-up, see [doc/beta_bias.md](doc/beta_bias.md) | clean | match | 8008.1 um2 | 513.6 fF |
 | `cap_array` | C1, C2, C_SPL and trim capacitors | not built yet | | | |
 | `clock_gen` | Divider by two and non-overlapping phases, see [doc/clock_gen.md](doc/clock_gen.md) | clean | match | 874.7 um2 | 133.2 fF |
 | `sc_vref` | The whole reference | not built yet | | | |
 
-The figures of `vgs_pair` are those of `signoff run signoff/sc_vref.toml`
-(signoff 1.6c) on 2026-12-25 at commit 25f973a, on the layout drawn from the
-solved sizes of `design/solved.tcl`, with the thick-oxide region over each
-MTK group. The figures of `clock_gen` are from the same command on
-2026-12-25 at commit 02319e2. The wiring capacitance is the sum of the
+The figures of `vgs_pair` and `beta_bias` are those of `signoff run
+signoff/sc_vref.toml` (signoff 1.6c) on 2026-12-25 at commit COMMIT, on the
+layouts drawn from the solved sizes of `design/solved.tcl`. The figures of
+`clock_gen` are from the same command on 2026-12-25 at commit 02319e2. The wiring capacitance is the sum of the
 capacitors that Magic extracts between the cell's nets.
 
 ## Clock generator state
@@ -81,7 +81,11 @@ Each bench is an ngspice deck or a command in `benches/` that signoff runs
 on the extracted cells. `zerotc`, the command `benches/zerotc.tcl`, feeds
 the pair from the predicted I_B(T) at each corner and prints how far the
 zero slope of the predicted ratio lies from 42.5 C (see
-[doc/sizing.md](doc/sizing.md)). `clock` drives `clock_gen` from a supply ramp, and its post
+[doc/sizing.md](doc/sizing.md)). `bias` compares the current of
+`beta_bias` with the solver's prediction at each corner, through its post
+script `benches/bias_post.tcl`, and `bias_start` times its start-up from a
+supply ramp of 10 us and of 1 ms (see [doc/beta_bias.md](doc/beta_bias.md)).
+`clock` drives `clock_gen` from a supply ramp, and its post
 script `benches/clock_post.tcl` prints the timing and current figures.
 `clock_preset` checks the preset state at the operating point. `clock_state`
 is `clock` from a preset state, for runs outside CI such as
@@ -110,7 +114,7 @@ that prints no value stops it with the deck's name and log.
 | `bin/lasvo characterise [--jobs N] [--corners A,B]` | Sweeps each device of `design/char.tcl` and the bias resistor over temperature at each corner of `signoff/sc_vref.limits.toml`, one ngspice for each corner, and writes `build/char/CORNER/DEVICE.csv`. Needs `PDK_ROOT`. |
 | `bin/lasvo fit [--corners A,B]` | Fits the sweeps and writes `build/fit/CORNER.tcl` and `build/fit/report.md`. A fit beyond a bound of `design/char.tcl` stops it, and no fit file is written. |
 | `bin/lasvo solve` | Sizes the reference from `build/fit` and `design/targets.tcl` into `design/solved.tcl`, and characterises MTN again where the sizing moves its width. See [doc/sizing.md](doc/sizing.md). |
-| `bin/lasvo netlist vgs_pair` | Writes `netlist/vgs_pair.spice` from `cells/vgs_pair.spice.in` and `design/solved.tcl`. |
+| `bin/lasvo netlist CELL` | Writes `netlist/CELL.spice` from `cells/CELL.spice.in` and `design/solved.tcl`, for `vgs_pair` and `beta_bias`. |
 | `bin/lasvo layout CELL [--sizes FILE]` | Checks the sizes, draws CELL with Magic and writes `build/gds/CELL.gds`. A failed run leaves the previous GDS in place. `clock_gen` takes its sizes from `netlist/clock_gen.spice` and no `--sizes`. |
 | `bin/lasvo render CELL` | Renders `build/gds/CELL.gds` to `doc/CELL.png` with KLayout. |
 | `bin/lasvo review [DECK ...]` | Runs the review decks of `tests/cases/review/` with ngspice, each in `build/review/DECK/`, and prints their values. Needs `PDK_ROOT`. |

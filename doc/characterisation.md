@@ -24,15 +24,23 @@ of the capacitor array are measured at 27 C from their admittance at 1 kHz.
 | Device | Model | W/L (um) | Sweep (V) | Window (nA/um) | Fit up to (nA/um) |
 |---|---|---|---|---|---|
 | `mtk` | `nfet_g5v0d10v5` | 2 / 20 | 0 to 3.0 | 0.3 to 3 | 500 |
-| `mtn` | `nfet_01v8` | from `design/solved.tcl` (2.215) / 4 | 0 to 1.8 | 0.3 to 3 | 500 |
+| `mtn` | `nfet_01v8` | from `design/solved.tcl` (2.145) / 4 | 0 to 1.8 | 0.3 to 3 | 500 |
 | `bias_n` | `nfet_g5v0d10v5` | 2 / 8 | 0 to 3.0 | 0.3 to 3 | 500 |
+| `bias_nb` | `nfet_g5v0d10v5`, source 0.1 V above the body | 2 / 8 | 0 to 3.0 | 0.3 to 3 | 500 |
 | `bias_p` | `pfet_g5v0d10v5` | 2 / 20 | 0 to 3.0 (V_SG) | 0.02 to 0.2 | 1500 |
 | resistor | `res_xhigh_po` | 0.35 / 100 | 0.1 V | | |
 | `unit` | `cap_mim_m3_1` | 4 / 4 | | | |
 | `trim` | `cap_mim_m3_1` | 2 / 2 | | | |
 
-The bias lengths are those planned for the beta multiplier, an NMOS pair of
-8 um and a PMOS mirror of 20 um. MTN takes the finger width that the solver
+The bias lengths are those of the beta multiplier, an NMOS pair of 8 um and
+a PMOS mirror of 20 um. M2 of the beta multiplier sits on the resistor with
+its body on VSS, so `bias_nb` repeats the bias NMOS with its source 0.1 V
+above its body. Its V_GS is 0.047 V higher at tt, 27 C and 0.65 nA/um, a
+body-effect slope of 0.47. `bias_n` and `bias_p` are also swept with the
+drain held 2.5 V from the source, and `lasvo fit` turns each pair of sweeps
+into a table of the output conductance g = ln(I_held / I_diode) /
+(2.5 V - V_GS) against density and temperature, which the bias law uses
+for the drain voltages of M2, M4 and the mirror outputs. MTN takes the finger width that the solver
 draws, because the models are binned in width (see
 [sizing.md](sizing.md)). The window is the subthreshold region, where the
 local slope of ln I_D against V_GS is flat within a few per cent at every

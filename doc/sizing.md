@@ -22,19 +22,35 @@ marked so. Do not edit them; change the targets and run `make` again.
 | Capacitor units | 4 um MIM for C1, C2 and C_SPL, 2 um MIM for the trim |
 | Trim | 4 bits of 1, 2, 4 and 8 trim units, step 0.85 to 1.05 % of C1 |
 | Parasitic at C1's input plate | 0.2 pF |
-| Bias core | about 25 nA, K of 4 or 8 |
+| Bias core | about 25 nA, K of 4 or 8, M1 at or below a fifth of its specific current |
+| Amplifier bias | about 150 nA |
 
 ## Method
 
-The pair current follows the beta-multiplier law
+The pair current comes from the beta multiplier of
+[beta_bias.md](beta_bias.md). M1 is diode-connected, M2 has K times its
+fingers and the resistor R in its source, and both bodies sit on VSS. Both
+gates are at one voltage, so the core current I solves
 
-    I_pair(T) = M n_w(T) (k T / q) ln K / R(T)
+    V_GS1(I / W1) = I R(T) + V_GS2(I / (K W1), V_SB = I R(T), V_DS2)
 
-with n_w the weak-inversion slope factor of the bias NMOS and R the bias
-resistor, both from the corner's fits. K and the count of resistor segments
-are chosen for a core current nearest 25 nA, and the fewer segments where two
-choices come within 1 %. The mirror ratio M is the whole number nearest
-100 nA over the core current.
+with V_GS from the fits of the bias NMOS: with its source on its body, with
+the source raised 0.1 V (taken linearly in V_SB), and corrected for the
+drain voltage by the output conductance of the drain sweeps. M4 feeds M1
+with M3's current, corrected for their different drain voltages, and each
+output copies M3 by the same rule into its load (0.9 V, the MTK gate, for
+IK). In weak inversion this is the law I_B = m k T ln K / (q R) with
+m = n_w / (1 + b), where b is the body-effect slope of V_GS, about 0.47 for
+the thick NMOS, so m is about 1.45. The solver reports m(T) from the full
+solution (1.53 to 1.60 at the corners), which adds moderate inversion and
+the drain voltages. The current depends on the supply through the drain
+voltages, so every prediction is made at the corner's supply.
+
+K and the count of resistor segments are chosen for a core current nearest
+25 nA, and the fewer segments where two choices come within 1 %. M1 gets
+the fewest fingers that hold it at or below a fifth of its specific current
+at tt and 27 C. The mirror ratio M is the whole number nearest 100 nA over
+the core current.
 
 The ratio S_TN/S_TK is found by bisection where the slope of
 Delta V_GS = V_GS,K - V_GS,N vanishes at 42.5 C, with both devices fed by
@@ -78,42 +94,42 @@ rejected it for that reason.
 
 ## Solved sizing
 
-From `bin/lasvo solve` at commit 25f973a on 2026-12-25. Rounds of
-characterisation moved MTN from 2.47 um to 2.215 um, where a fresh
-characterisation gives the same sizing.
+From `bin/lasvo solve` at commit COMMIT on 2026-12-25. Rounds of
+characterisation settled MTN at 2.145 um, where a fresh characterisation
+gives the same sizing.
 
 | Quantity | Value |
 |---|---|
-| S_TN/S_TK drawn | 33.22 (33.19 before rounding) |
-| MTN | 12 fingers of 2.215/4 um |
+| S_TN/S_TK drawn | 32.17 (32.13 before rounding) |
+| MTN | 12 fingers of 2.145/4 um |
 | MTK | 2 fingers of 2/20 um |
 | C1 | 26 units (896 fF) |
 | C2 | 12 units and 1 trim unit (423 fF) |
 | Trim step | 1.032 % of C1 |
-| Output at tt, 27 C, code 8 | 1.0025 V |
-| K, R | 4, 2.95 MOhm in 4 segments of `res_xhigh_po` 0.35/100 um |
-| Core current, mirror, pair current at tt and 27 C | 25.87 nA, 4, 103.5 nA |
+| Output at tt, 27 C, code 8 | 1.0024 V |
+| K, R | 4, 2.21 MOhm in 3 segments of `res_xhigh_po` 0.35/100 um |
+| M1, M2 | 5 and 20 fingers of `nfet_g5v0d10v5` 2/8 um |
+| Core current at tt, 27 C, mirror | 25.86 nA, 4 |
 
-| Corner | Ratio for zero TC at 42.5 C | I_pair at the corner (nA) | Delta V_GS (mV) | Trim code needed | Recharge margin |
-|---|---|---|---|---|---|
-| tt | 33.19 | 103.5 at 27 C | 436.9 | 7.74 | 3.84 |
-| ss_cold | 36.56 | 70.9 at -40 C | 437.9 | 7.50 | 2.62 |
-| ff_hot | 29.01 | 146.7 at 125 C | 436.2 | 7.91 | 5.45 |
-| sf_cold | 28.86 | 96.0 at -40 C | 421.6 | 11.56 | 3.69 |
-| fs_hot | 36.66 | 108.6 at 125 C | 447.8 | 5.21 | 3.93 |
+| Corner | Ratio for zero TC at 42.5 C | I_pair at the corner (nA) | I_B, one output finger (nA) | m | Delta V_GS (mV) | Trim code needed | Recharge margin |
+|---|---|---|---|---|---|---|---|
+| tt | 32.13 | 108.5 at 27 C, 3.3 V | 27.13 | 1.60 | 436.9 | 7.75 | 4.02 |
+| ss_cold | 36.77 | 66.7 at -40 C, 2.0 V | 16.68 | 1.53 | 435.5 | 8.08 | 2.48 |
+| ff_hot | 26.84 | 170.6 at 125 C, 5.0 V | 42.64 | 1.55 | 441.7 | 6.62 | 6.26 |
+| sf_cold | 28.87 | 90.3 at -40 C, 2.0 V | 22.58 | 1.54 | 419.2 | 12.18 | 3.49 |
+| fs_hot | 34.25 | 127.9 at 125 C, 5.0 V | 31.98 | 1.56 | 452.5 | 4.15 | 4.58 |
 
 The recharge margin is I_pair T_phase / 5 over the charge that C1 needs,
-so every corner has at least 2.6 times the charge it needs in a fifth of a
-phase. Neither prediction depends on the supply, because the bias law has
-no supply term.
+so every corner has at least 2.5 times the charge it needs in a fifth of a
+phase.
 
 ## Zero-TC placement
 
 The `zerotc` bench of `signoff/sc_vref.toml` is a command bench,
 `benches/zerotc.tcl`, on the extracted `vgs_pair`. At each corner it reads
-the corner's predicted ratio and the laws of I_pair from `design/solved.tcl`,
-and feeds five copies of the pair from current sources that follow
-I_pair(T). MTN's current in each copy is scaled by the drawn ratio over the
+the corner's predicted ratio and its table of I_pair(T) at the corner's
+supply from `design/solved.tcl`, and feeds five copies of the pair from
+current sources that follow the table. MTN's current in each copy is scaled by the drawn ratio over the
 ratio it stands for, 0.8, 0.9, 1.0, 1.1 and 1.25 times the prediction. A DC
 sweep from -40 to 125 C in steps of 5 C gives Delta V_GS of each copy.
 `lib/lasvo/zerotc.tcl` finds the zero slope where the slope between
