@@ -35,7 +35,7 @@ part of the tool will add the rest.
        slowest corner.
      - Built for the solver. ``lasvo solve`` refuses a sizing that breaks
        the inequality at any corner, with all trim on (the solved C1 of
-       26 units leaves a margin of 2.62 at ss_cold). Tests ``solve-2.5``
+       26 units leaves a margin of 2.48 at ss_cold). Tests ``solve-2.5``
        and ``solve-2.6`` of ``tests/solve.test`` hold a charge 0.1 % past
        and short of the allowance, and ``solve-3.1`` and ``solve-3.2`` a
        whole sizing 1 % past and short of the ss_cold margin. The
@@ -103,7 +103,7 @@ part of the tool will add the rest.
        prints 999 where the curve has no zero slope.
      - Built. The ``zerotc`` bench of signoff runs on the extracted
        ``vgs_pair`` at every corner and holds row ``zero_tc_placement``
-       (5.0 to 9.6 C at commit 25f973a, see ``doc/sizing.md``). Tests
+       (4.0 to 11.6 C at commit 75b5b14, see ``doc/sizing.md``). Tests
        ``solve-5.1`` to ``solve-5.11`` of ``tests/solve.test`` check the
        zero-slope finder on a parabola with its vertex worked by hand, on
        curves with no zero slope (999) and on short or garbled sweeps.

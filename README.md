@@ -61,7 +61,7 @@ built yet.
 | `sc_vref` | The whole reference | not built yet | | | |
 
 The figures of `vgs_pair` and `beta_bias` are those of `signoff run
-signoff/sc_vref.toml` (signoff 1.6c) on 2026-12-25 at commit COMMIT, on the
+signoff/sc_vref.toml` (signoff 1.6c) on 2026-12-25 at commit 75b5b14, on the
 layouts drawn from the solved sizes of `design/solved.tcl`. The figures of
 `clock_gen` are from the same command on 2026-12-25 at commit 02319e2. The wiring capacitance is the sum of the
 capacitors that Magic extracts between the cell's nets.

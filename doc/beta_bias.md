@@ -89,7 +89,7 @@ the labels of every port and of VN, VP, VR and X.
 
 ## Results
 
-From `signoff run signoff/sc_vref.toml` at commit COMMIT on 2026-12-25,
+From `signoff run signoff/sc_vref.toml` at commit 75b5b14 on 2026-12-25,
 on the extracted cell. The cell is clean in DRC, its 16 devices (50 fingers
 before netgen merges them) and 5 ports match in LVS, it measures
 332.2 by 23.5 um (8008 um2) and has 513.6 fF of wiring capacitance, about
@@ -131,7 +131,7 @@ mirrors to conduct.
 
 I_B at tt and 27 C over the supply range, from `signoff sim
 signoff/sc_vref.toml bias --corner tt --at vdd=2.0,2.5,3.3,4.2,5.0` at
-commit COMMIT on 2026-12-25, on the extracted cell:
+commit 75b5b14 on 2026-12-25, on the extracted cell:
 
 | VDD (V) | I_B (nA) | Predicted (nA) | Supply current of the bench (nA) |
 |---|---|---|---|

@@ -122,8 +122,8 @@ under 1 % of the 2.0 V supply.
 ## Results
 
 This is the run of `bin/lasvo characterise` and `bin/lasvo fit` at commit
-25f973a on 2026-12-25, on this machine's 8 cores. Characterisation of the
-five corners took 1.6 s (3.7 s with `--jobs 2`) and the fit 8.1 s. The
+75b5b14 on 2026-12-25, on this machine's 8 cores. Characterisation of the
+five corners took 3.8 s (7.2 s with `--jobs 2`) and the fit 10.0 s. The
 worst V_GS error is that of the model, with the parameters of each
 temperature, against the sweep at 10, 100 and 1000 nA/um. The columns n_t
 and k_t are the laws' linear terms.
@@ -131,24 +131,29 @@ and k_t are the laws' linear terms.
 | Corner | Device | n_w at 27 C | n_t | V_TH at 27 C (mV) | k_t (mV) | I_spec at 27 C (nA/um) | Worst RMS error (mV) | Worst V_GS error (mV) |
 |---|---|---|---|---|---|---|---|---|
 | tt | mtk | 2.033 | -0.333 | 774.9 | -422.9 | 6.9 | 0.31 | -4.04 at 125 C, 1000 nA/um |
-| tt | mtn | 1.484 | -0.060 | 555.4 | -218.0 | 98.4 | 0.19 | -1.18 at -40 C, 1000 nA/um |
-| tt | bias_n | 2.128 | -0.326 | 771.6 | -419.4 | 15.2 | 0.49 | +2.37 at -25 C, 1000 nA/um |
+| tt | mtn | 1.484 | -0.060 | 555.5 | -217.5 | 98.2 | 0.19 | -1.19 at -40 C, 1000 nA/um |
+| tt | bias_n | 2.128 | -0.326 | 771.6 | -419.4 | 15.2 | 0.49 | +2.38 at -25 C, 1000 nA/um |
+| tt | bias_nb | 2.094 | -0.275 | 814.4 | -418.5 | 14.9 | 0.46 | +2.10 at 20 C, 1000 nA/um |
 | tt | bias_p | 1.579 | -0.478 | 1197.5 | -341.0 | 1.21e+03 | 7.13 | -12.11 at 125 C, 10 nA/um |
 | ss_cold | mtk | 2.035 | -0.337 | 795.8 | -422.8 | 6.72 | 0.31 | -4.14 at 125 C, 1000 nA/um |
-| ss_cold | mtn | 1.484 | -0.061 | 571.6 | -217.1 | 95.6 | 0.17 | -1.27 at -40 C, 1000 nA/um |
+| ss_cold | mtn | 1.485 | -0.061 | 571.7 | -216.7 | 95.3 | 0.17 | -1.28 at -40 C, 1000 nA/um |
 | ss_cold | bias_n | 2.128 | -0.315 | 794.0 | -419.7 | 14.9 | 0.48 | +2.29 at 5 C, 1000 nA/um |
+| ss_cold | bias_nb | 2.093 | -0.273 | 836.8 | -418.4 | 14.6 | 0.46 | +2.04 at -25 C, 1000 nA/um |
 | ss_cold | bias_p | 1.580 | -0.481 | 1235.3 | -342.6 | 1.17e+03 | 6.96 | -11.69 at 125 C, 10 nA/um |
 | ff_hot | mtk | 2.034 | -0.350 | 753.9 | -422.8 | 7.06 | 0.33 | -3.99 at 125 C, 1000 nA/um |
-| ff_hot | mtn | 1.483 | -0.061 | 539.1 | -218.5 | 101 | 0.18 | -1.21 at -40 C, 1000 nA/um |
+| ff_hot | mtn | 1.484 | -0.061 | 539.2 | -218.0 | 101 | 0.18 | -1.21 at -40 C, 1000 nA/um |
 | ff_hot | bias_n | 2.128 | -0.328 | 749.3 | -419.5 | 15.5 | 0.49 | +2.36 at 20 C, 1000 nA/um |
+| ff_hot | bias_nb | 2.094 | -0.275 | 792.0 | -418.6 | 15.2 | 0.47 | +2.21 at -10 C, 1000 nA/um |
 | ff_hot | bias_p | 1.577 | -0.475 | 1159.6 | -339.4 | 1.26e+03 | 7.30 | -12.54 at 125 C, 10 nA/um |
 | sf_cold | mtk | 2.033 | -0.344 | 728.0 | -422.9 | 6.93 | 0.33 | -4.03 at 125 C, 1000 nA/um |
-| sf_cold | mtn | 1.484 | -0.062 | 526.0 | -217.1 | 98.2 | 0.17 | -1.12 at -25 C, 1000 nA/um |
+| sf_cold | mtn | 1.484 | -0.062 | 526.0 | -216.6 | 98 | 0.17 | -1.12 at -25 C, 1000 nA/um |
 | sf_cold | bias_n | 2.128 | -0.326 | 721.7 | -419.5 | 15.2 | 0.49 | +2.44 at -25 C, 1000 nA/um |
+| sf_cold | bias_nb | 2.094 | -0.276 | 764.5 | -418.6 | 15 | 0.47 | +2.15 at 20 C, 1000 nA/um |
 | sf_cold | bias_p | 1.583 | -0.474 | 1274.8 | -341.0 | 1.17e+03 | 6.96 | -11.72 at 125 C, 10 nA/um |
 | fs_hot | mtk | 2.035 | -0.343 | 821.8 | -422.7 | 6.85 | 0.31 | -4.15 at 125 C, 1000 nA/um |
-| fs_hot | mtn | 1.484 | -0.060 | 584.7 | -217.9 | 98.4 | 0.18 | -1.20 at -40 C, 1000 nA/um |
+| fs_hot | mtn | 1.484 | -0.060 | 585.0 | -217.4 | 98.3 | 0.18 | -1.21 at -40 C, 1000 nA/um |
 | fs_hot | bias_n | 2.129 | -0.325 | 821.5 | -419.4 | 15.1 | 0.48 | +2.31 at 5 C, 1000 nA/um |
+| fs_hot | bias_nb | 2.094 | -0.275 | 864.3 | -418.5 | 14.9 | 0.46 | +2.04 at 20 C, 1000 nA/um |
 | fs_hot | bias_p | 1.575 | -0.481 | 1120.1 | -341.1 | 1.26e+03 | 7.32 | -12.54 at 125 C, 10 nA/um |
 
 | Corner | R at 27 C (kOhm) | tc1 (1/C) | tc2 (1/C2) | RMS error (%) |
@@ -160,10 +165,11 @@ and k_t are the laws' linear terms.
 | fs_hot | 847.98 | -1.43e-07 | -3.83e-09 | 2.4e-05 |
 
 The worst MTK and MTN errors lie at the ends of the range, in strong
-inversion. At the solved operating points, 25.9 nA/um in MTK and 3.9 nA/um
-in MTN at tt and 27 C, the model's error stays within -0.21 to +0.30 mV at
-every characterised temperature and corner (a scratch check of this run). The PMOS fit is poorer: its n_s of about 25 and I_spec of
-1.2 uA/um have no physical meaning, and only its V_SG is used.
+inversion. At the solved operating points, 27.1 nA/um in MTK and 4.2 nA/um
+in MTN at tt and 27 C, the model's error stays within -0.23 to +0.27 mV at
+every characterised temperature and corner (a scratch check of this run).
+The PMOS fit is poorer: its n_s and I_spec have no physical meaning, and
+only its V_SG is used.
 
 ## Hand checks
 
@@ -172,8 +178,8 @@ ngspice output committed in `tests/cases/char/tt/`.
 
 | Figure | Hand calculation | Fit |
 |---|---|---|
-| n_w of MTN at tt and 20 C | 1.516, from 0.35 V at 0.763 nA and 0.41 V at 3.657 nA: 60 mV / (25.26 mV x ln 4.791) | 1.484 at 20 C, within 3 % |
-| V_TH of MTN at tt and 20 C | 0.35 V - 1.516 x 25.26 mV x ln(0.763 nA / (2.215 um x I_spec)) | within 10 mV |
+| n_w of MTN at tt and 20 C | 1.516, from 0.35 V at 0.737 nA and 0.41 V at 3.528 nA: 60 mV / (25.26 mV x ln 4.789) | 1.484 at 20 C, within 3 % |
+| V_TH of MTN at tt and 20 C | 0.35 V - 1.516 x 25.26 mV x ln(0.737 nA / (2.145 um x I_spec)) | within 10 mV |
 | R of `res_xhigh_po`, 0.35 by 100 um, at 27 C | body 2000 ohm/sq x 99.94 um / (0.294 - 0.0228) um = 737157 ohm, two heads of 111.85 ohm, 737381 ohm in all | 737381 ohm, within 0.05 % |
 | MIM units at tt | 2 fF/um2 x 4.15 um x 4.15 um = 34.445 fF, and 2.15 um x 2.15 um = 9.245 fF | 34.445 and 9.245 fF |
 

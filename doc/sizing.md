@@ -94,7 +94,7 @@ rejected it for that reason.
 
 ## Solved sizing
 
-From `bin/lasvo solve` at commit COMMIT on 2026-12-25. Rounds of
+From `bin/lasvo solve` at commit 75b5b14 on 2026-12-25. Rounds of
 characterisation settled MTN at 2.145 um, where a fresh characterisation
 gives the same sizing.
 
@@ -138,30 +138,33 @@ beyond the sweep, and gives 999 where no zero slope lies within -100 to
 200 C. The predicted ratio is placed on the curve of zero-slope temperature
 against ratio, and the bench prints its distance from 42.5 C as `error_c`.
 
-From `signoff run signoff/sc_vref.toml` at commit 25f973a on 2026-12-25, on
+From `signoff run signoff/sc_vref.toml` at commit 75b5b14 on 2026-12-25, on
 the extracted pair:
 
 | Corner | Zero slope at the predicted ratio (C) | error_c (C) | Limit (C) |
 |---|---|---|---|
-| tt | 50.2 | 7.7 | 15 |
-| ss_cold | 52.1 | 9.6 | 15 |
-| ff_hot | 47.5 | 5.0 | 15 |
-| sf_cold | 47.7 | 5.2 | 15 |
-| fs_hot | 51.2 | 8.7 | 15 |
+| tt | 51.7 | 9.2 | 15 |
+| ss_cold | 54.1 | 11.6 | 15 |
+| ff_hot | 46.5 | 4.0 | 15 |
+| sf_cold | 49.8 | 7.3 | 15 |
+| fs_hot | 53.0 | 10.5 | 15 |
 
-Every corner sits 5 to 10 C above the target, so most of the error is
-common to all of them. In the run before the last round (MTN at 2.21 um,
-the same method), the predicted Delta V_GS at tt lay 0.16 mV above the
+Every corner sits 4 to 12 C above the target, so most of the error is
+common to all of them. In an earlier run of the same method (MTN at 2.21 um
+and the plain bias law), the predicted Delta V_GS at tt lay 0.16 mV above the
 extracted pair's at 5 C and 0.02 mV above it at 65 C, so the predicted
 slope near 42.5 C was about 2.4 uV/K too low, which the curvature of about
 -0.4 uV/K2 turns into a shift of about 6 C.
 
 ## Tests
 
-`tests/solve.test` compares the ratio and C1/C2 at tt with a hand
-calculation from the fitted parameters written out in the test, checks that
-the committed `design/solved.tcl` and `netlist/vgs_pair.spice` follow from
-their inputs, refuses a case just past each limit (trim reach, recharge,
-current density, MTN width) and tests the zero-slope finder on a parabola
-with a vertex computed by hand, on curves without a zero slope and on short
-or garbled sweeps.
+`tests/solve.test` compares the ratio, C1/C2 and I_B at tt with hand
+calculations from the fitted parameters written out in the test, checks
+that the committed `design/solved.tcl` and `netlist/vgs_pair.spice` follow
+from their inputs, refuses a case just past each limit (trim reach,
+recharge, current density, MTN width) and tests the zero-slope finder on a
+parabola with a vertex computed by hand, on curves without a zero slope and
+on short or garbled sweeps. `tests/bias.test` checks the output-conductance
+table against sweeps made with a known conductance, its interpolation, and
+the bias bench's post script on currents 10 % either side of the
+prediction and on a missing or garbled log.

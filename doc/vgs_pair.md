@@ -28,10 +28,10 @@ layout, each after checking the dict.
 | Device | Type | Finger W/L (um) | Fingers | S = W/L |
 |---|---|---|---|---|
 | MTK | `nfet_g5v0d10v5` | 2 / 20 | 2 | 0.2 |
-| MTN | `nfet_01v8` | 2.215 / 4 | 12 | 6.645 |
-| Dummy | `nfet_01v8` | 2.215 / 4 | 1 at each end | |
+| MTN | `nfet_01v8` | 2.145 / 4 | 12 | 6.435 |
+| Dummy | `nfet_01v8` | 2.145 / 4 | 1 at each end | |
 
-S_TN/S_TK is 33.22. The starting sizes of `design/start_sizes.tcl` (MTN 20
+S_TN/S_TK is 32.17. The starting sizes of `design/start_sizes.tcl` (MTN 20
 fingers of 2/4 um, a ratio of 50) remain for the tests and the review decks.
 That ratio was far from zero TC: with 100 nA at 27 C following a PTAT law,
 Delta V_GS at tt spans 447.3 to 459.3 mV from -40 to 125 C, a box TC of
@@ -111,8 +111,8 @@ group's diffusion.
 | Layout | `layout/vgs_pair.tcl` |
 | DRC | clean in Magic and KLayout through signoff; thick oxide over each MTK group checked by `tests/layout.test` |
 | LVS | 16 devices (10 after netgen merges parallel fingers) and 7 ports match |
-| Extraction | 107.9 fF of wiring |
-| Simulation | `zerotc` bench, zero slope within 5.0 to 9.6 C of 42.5 C at every corner (see [sizing.md](sizing.md)) |
+| Extraction | 107.8 fF of wiring |
+| Simulation | `zerotc` bench, zero slope within 4.0 to 11.6 C of 42.5 C at every corner (see [sizing.md](sizing.md)) |
 
 The LVS, extraction and simulation figures are from `signoff run
-signoff/sc_vref.toml` at commit 25f973a on 2026-12-25.
+signoff/sc_vref.toml` at commit 75b5b14 on 2026-12-25.
