@@ -129,12 +129,12 @@ reason. They are printed as misses and do not fail the run.
 | Folder | Contents |
 |---|---|
 | `bin/` | the `lasvo` command |
-| `lib/lasvo/` | Tcl packages: sizes, corners, netlist reader and deck runner, characterisation and fit, drawing primitives, layout runner, thick-oxide check of a GDS, rendering, waveform reading and the clock figures |
+| `lib/lasvo/` | Tcl packages: sizes, corners, netlist reader and deck runner, characterisation and fit, solver, netlist templates, zero-slope finder, drawing primitives, layout runner, thick-oxide check of a GDS, rendering, waveform reading and the clock figures |
 | `design/` | the hand-written targets, characterisation settings and starting sizes, and the generated `solved.tcl` |
 | `cells/` | SPICE templates of the generated netlists |
 | `netlist/` | netlists of the cells, written apart from the layout |
 | `layout/` | Magic Tcl generators |
-| `benches/` | signoff benches and their post scripts |
+| `benches/` | signoff benches, their post scripts and the zerotc command |
 | `signoff/` | `sc_vref.toml`, the locked `sc_vref.limits.toml` and `pending` |
 | `tests/` | Tcl tests, `cases/` written by the project, `fixtures/` taken from elsewhere, `faults/` planted test bugs |
 | `doc/` | cell notes, pictures and `design_review.rst` |
