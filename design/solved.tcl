@@ -48,11 +48,10 @@ set beta_bias {
 }
 
 # Predictions at each corner: the ratio for zero TC, the pair current and
-# I_B at the corner's temperature (neither depends on the supply in the
-# bias law), Delta V_GS there, the recharge margin of C1, the trim code
-# that it needs, m of the bias law there, the pair current from -40 to
-# 125 C at the corner's supply, and at the corner's temperature from 2.0
-# to 5.0 V
+# I_B at the corner's temperature and supply, Delta V_GS there, the
+# recharge margin of C1, the trim code that it needs, m of the bias law
+# there, the pair current from -40 to 125 C at the corner's supply, and
+# at the corner's temperature from 2.0 to 5.0 V
 set corners {
     tt {
         temp 27

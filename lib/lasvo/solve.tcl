@@ -50,7 +50,7 @@ proc lasvo::solve::targets {path} {
 # voltages. In weak inversion this gives I = m U_T ln K / R with
 # m = n_w / (1 + b), b the body-effect slope of V_GS. Returns the current in
 # M3 and R (I2); bisection in ln I.
-proc lasvo::solve::core_current {fits bias celsius {vdd 3.3}} {
+proc lasvo::solve::core_current {fits bias celsius vdd} {
     set plain [dict get $fits bias_n]
     set raised [dict get $fits bias_nb]
     set vsb [dict get $raised vsb]
@@ -151,13 +151,13 @@ proc lasvo::solve::output_current {fits bias celsius vdd load} {
 
 # Pair current at a temperature and supply: the mirror's MTK output, into
 # the load of MTK's gate
-proc lasvo::solve::pair_current {fits bias celsius {vdd 3.3}} {
+proc lasvo::solve::pair_current {fits bias celsius vdd} {
     variable load
     return [expr {[dict get $bias mirror] * [output_current $fits $bias $celsius $vdd $load]}]
 }
 
 # m(T) of the bias law I_B = m k T ln K / (q R), from the core current
-proc lasvo::solve::slope_factor {fits bias celsius {vdd 3.3}} {
+proc lasvo::solve::slope_factor {fits bias celsius vdd} {
     return [expr {[core_current $fits $bias $celsius $vdd] * [resistance $fits $bias $celsius] \
         / ([lasvo::fit::thermal $celsius] * log([dict get $bias k]))}]
 }
@@ -170,7 +170,7 @@ proc lasvo::solve::dvgs {fits widths current celsius} {
 }
 
 # Slope of Delta V_GS in V/K at a temperature, with the pair current's law
-proc lasvo::solve::slope {fits widths bias celsius {vdd 3.3}} {
+proc lasvo::solve::slope {fits widths bias celsius vdd} {
     variable delta
     set high [expr {$celsius + $delta}]
     set low [expr {$celsius - $delta}]
@@ -202,7 +202,7 @@ proc lasvo::solve::widths {pair ratio} {
 #
 # The slope rises with the ratio, because a lower current density in MTN
 # makes its V_GS fall faster with temperature. Bisection in ln ratio.
-proc lasvo::solve::zero_tc_ratio {fits pair bias celsius {vdd 3.3}} {
+proc lasvo::solve::zero_tc_ratio {fits pair bias celsius vdd} {
     variable ratio_range
     lassign $ratio_range low high
     set slope_low [slope $fits [widths $pair $low] $bias $celsius $vdd]
@@ -253,16 +253,16 @@ proc lasvo::solve::fitted_range {device density low top where} {
 # M1 fingers, segments and core current for one K: {fingers segments amps}
 #
 # M1 gets the fewest fingers that hold it at or below the target inversion
-# level at tt and 27 C, and the segments the whole count whose current lies
-# nearest the target.
-proc lasvo::solve::core {fits k target inversion} {
+# level at the typical corner's temperature and supply, and the segments the
+# whole count whose current lies nearest the target.
+proc lasvo::solve::core {fits k target inversion celsius vdd} {
     set device [dict get $fits bias_n]
-    set ispec [dict get [lasvo::fit::at $device 27.0] ispec]
+    set ispec [dict get [lasvo::fit::at $device $celsius] ispec]
     set fingers [expr {int(ceil($target / ($inversion * $ispec * [dict get $device w])))}]
     set best {}
     for {set segments 1} {$segments <= 40} {incr segments} {
         set bias [dict create k $k m1 $fingers segments $segments mirror 1]
-        set amps [core_current $fits $bias 27.0]
+        set amps [core_current $fits $bias $celsius $vdd]
         set miss [expr {abs($amps / $target - 1.0)}]
         if {$best eq "" || $miss < [lindex $best 0]} {
             set best [list $miss $segments $amps]
@@ -283,6 +283,9 @@ proc lasvo::solve::solve {targets fits corners} {
     set pair [dict get $targets pair]
     set typical [dict get $fits tt]
     set zero_tc [dict get $targets zero_tc]
+    set tt [lindex $corners 0]
+    set room [dict get $tt temp]
+    set nominal [dict get $tt vdd]
 
     # Lengths must be those characterised
     foreach device {mtk mtn} {
@@ -298,7 +301,8 @@ proc lasvo::solve::solve {targets fits corners} {
     set target [dict get $targets bias core]
     set options {}
     foreach k [dict get $targets bias k] {
-        lassign [core $typical $k $target [dict get $targets bias inversion]] fingers segments amps
+        lassign [core $typical $k $target [dict get $targets bias inversion] $room $nominal] \
+            fingers segments amps
         lappend options [list [expr {abs($amps / $target - 1.0)}] $k $segments $amps $fingers]
     }
     set options [lsort -real -index 0 $options]
@@ -314,7 +318,7 @@ proc lasvo::solve::solve {targets fits corners} {
     set segment_ohms [dict get $typical resistor r0]
 
     # Ratio at tt, drawn on the width grid
-    set ratio [zero_tc_ratio $typical $pair $bias $zero_tc]
+    set ratio [zero_tc_ratio $typical $pair $bias $zero_tc $nominal]
     lassign [widths $pair $ratio] mtk_width mtn_width
     set finger [expr {$grid * round($mtn_width / [dict get $pair mtn nf] / $grid)}]
     if {$finger < 0.42 || $finger > 10.0} {
@@ -334,13 +338,13 @@ proc lasvo::solve::solve {targets fits corners} {
     set drawn [expr {$mtn_width / [dict get $pair mtn l] / ($mtk_width / [dict get $pair mtk l])}]
     set widths [list $mtk_width $mtn_width]
 
-    # Capacitors for the output at tt and 27 C with the trim at code 8
+    # Capacitors for the output at the typical corner with the trim at code 8
     set caps [dict get $targets capacitors]
     set unit [dict get $typical capacitors [dict get $caps unit]]
     set trim [dict get $typical capacitors [dict get $caps trim]]
     set code [dict get $caps code]
     set output [dict get $targets output]
-    set dvgs_typical [dvgs $typical $widths [pair_current $typical $bias 27.0] 27.0]
+    set dvgs_typical [dvgs $typical $widths [pair_current $typical $bias $room $nominal] $room]
     lassign [dict get $caps step] step_low step_high
     set first [expr {int(ceil($trim / ($step_high / 100.0) / $unit))}]
     set last [expr {int(floor($trim / ($step_low / 100.0) / $unit))}]
@@ -460,11 +464,10 @@ proc lasvo::solve::write {path solved} {
     }
     lappend lines "\}" ""
     lappend lines "# Predictions at each corner: the ratio for zero TC, the pair current and" \
-        "# I_B at the corner's temperature (neither depends on the supply in the" \
-        "# bias law), Delta V_GS there, the recharge margin of C1, the trim code" \
-        "# that it needs, m of the bias law there, the pair current from -40 to" \
-        "# 125 C at the corner's supply, and at the corner's temperature from 2.0" \
-        "# to 5.0 V" "set corners \{"
+        "# I_B at the corner's temperature and supply, Delta V_GS there, the" \
+        "# recharge margin of C1, the trim code that it needs, m of the bias law" \
+        "# there, the pair current from -40 to 125 C at the corner's supply, and" \
+        "# at the corner's temperature from 2.0 to 5.0 V" "set corners \{"
     dict for {name prediction} [dict get $solved corners] {
         lappend lines "    $name \{"
         dict for {key value} $prediction {
