@@ -26,7 +26,6 @@ proc lasvo::characterise::settings {path} {
             if {$device ni {mtk mtn}} {
                 error "$where: only mtk and mtn can take their width from the solved sizing"
             }
-            package require lasvo::sizes
             set sizes [lasvo::sizes::load $solved vgs_pair]
             dict set result devices $device w [dict get $sizes $device w]
         }

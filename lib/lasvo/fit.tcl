@@ -23,25 +23,39 @@ proc lasvo::fit::thermal {celsius} {
     return [expr {$k_over_q * ($celsius + 273.15)}]
 }
 
-# Read a sweep CSV into a dict of temperature and {volts amps ...}
-proc lasvo::fit::read_sweep {path} {
+# Read the lines of a CSV file after its header
+#
+# Returns a list of {number line fields}, each with the header's count of
+# fields. kind names the file when it is missing.
+proc lasvo::fit::csv_lines {path kind header} {
     if {![file exists $path]} {
-        error "sweep $path is missing"
+        error "$kind $path is missing"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    if {[lindex $lines 0] ne "temp_c,vgs_v,id_a"} {
-        error "$path:1: expected the header temp_c,vgs_v,id_a"
+    if {[lindex $lines 0] ne $header} {
+        error "$path:1: expected the header $header"
     }
+    set count [llength [split $header ,]]
     set result {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [split $line ,]
-        if {[llength $fields] != 3} {
+        if {[llength $fields] != $count} {
             error "$path:$number: cannot read '$line'"
         }
+        lappend result [list $number $line $fields]
+    }
+    return $result
+}
+
+# Read a sweep CSV into a dict of temperature and {volts amps ...}
+proc lasvo::fit::read_sweep {path} {
+    set result {}
+    foreach row [csv_lines $path sweep temp_c,vgs_v,id_a] {
+        lassign $row number line fields
         foreach field $fields {
             if {![string is double -strict $field]} {
                 error "$path:$number: cannot read '$line'"
@@ -61,25 +75,14 @@ proc lasvo::fit::read_sweep {path} {
 
 # Read a resistor CSV into a dict of temperature and ohms
 proc lasvo::fit::read_resistor {path} {
-    if {![file exists $path]} {
-        error "resistor sweep $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 0] ne "temp_c,r_ohm"} {
-        error "$path:1: expected the header temp_c,r_ohm"
-    }
     set result {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line ,]
-        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] \
-                || ![string is double -strict [lindex $fields 1]] || [lindex $fields 1] <= 0} {
+    foreach row [csv_lines $path "resistor sweep" temp_c,r_ohm] {
+        lassign $row number line fields
+        lassign $fields celsius ohms
+        if {![string is double -strict $celsius] || ![string is double -strict $ohms] || $ohms <= 0} {
             error "$path:$number: cannot read '$line'"
         }
-        dict set result {*}$fields
+        dict set result $celsius $ohms
     }
     if {[dict size $result] < 3} {
         error "$path holds [dict size $result] temperatures, and the fit needs 3"
@@ -581,21 +584,11 @@ proc lasvo::fit::sweep_current {points volts} {
 
 # Read the capacitors CSV into a dict of name and farads
 proc lasvo::fit::read_capacitors {path names} {
-    if {![file exists $path]} {
-        error "capacitor file $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 0] ne "name,w_um,l_um,c_f"} {
-        error "$path:1: expected the header name,w_um,l_um,c_f"
-    }
     set result {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        lassign [split $line ,] name w l farads
-        if {[llength [split $line ,]] != 4 || ![string is double -strict $farads] || $farads <= 0} {
+    foreach row [csv_lines $path "capacitor file" name,w_um,l_um,c_f] {
+        lassign $row number line fields
+        lassign $fields name w l farads
+        if {![string is double -strict $farads] || $farads <= 0} {
             error "$path:$number: cannot read '$line'"
         }
         dict set result $name $farads
