@@ -2,7 +2,8 @@
 package require lasvo::draw
 
 namespace eval beta_bias {
-    namespace import ::lasvo::draw::rect ::lasvo::draw::pin ::lasvo::draw::um
+    namespace import ::lasvo::draw::rect ::lasvo::draw::pin ::lasvo::draw::um \
+        ::lasvo::draw::floor5
 
     variable ports {VDD VSS IK IN IA}
 
@@ -67,16 +68,9 @@ namespace eval beta_bias {
     variable wires {}
 }
 
+# Convert a size in um to nm, naming the cell and the size if it is off the grid
 proc beta_bias::nm {um where} {
-    set value [expr {round($um * 1000.0)}]
-    if {abs($um * 1000.0 - $value) > 1e-6 || $value % 5 != 0} {
-        error "beta_bias: $where $um um is off the 5 nm grid"
-    }
-    return $value
-}
-
-proc beta_bias::floor5 {value} {
-    return [expr {$value / 5 * 5}]
+    return [::lasvo::draw::nm $um "beta_bias: $where $um um"]
 }
 
 # Paint metal on a net and keep it for the short check

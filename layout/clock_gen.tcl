@@ -2,7 +2,8 @@
 package require lasvo::draw
 
 namespace eval clock_gen {
-    namespace import ::lasvo::draw::rect ::lasvo::draw::pin ::lasvo::draw::um
+    namespace import ::lasvo::draw::rect ::lasvo::draw::pin ::lasvo::draw::um \
+        ::lasvo::draw::nm ::lasvo::draw::floor5
 
     # Kit devices that are drawn, and the kind of each
     variable kinds {
@@ -69,18 +70,6 @@ namespace eval clock_gen {
     # Nets that switch at the clock rate, and their weight
     variable fast_nets {CLK CLKA CLKU CLKB}
     variable fast_weight 2
-}
-
-proc clock_gen::nm {um where} {
-    set value [expr {round($um * 1000.0)}]
-    if {abs($um * 1000.0 - $value) > 1e-6 || $value % 5 != 0} {
-        error "$where is off the 5 nm grid"
-    }
-    return $value
-}
-
-proc clock_gen::floor5 {value} {
-    return [expr {$value / 5 * 5}]
 }
 
 # Distance from a gate edge to the centre of its diffusion contact

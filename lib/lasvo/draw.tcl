@@ -4,7 +4,7 @@ package provide lasvo::draw 0.1
 # Every coordinate here is an integer in nm, so that nothing falls off
 # Magic's 5 nm grid through rounding.
 namespace eval lasvo::draw {
-    namespace export rect pin ptap_ring um
+    namespace export rect pin ptap_ring um nm floor5
 
     # Substrate ring bar and its contact inset
     variable ring_bar 410
@@ -16,6 +16,20 @@ proc lasvo::draw::um {nm} {
         error "coordinate $nm nm is off the 5 nm grid"
     }
     return [format %.3fum [expr {$nm / 1000.0}]]
+}
+
+# Convert a size in um to nm, refusing one off the 5 nm grid
+proc lasvo::draw::nm {um where} {
+    set value [expr {round($um * 1000.0)}]
+    if {abs($um * 1000.0 - $value) > 1e-6 || $value % 5 != 0} {
+        error "$where is off the 5 nm grid"
+    }
+    return $value
+}
+
+# Round a coordinate in nm down to the 5 nm grid
+proc lasvo::draw::floor5 {value} {
+    return [expr {$value / 5 * 5}]
 }
 
 # Paint one rectangle
