@@ -29,36 +29,55 @@ if {![dict exists $solved corners $corner]} {
     fail "design/solved.tcl holds no prediction for corner $corner"
 }
 set prediction [dict get $solved corners $corner]
-set predicted [dict get $prediction ratio]
 set drawn [dict get $solved ratio]
 
-# Pair current of the bias law at the corner, a table in temper
-set table [dict get $prediction pair_law]
-if {[llength $table] < 4 || [llength $table] % 2} {
-    fail "design/solved.tcl holds no pair current table for corner $corner"
-}
-set current "pwl(temper, [join $table {, }])"
-
-# One pair for each ratio, MTN's current scaled by drawn / ratio
+# Both resistor laws: the predicted ratio and the pair current table of each
+set laws {flat {ratio pair_law} drift {ratio_drift pair_law_drift}}
 set lines [list "* Zero-TC placement at $corner" \
     ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ""]
-set ratios {}
+set cases {}
 set index 0
-foreach factor $factors {
-    incr index
-    set ratio [expr {$predicted * $factor}]
-    lappend ratios $ratio
-    lappend lines "XPAIR$index dk$index dk$index 0 dn$index dn$index 0 0 vgs_pair" \
-        "BK$index 0 dk$index I = $current" \
-        "BN$index 0 dn$index I = $current * [format %.6g [expr {$drawn / $ratio}]]"
+dict for {law keys} $laws {
+    lassign $keys ratio_key table_key
+    foreach key $keys {
+        if {![dict exists $prediction $key]} {
+            fail "design/solved.tcl holds no $key for corner $corner"
+        }
+    }
+    set predicted [dict get $prediction $ratio_key]
+    set table [dict get $prediction $table_key]
+    if {[llength $table] < 4 || [llength $table] % 2} {
+        fail "design/solved.tcl holds no pair current table $table_key for corner $corner"
+    }
+    set current "pwl(temper, [join $table {, }])"
+
+    # One pair for each ratio, MTN's current scaled by drawn / ratio
+    foreach factor $factors {
+        incr index
+        set ratio [expr {$predicted * $factor}]
+        lappend cases [list $law $predicted $ratio]
+        lappend lines "XPAIR$index dk$index dk$index 0 dn$index dn$index 0 0 vgs_pair" \
+            "BK$index 0 dk$index I = $current" \
+            "BN$index 0 dn$index I = $current * [format %.6g [expr {$drawn / $ratio}]]"
+    }
 }
-lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" \
-    "dc temp [join $sweep { }]"
-set vectors {}
-for {set i 1} {$i <= [llength $factors]} {incr i} {
-    lappend vectors "v(dk$i)-v(dn$i)"
+
+# A fresh operating point at each temperature, because a DC sweep of temp
+# moved Delta V_GS by up to 0.3 mV after its first point
+lassign $sweep start stop step
+set count [expr {int(round(($stop - $start) / double($step))) + 1}]
+set values {}
+set prints {}
+for {set i 1} {$i <= $index} {incr i} {
+    lappend values "let d$i = v(dk$i) - v(dn$i)"
+    lappend prints "\$&d$i"
 }
-lappend lines "wrdata zerotc_sweep.txt [join $vectors { }]" "echo \"zerotc_done = 1\"" ".endc" ".end"
+lappend lines "" ".control" "set num_threads=1" \
+    "let index = 0" "while index < $count" \
+    "  let celsius = $start + index * $step" "  option temp=\$&celsius" "  op" \
+    {*}[lmap value $values {string cat "  " $value}] \
+    "  echo \"zerotc_row \$&celsius [join $prints { }]\"" \
+    "  let index = index + 1" "end" "echo \"zerotc_done = 1\"" ".endc" ".end"
 set deck [file join $env(SIGNOFF_DIR) zerotc.sp]
 set channel [open $deck w]
 puts $channel [join $lines \n]
@@ -80,38 +99,49 @@ if {![string match "*zerotc_done = 1*" $log]} {
     fail "ngspice did not finish zerotc.sp"
 }
 
-# Zero-slope temperature of each ratio
-if {![file exists zerotc_sweep.txt]} {
-    fail "ngspice wrote no zerotc_sweep.txt"
-}
-set channel [open zerotc_sweep.txt r]
-set rows [split [string trim [read $channel]] \n]
-close $channel
-set curves [lrepeat [llength $factors] {}]
-set number 0
-foreach row $rows {
-    incr number
-    set words [regexp -all -inline {\S+} $row]
-    if {[llength $words] != [llength $factors] + 1} {
-        fail "zerotc_sweep.txt:$number: expected [expr {[llength $factors] + 1}] columns"
+# Curves of Delta V_GS against temperature
+set curves [lrepeat $index {}]
+set rows 0
+foreach line [split $log \n] {
+    if {![string match "zerotc_row *" $line]} continue
+    incr rows
+    set words [lrange [regexp -all -inline {\S+} $line] 1 end]
+    if {[llength $words] != $index + 1} {
+        fail "zerotc.log: expected [expr {$index + 1}] values in '$line'"
+    }
+    foreach word $words {
+        if {![string is double -strict $word]} {
+            fail "zerotc.log: cannot read '$line'"
+        }
     }
     set celsius [lindex $words 0]
-    for {set i 0} {$i < [llength $factors]} {incr i} {
+    for {set i 0} {$i < $index} {incr i} {
         lset curves $i [concat [lindex $curves $i] [list $celsius [lindex $words [expr {$i + 1}]]]]
     }
 }
-set curve {}
-foreach ratio $ratios sweep_points $curves {
-    if {[catch {lasvo::zerotc::find $sweep_points} celsius]} {
-        fail "ratio [format %.2f $ratio]: $celsius"
-    }
-    puts [format "zerotc: ratio %.2f, zero slope at %s" $ratio \
-        [expr {$celsius == 999 ? "none" : [format "%.1f C" $celsius]}]]
-    lappend curve $ratio $celsius
+if {$rows != $count} {
+    fail "zerotc.log holds $rows temperatures, not $count"
 }
 
-# Place the predicted ratio
-set placed [lasvo::zerotc::place $curve $predicted]
+# Zero-slope temperature of each ratio, and the predicted ratio placed
 set target [dict get [lasvo::solve::targets [file join $root design targets.tcl]] zero_tc]
-puts [format "zerotc_c = %.3f" $placed]
-puts [format "error_c = %.3f" [expr {$placed == 999 ? 999 : abs($placed - $target)}]]
+set placed {}
+foreach law [dict keys $laws] {
+    set curve {}
+    foreach case $cases sweep_points $curves {
+        lassign $case case_law predicted ratio
+        if {$case_law ne $law} continue
+        if {[catch {lasvo::zerotc::find $sweep_points} celsius]} {
+            fail "$law resistor, ratio [format %.2f $ratio]: $celsius"
+        }
+        puts [format "zerotc: %s resistor, ratio %.2f, zero slope at %s" $law $ratio \
+            [expr {$celsius == 999 ? "none" : [format "%.1f C" $celsius]}]]
+        lappend curve $ratio $celsius
+    }
+    dict set placed $law [lasvo::zerotc::place $curve $predicted]
+}
+foreach {law suffix} {flat "" drift _drift} {
+    set celsius [dict get $placed $law]
+    puts [format "zerotc%s_c = %.3f" $suffix $celsius]
+    puts [format "error%s_c = %.3f" $suffix [expr {$celsius == 999 ? 999 : abs($celsius - $target)}]]
+}

@@ -1,8 +1,8 @@
 # Devices of the characterisation
 #
-# MTK and MTN are one finger at the drawn size of the sensing pair, and MTN
-# takes its finger width from design/solved.tcl, because the models are
-# binned in width and the solver sets it. The bias
+# MTK and MTN are one finger at the drawn size of the sensing pair, and
+# both take their finger width from design/solved.tcl, because the models
+# are binned in width and the solver sets it. The bias
 # devices are one finger at the lengths planned for the beta multiplier: an
 # NMOS pair of 8 um and a PMOS mirror of 20 um, the longest in the models.
 # Every device is diode-connected with its source and body on the rail, as
@@ -16,17 +16,22 @@
 # local slope of ln I_D against V_GS is flat within a few per cent at every
 # temperature. Its bottom, above the junction leakage, is where the fit
 # starts. The PMOS of 20 um reaches moderate inversion near 1 nA/um, so its
-# window is lower. The residual is the largest RMS error of V_GS, in mV, that
+# window is lower. MTN runs near 0.2 nA/um once MTK is in weak inversion,
+# below its window, and near 0.09 nA/um at ss, -40 C and 2.0 V. Its floor,
+# 0.05 nA/um, is the least density that the solver may use. Below the
+# window V_GS rests on the sweep's residual against the fit, which is tabled
+# from the floor to the top, so the sweep itself sets V_GS there, drain
+# term included, as it does for the diode-connected MTN of the pair. The residual is the largest RMS error of V_GS, in mV, that
 # the fit accepts at any temperature, and reproduce the largest error of the
 # fitted laws against the sweep at the levels below. The PMOS mirror's V_SG
 # sets only the headroom, so its bounds are looser: 15 mV is under 1 % of
 # the 2.0 V supply.
 
 set devices {
-    mtk    {model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.0 l 20.0 stop 3.0
-            window {0.3 3.0} top 500 residual 3.0 reproduce 5.0}
+    mtk    {model sky130_fd_pr__nfet_g5v0d10v5 type n w solved l 20.0 stop 3.0
+            window {0.3 3.0} top 1500 residual 3.0 reproduce 5.0}
     mtn    {model sky130_fd_pr__nfet_01v8 type n w solved l 4.0 stop 1.8
-            window {0.3 3.0} top 500 residual 3.0 reproduce 5.0}
+            window {0.3 3.0} floor 0.05 top 500 residual 3.0 reproduce 5.0}
     bias_n {model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.0 l 8.0 stop 3.0
             window {0.3 3.0} top 500 residual 3.0 reproduce 5.0}
     bias_nb {model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.0 l 8.0 stop 3.0 vsb 0.1

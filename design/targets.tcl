@@ -10,12 +10,15 @@ set clock 10e3
 
 # Sensing pair
 #
-# MTK keeps its drawn fingers, and the solver sets the width of MTN's
-# fingers for the ratio. Lengths must match the characterised devices.
+# The solver sets the width of MTK's fingers so that its inversion
+# coefficient stays at or below 0.3 at the highest pair current of every
+# corner under both resistor laws, which keeps Delta V_GS near its
+# weak-inversion sensitivity to the pair current. MTN's finger width then
+# follows from the ratio. Lengths must match the characterised devices.
 set pair {
     current 100e-9
-    mtk {w 2.0 l 20.0 nf 2}
-    mtn {l 4.0 nf 12}
+    mtk {l 20.0 nf 4 inversion 0.3}
+    mtn {l 4.0 nf 48}
     groups 2
     dummies 1
 }
@@ -50,12 +53,14 @@ set capacitors {
 # output to about 150 nA. The start-up couples X to VDD through a MIM
 # capacitor, so that the injector pulls the PMOS gates down while the bias
 # is off, and the sense device, a copy of M1, discharges X once it runs.
+# The model names the resistor whose card gives the drifting law.
 set bias {
     core 25e-9
     k {4 8}
     inversion 0.2
     amplifier 150e-9
     resistor {w 0.35 l 100.0}
+    model sky130_fd_pr__res_xhigh_po_0p35
     startup {cap {w 10.0 l 10.0} sense {nf 2} inject {w 0.42 l 0.5}}
     dummies 1
 }

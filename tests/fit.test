@@ -180,5 +180,82 @@ test fit-5.7 {a garbled fit file} -body {
     lasvo::fit::load [scratch_file bad.tcl "set fit \{\n"]
 } -returnCodes error -match glob -result {fit file *bad.tcl is garbled: *}
 
+# Least-squares laws on known parabolas
+#
+# The temperature law runs on x = T/T0 - 1 at the twelve characterised
+# temperatures, y = 1.5 - 0.3 x + 0.05 x^2. The resistor holds
+# R = 100 kOhm (1 + 1e-3 (T - 27) + 2e-6 (T - 27)^2).
+set temperatures {-40 -25 -10 5 20 35 50 65 80 95 110 125}
+set law_xs [lmap celsius $temperatures {expr {($celsius + 273.15) / 300.15 - 1.0}}]
+test fit-6.1 {a temperature law gives back a known parabola} -body {
+    lassign [lasvo::fit::quadratic $law_xs [lmap x $law_xs {expr {1.5 - 0.3 * $x + 0.05 * $x * $x}}]] \
+        a b c rms
+    list [expr {abs($a - 1.5) < 1e-9}] [expr {abs($b + 0.3) < 1e-9}] \
+        [expr {abs($c - 0.05) < 1e-9}] [expr {$rms < 1e-9}]
+} -result {1 1 1 1}
+test fit-6.2 {the resistor law gives back a known parabola} -body {
+    set ohms {}
+    foreach celsius $temperatures {
+        set x [expr {$celsius - 27.0}]
+        dict set ohms $celsius [expr {1e5 * (1.0 + 1e-3 * $x + 2e-6 * $x * $x)}]
+    }
+    set fitted [lasvo::fit::resistor $ohms]
+    list [expr {abs([dict get $fitted r0] / 1e5 - 1.0) < 1e-9}] \
+        [expr {abs([dict get $fitted tc1] / 1e-3 - 1.0) < 1e-9}] \
+        [expr {abs([dict get $fitted tc2] / 2e-6 - 1.0) < 1e-9}] \
+        [expr {[dict get $fitted errors r] < 1e-9}]
+} -result {1 1 1 1}
+test fit-6.3 {a temperature law with every x equal is refused, naming the law} -body {
+    catch {lasvo::fit::quadratic {0.1 0.1 0.1 0.1} {1.0 2.0 3.0 4.0}} message
+    list $message [string match *resistor* $message]
+} -result {{the temperature law's parabola is singular} 0}
+test fit-6.4 {a resistor law through two temperatures is refused} -body {
+    lasvo::fit::resistor {-40 737375.0 27 737381.0}
+} -returnCodes error -result {the resistor law's parabola is singular}
+test fit-6.5 {a temperature law through three temperatures is refused} -body {
+    lasvo::fit::quadratic {-0.2 0.0 0.3} {1.0 2.0 3.0}
+} -returnCodes error -result {a temperature law needs at least four temperatures}
+test fit-6.6 {a temperature law through four temperatures passes} -body {
+    lassign [lasvo::fit::quadratic {-0.2 0.0 0.1 0.3} {1.04 1.0 1.01 1.09}] a b c
+    list [format %.4f $a] [expr {abs($b) < 1e-9}] [format %.4f $c]
+} -result {1.0000 1 1.0000}
+
+# V_TH, n_w and n_s at a fixed specific current
+#
+# Points of the model at 27 C with n_w 1.8, n_s 1.1, V_TH 0.6 V and
+# I_spec 20 nA/um, from 0.3 to 500 nA/um, fit back exactly. With +-1 mV
+# added to alternate points, the cost is the sum of squared residuals of
+# V_GS at the returned parameters.
+set known {nw 1.8 ns 1.1 vth 0.6 ispec 2e-8}
+set model_points {}
+foreach level {0.3 0.6 1 2 5 10 20 50 100 200 500} {
+    set density [expr {$level * 1e-9}]
+    lappend model_points [lasvo::fit::model_vgs $known $density 27] $density
+}
+test fit-6.7 {the model's own points give back V_TH, n_w and n_s} -body {
+    lassign [lasvo::fit::solve $model_points [lasvo::fit::thermal 27] [expr {log(2e-8)}]] \
+        cost nw ns vth
+    list [expr {$cost < 1e-20}] [expr {abs($nw - 1.8) < 1e-9}] [expr {abs($ns - 1.1) < 1e-9}] \
+        [expr {abs($vth - 0.6) < 1e-9}]
+} -result {1 1 1 1}
+test fit-6.8 {the cost is the sum of squared residuals of V_GS} -body {
+    set sign 1
+    set shifted [concat {*}[lmap {volts density} $model_points {
+        set sign [expr {-$sign}]
+        list [expr {$volts + $sign * 1e-3}] $density
+    }]]
+    lassign [lasvo::fit::solve $shifted [lasvo::fit::thermal 27] [expr {log(2e-8)}]] cost nw ns vth
+    set parameters [dict create nw $nw ns $ns vth $vth ispec 2e-8]
+    set sum 0.0
+    foreach {volts density} $shifted {
+        set sum [expr {$sum + ($volts - [lasvo::fit::model_vgs $parameters $density 27]) ** 2}]
+    }
+    list [expr {$cost > 1e-6}] [expr {abs($cost / $sum - 1.0) < 1e-9}]
+} -result {1 1}
+test fit-6.9 {points all at one density are refused} -body {
+    lasvo::fit::solve {0.4 1e-9 0.4 1e-9 0.4 1e-9 0.4 1e-9 0.4 1e-9} \
+        [lasvo::fit::thermal 27] [expr {log(2e-8)}]
+} -returnCodes error -result {the fit of V_TH, n_w and n_s at I_spec 2e-08 A/um is singular}
+
 file delete -force $scratch
 cleanupTests

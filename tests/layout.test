@@ -138,6 +138,24 @@ test layout-4.4 {HVI covers three MTK groups wider than MTN} -body {
 test layout-4.5 {HVI covers four groups of the largest devices} -body {
     range_case range_largest
 } -result {1 1 {} {}}
+test layout-4.5.1 {HVI covers weak-inversion MTK beside 64 MTN fingers of 8.75 um} -body {
+    range_case wide_mtk_a
+} -result {1 1 {} {}}
+test layout-4.5.2 {HVI covers weak-inversion MTK beside the widest 10 um MTN of the earlier limit} -body {
+    range_case wide_mtk_b
+} -result {1 1 {} {}}
+test layout-4.5.3 {HVI covers weak-inversion MTK with two dummies at each end} -body {
+    range_case wide_mtk_c
+} -result {1 1 {} {}}
+test layout-4.5.4 {HVI covers MTK beside 48 MTN fingers of 14.1 um} -body {
+    range_case wide_mtn_a
+} -result {1 1 {} {}}
+test layout-4.5.5 {HVI covers the widest MTK beside MTN of 20 um} -body {
+    range_case wide_mtn_b
+} -result {1 1 {} {}}
+test layout-4.5.6 {HVI covers the narrowest MTK in a row of 20 um MTN} -body {
+    range_case wide_mtn_c
+} -result {1 1 {} {}}
 test layout-4.6 {the HVI check catches the planted shrunk region at the starting sizes} -body {
     puts "layout: planting tests/faults/vgs_pair_hvi_shrunk.patch in $copy"
     plant $copy vgs_pair_hvi_shrunk.patch

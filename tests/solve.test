@@ -229,9 +229,9 @@ test solve-5.6 {a garbled sweep} -body {
 test solve-5.7 {temperatures that do not rise} -body {
     lasvo::zerotc::find {-40 0.43 0 0.44 0 0.45 80 0.46 125 0.47}
 } -returnCodes error -result {the sweep's temperatures do not rise at 0 C}
-test solve-5.8 {two zero slopes} -body {
+test solve-5.8 {a zigzag of three slope sign changes bends less than its ripple} -body {
     lasvo::zerotc::find {-40 0.43 0 0.44 40 0.43 80 0.44 125 0.43}
-} -returnCodes error -match glob -result {the slope changes sign 3 times*}
+} -result 999
 test solve-5.9 {placing a ratio between two, in ln ratio} -body {
     # ln(30/25) / ln(36/25) = 0.5, so halfway between 10 and 50 C
     format %.3f [lasvo::zerotc::place {25 10.0 36 50.0} 30]

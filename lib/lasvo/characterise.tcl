@@ -40,9 +40,9 @@ proc lasvo::characterise::settings {path} {
         if {![regexp {^[a-z][a-z0-9_]*$} $device]} {
             error "$where: device name '$device' is not a lower-case word"
         }
-        set given [lsort [dict keys [dict remove $entry vsb]]]
+        set given [lsort [dict keys [dict remove $entry vsb floor]]]
         if {[catch {dict size $entry}] || $given ne [lsort $device_keys]} {
-            error "$where: device $device must give exactly [join $device_keys {, }], and may give vsb"
+            error "$where: device $device must give exactly [join $device_keys {, }], and may give vsb and floor"
         }
         if {[dict exists $entry vsb]} {
             positive [dict get $entry vsb] "$where: device $device has vsb"
@@ -65,6 +65,12 @@ proc lasvo::characterise::settings {path} {
         positive $high "$where: device $device has window"
         if {$low >= $high} {
             error "$where: device $device has window '$window', which does not rise"
+        }
+        if {[dict exists $entry floor]} {
+            positive [dict get $entry floor] "$where: device $device has floor"
+            if {[dict get $entry floor] > $low} {
+                error "$where: device $device has floor [dict get $entry floor] above its window's bottom $low"
+            }
         }
     }
 
@@ -288,6 +294,12 @@ proc lasvo::characterise::run {corners settings output jobs} {
             }
             lasvo::sizes::write_file [file join $output $name $sweep.csv] [join $csv \n]\n
         }
+        # Record the drawn widths, which the fit checks against its settings
+        set record [lmap {device entry} [dict get $settings devices] {
+            list $device [dict get $entry w]
+        }]
+        lasvo::sizes::write_file [file join $output $name widths.tcl] \
+            "# Finger widths of the sweeps, written by `lasvo characterise`\nset widths [list [concat {*}$record]]\n"
         set csv [list "temp_c,r_ohm"]
         set index 0
         foreach temperature [dict get $settings temperatures] {

@@ -1,4 +1,4 @@
-# Corners of the specification
+# Corners and limits of the specification
 package provide lasvo::corners 0.1
 
 namespace eval lasvo::corners {
@@ -87,4 +87,42 @@ proc lasvo::corners::pick {corners names} {
         lappend result [lindex $corners $index]
     }
     return $result
+}
+
+# A bound of one [[spec]] row of a limits file, such as the max of tc
+proc lasvo::corners::limit {path row key} {
+    if {![file readable $path]} {
+        error "limits file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set inside 0
+    set fields {}
+    set found {}
+    foreach line [split $text \n] {
+        set line [string trim [regsub {\s+#.*$} $line ""]]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[string index $line 0] eq "\["} {
+            if {$inside && [dict exists $fields name] && [dict get $fields name] eq $row} {
+                set found $fields
+            }
+            set inside [expr {$line eq "\[\[spec\]\]"}]
+            set fields {}
+            continue
+        }
+        if {$inside && [regexp {^([A-Za-z_]+)\s*=\s*"?([^"]*)"?$} $line -> name value]} {
+            dict set fields $name $value
+        }
+    }
+    if {$inside && [dict exists $fields name] && [dict get $fields name] eq $row} {
+        set found $fields
+    }
+    if {$found eq ""} {
+        error "limits file $path has no \[\[spec\]\] row $row"
+    }
+    if {![dict exists $found $key] || ![string is double -strict [dict get $found $key]]} {
+        error "limits file $path: row $row gives no numeric $key"
+    }
+    return [dict get $found $key]
 }

@@ -1,6 +1,7 @@
 # Device and resistor fits
 package provide lasvo::fit 0.1
 package require lasvo::sizes
+package require math::linearalgebra
 
 namespace eval lasvo::fit {
     # Boltzmann constant over the electron charge, in V/K
@@ -14,6 +15,9 @@ namespace eval lasvo::fit {
 
     # Densities of the output-conductance table, in nA per um
     variable densities {0.3 1 3 10 30 100 300}
+
+    # Folder of the packages, for the fitting processes
+    variable library [file dirname [file normalize [info script]]]
     variable grid 81
 }
 
@@ -212,49 +216,53 @@ proc lasvo::fit::temperature {points width celsius window top} {
 
 # Best V_TH, n_w and n_s for one specific current: {cost nw ns vth}
 #
-# The model is linear in the three, so they come from the normal equations,
-# solved by Cramer's rule.
+# V_GS is linear in the three, so they come from a least-squares fit. cost
+# is the sum of squared residuals of V_GS.
 proc lasvo::fit::solve {fitted thermal s} {
     set ispec [expr {exp($s)}]
-    set count 0
-    lassign {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0} sa sb saa sab sbb sy say sby syy
+    set rows {}
+    set values {}
     foreach {volts density} $fitted {
         set root [expr {sqrt($density / $ispec)}]
         set g [expr {log($density / ($ispec + $density))}]
-        set a [expr {$thermal * $g}]
-        set b [expr {$thermal * (2.0 * ($root + log(1.0 - exp(-$root))) - $g)}]
-        incr count
-        set sa [expr {$sa + $a}]
-        set sb [expr {$sb + $b}]
-        set saa [expr {$saa + $a * $a}]
-        set sab [expr {$sab + $a * $b}]
-        set sbb [expr {$sbb + $b * $b}]
-        set sy [expr {$sy + $volts}]
-        set say [expr {$say + $a * $volts}]
-        set sby [expr {$sby + $b * $volts}]
-        set syy [expr {$syy + $volts * $volts}]
+        lappend rows [list 1.0 [expr {$thermal * $g}] \
+            [expr {$thermal * (2.0 * ($root + log(1.0 - exp(-$root))) - $g)}]]
+        lappend values $volts
     }
-    set det [determinant $count $sa $sb $sa $saa $sab $sb $sab $sbb]
-    if {$det == 0} {
-        error "the fit is singular"
-    }
-    set vth [expr {[determinant $sy $sa $sb $say $saa $sab $sby $sab $sbb] / $det}]
-    set nw [expr {[determinant $count $sy $sb $sa $say $sab $sb $sby $sbb] / $det}]
-    set ns [expr {[determinant $count $sa $sy $sa $saa $say $sb $sab $sby] / $det}]
-    set cost [expr {max(0.0, $syy - $vth * $sy - $nw * $say - $ns * $sby)}]
+    set what [format "the fit of V_TH, n_w and n_s at I_spec %.3g A/um" $ispec]
+    lassign [least_squares $rows $values $what] solution cost
+    lassign $solution vth nw ns
     return [list $cost $nw $ns $vth]
 }
 
-# Determinant of a 3 by 3 matrix given by rows
-proc lasvo::fit::determinant {a b c d e f g h i} {
-    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+# Least-squares solution of rows times x = values: {x cost}
+#
+# cost is the sum of squared residuals. The solution is formed from tcllib's
+# SVD here rather than by leastSquaresSVD, because leastSquaresSVD passes
+# over a zero singular value and a singular system must be refused.
+proc lasvo::fit::least_squares {rows values what} {
+    if {![llength $rows]} {
+        error "$what is singular"
+    }
+    lassign [::math::linearalgebra::determineSVD $rows] left singular right
+    if {[tcl::mathfunc::min {*}$singular] <= 1e-12 * [tcl::mathfunc::max {*}$singular]} {
+        error "$what is singular"
+    }
+
+    # Apply the pseudo-inverse
+    set projected [::math::linearalgebra::matmul [::math::linearalgebra::transpose $left] $values]
+    set scaled [lmap value $projected size $singular {expr {$value / $size}}]
+    set solution [::math::linearalgebra::matmul $right $scaled]
+    set residuals [::math::linearalgebra::sub $values [::math::linearalgebra::matmul $rows $solution]]
+    return [list $solution [::math::linearalgebra::dotproduct $residuals $residuals]]
 }
 
 # Fit a device at every temperature and its temperature laws
 #
-# The laws are n_w = n0 + n_t (T/T0 - 1), n_s likewise, V_TH = vth0 + k_t
-# (T/T0 - 1) and I_spec = ispec0 (T/T0)^x, with T0 at 27 C. Each law's RMS
-# residual over the temperatures is its fit error.
+# Each law is a least-squares parabola, n_w = n0 + n_t x + n_t2 x^2 with
+# x = T/T0 - 1 and T0 at 27 C, and n_s and V_TH likewise. ln I_spec is a
+# parabola in ln(T/T0). Each law's RMS residual over the temperatures is its
+# fit error.
 proc lasvo::fit::device {sweep width window top} {
     variable t0
     set temperatures [lsort -real [dict keys $sweep]]
@@ -297,21 +305,10 @@ proc lasvo::fit::quadratic {xs ys} {
     if {[llength $xs] < 4 || [llength $xs] != [llength $ys]} {
         error "a temperature law needs at least four temperatures"
     }
-    set matrix [lrepeat 3 [lrepeat 4 0.0]]
-    foreach x $xs y $ys {
-        set row [list 1.0 $x [expr {$x * $x}] $y]
-        for {set i 0} {$i < 3} {incr i} {
-            for {set j 0} {$j < 4} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
-            }
-        }
-    }
-    lassign [gauss $matrix] a b c
-    set sum 0.0
-    foreach x $xs y $ys {
-        set sum [expr {$sum + ($a + $b * $x + $c * $x * $x - $y) ** 2}]
-    }
-    return [list $a $b $c [expr {sqrt($sum / [llength $xs])}]]
+    set rows [lmap x $xs {list 1.0 $x [expr {$x * $x}]}]
+    lassign [least_squares $rows $ys "the temperature law's parabola"] solution cost
+    lassign $solution a b c
+    return [list $a $b $c [expr {sqrt($cost / [llength $xs])}]]
 }
 
 # Parameters of a device fit at a temperature
@@ -376,8 +373,81 @@ proc lasvo::fit::interpolate {table celsius} {
 }
 
 # V_GS of the fitted laws at a current per um and a temperature
+#
+# The sweep's own residual against the model is added where the fit holds
+# one, because the fit leaves a few tenths of a millivolt at a given density
+# that drift with temperature, and the zero slope of Delta V_GS turns 3 uV/K
+# of such drift into about 8 C.
 proc lasvo::fit::vgs {fitted density celsius} {
-    return [model_vgs [at $fitted $celsius] $density $celsius]
+    set volts [model_vgs [at $fitted $celsius] $density $celsius]
+    if {[dict exists $fitted residuals]} {
+        set volts [expr {$volts + [residual_at [dict get $fitted residuals] $density $celsius]}]
+    }
+    return $volts
+}
+
+# Residual of the sweep against the fitted model, in V
+#
+# Returns {celsius {density volts ...} ...} on a grid of steps densities for
+# each decade from the window's bottom to the top, in A per um.
+proc lasvo::fit::residuals {fitted sweep width low top {steps 10}} {
+    set result {}
+    set count [expr {int(ceil($steps * log10($top / $low)))}]
+    foreach celsius [lsort -real [dict keys $sweep]] {
+        set parameters [dict get $fitted each $celsius]
+        set row {}
+        for {set index 0} {$index <= $count} {incr index} {
+            set density [expr {$low * 10.0 ** ($index / double($steps))}]
+            set simulated [sweep_vgs [dict get $sweep $celsius] [expr {$density * $width}]]
+            lappend row $density [expr {$simulated - [model_vgs $parameters $density $celsius]}]
+        }
+        dict set result $celsius $row
+    }
+    return $result
+}
+
+# Residual at a density and temperature
+#
+# Linear in ln density within each temperature's row, held at the row's
+# ends, and cubic through the four nearest temperatures, as the parameters.
+proc lasvo::fit::residual_at {table density celsius} {
+    set temperatures [lsort -real [dict keys $table]]
+    set count [llength $temperatures]
+    if {$count < 4} {
+        error "the residual table holds $count temperatures, and interpolation needs 4"
+    }
+    set first 0
+    while {$first < $count - 4 && [lindex $temperatures [expr {$first + 2}]] < $celsius} {
+        incr first
+    }
+    set nodes [lrange $temperatures $first [expr {$first + 3}]]
+    set sum 0.0
+    foreach node $nodes {
+        set weight 1.0
+        foreach other $nodes {
+            if {$other != $node} {
+                set weight [expr {$weight * ($celsius - $other) / ($node - $other)}]
+            }
+        }
+        set sum [expr {$sum + $weight * [row_at [dict get $table $node] $density]}]
+    }
+    return $sum
+}
+
+# Value of a {density value ...} row, linear in ln density
+proc lasvo::fit::row_at {row density} {
+    if {$density <= [lindex $row 0]} {
+        return [lindex $row 1]
+    }
+    set previous {}
+    foreach {d value} $row {
+        if {$previous ne "" && $density <= $d} {
+            lassign $previous d1 v1
+            return [expr {$v1 + ($value - $v1) * log($density / $d1) / log($d / $d1)}]
+        }
+        set previous [list $d $value]
+    }
+    return [lindex $row end]
 }
 
 # V_GS of a sweep at a current, interpolated in ln I_D
@@ -427,60 +497,24 @@ proc lasvo::fit::larger {first second} {
 
 # Fit R = r0 (1 + tc1 (T - 27) + tc2 (T - 27)^2)
 proc lasvo::fit::resistor {ohms} {
-    set temperatures [lsort -real [dict keys $ohms]]
-    set rows [lmap celsius $temperatures {
+    set rows {}
+    set values {}
+    foreach celsius [lsort -real [dict keys $ohms]] {
         set x [expr {$celsius - 27.0}]
-        list 1.0 $x [expr {$x * $x}] [dict get $ohms $celsius]
-    }]
-
-    # Normal equations of the quadratic
-    set matrix [lrepeat 3 [lrepeat 4 0.0]]
-    foreach row $rows {
-        for {set i 0} {$i < 3} {incr i} {
-            for {set j 0} {$j < 4} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
-            }
-        }
+        lappend rows [list 1.0 $x [expr {$x * $x}]]
+        lappend values [dict get $ohms $celsius]
     }
-    lassign [gauss $matrix] r0 b c
+    lassign [least_squares $rows $values "the resistor law's parabola"] solution
+    lassign $solution r0 b c
+
+    # Relative residual of each temperature
     set sum 0.0
-    foreach row $rows {
-        lassign $row one x square value
+    foreach row $rows value $values {
+        lassign $row one x square
         set sum [expr {$sum + (($r0 + $b * $x + $c * $square) / $value - 1.0) ** 2}]
     }
     return [dict create r0 $r0 tc1 [expr {$b / $r0}] tc2 [expr {$c / $r0}] \
         errors [dict create r [expr {100.0 * sqrt($sum / [llength $rows])}]]]
-}
-
-# Solve a small augmented system by elimination
-proc lasvo::fit::gauss {matrix} {
-    set size [llength $matrix]
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {[lindex $matrix $pivot $column] == 0} {
-            error "the resistor fit is singular"
-        }
-        set swap [lindex $matrix $column]
-        lset matrix $column [lindex $matrix $pivot]
-        lset matrix $pivot $swap
-        for {set row 0} {$row < $size} {incr row} {
-            if {$row == $column} continue
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set j $column} {$j <= $size} {incr j} {
-                lset matrix $row $j [expr {[lindex $matrix $row $j] - $factor * [lindex $matrix $column $j]}]
-            }
-        }
-    }
-    set result {}
-    for {set row 0} {$row < $size} {incr row} {
-        lappend result [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
-    }
-    return $result
 }
 
 # Fit one corner's sweeps and check every bound
@@ -492,8 +526,13 @@ proc lasvo::fit::corner {folder settings} {
     set name [file tail $folder]
     set law [dict get $settings fit law]
     set result {}
+    set widths [dict get [lasvo::sizes::read_vars [file join $folder widths.tcl] widths \
+        "sweep widths"] widths]
     dict for {device entry} [dict get $settings devices] {
         set where "fit $name $device"
+        if {![dict exists $widths $device] || [dict get $widths $device] != [dict get $entry w]} {
+            error "$where: the sweeps in $folder were made at another width than the settings' [dict get $entry w] um; run lasvo characterise again"
+        }
         set sweep [read_sweep [file join $folder $device.csv]]
         if {[catch {device $sweep [dict get $entry w] [dict get $entry window] \
                 [dict get $entry top]} fitted]} {
@@ -515,10 +554,19 @@ proc lasvo::fit::corner {folder settings} {
         check $where "V_GS error at $level nA/um and $celsius C" $error \
             [dict get $entry reproduce] mV
         dict set fitted worst $worst
+        set floor [lindex [dict get $entry window] 0]
+        if {[dict exists $entry floor]} {
+            set floor [dict get $entry floor]
+        }
+        if {[catch {residuals $fitted $sweep [dict get $entry w] [expr {$floor * 1e-9}] \
+                [expr {[dict get $entry top] * 1e-9}]} residuals]} {
+            error "$where: residuals: $residuals"
+        }
+        dict set fitted residuals $residuals
         dict set fitted table [dict get $fitted each]
         dict unset fitted each
         set size [dict create model [dict get $entry model] w [dict get $entry w] \
-            l [dict get $entry l] window [dict get $entry window] top [dict get $entry top]]
+            l [dict get $entry l] window [dict get $entry window] floor $floor top [dict get $entry top]]
         if {[dict exists $entry vsb]} {
             dict set size vsb [dict get $entry vsb]
         }
@@ -628,7 +676,15 @@ proc lasvo::fit::write {path corner fits source} {
         }
         lappend lines "    $device \{"
         dict for {key value} $fitted {
-            if {$key eq "table"} {
+            if {$key eq "residuals"} {
+                lappend lines "        residuals \{"
+                dict for {celsius row} $value {
+                    lappend lines "            $celsius \{[join [lmap {density volts} $row {
+                        format "%.5g %.4g" $density $volts
+                    }] { }]\}"
+                }
+                lappend lines "        \}"
+            } elseif {$key eq "table"} {
                 lappend lines "        table \{"
                 dict for {celsius parameters} $value {
                     lappend lines "            $celsius \{[join [lmap {name number} $parameters {
@@ -666,17 +722,55 @@ proc lasvo::fit::load {path} {
 }
 
 # Fit every corner and write the fit files and the report
-proc lasvo::fit::run {corners settings input output} {
+proc lasvo::fit::run {corners settings input output {jobs 1}} {
     set started [clock milliseconds]
-    set all {}
     foreach corner $corners {
         set name [dict get $corner name]
         set folder [file join $input $name]
         if {![file isdirectory $folder]} {
             error "fit $name: $folder is missing; run lasvo characterise first"
         }
-        puts "fit: fitting $name"
-        dict set all $name [corner $folder $settings]
+    }
+
+    # Fit each corner in a child tclsh, at most jobs at once
+    set names [lmap corner $corners {dict get $corner name}]
+    set all {}
+    set failures {}
+    for {set first 0} {$first < [llength $names]} {incr first $jobs} {
+        set running {}
+        foreach name [lrange $names $first [expr {$first + $jobs - 1}]] {
+            puts "fit: fitting $name"
+            flush stdout
+            set script [list apply {{library folder settings} {
+                lappend ::auto_path $library
+                package require lasvo::fit
+                if {[catch {lasvo::fit::corner $folder $settings} result]} {
+                    puts [list error $result]
+                } else {
+                    puts [list fits $result]
+                }
+            }} $lasvo::fit::library [file normalize [file join $input $name]] $settings]
+            set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
+            dict set running $name $channel
+        }
+        dict for {name channel} $running {
+            set text [read $channel]
+            if {[catch {close $channel} message]} {
+                lappend failures "fit $name: the fitting process failed: $message"
+                continue
+            }
+            if {[catch {lassign $text kind result}] || $kind ni {fits error}} {
+                lappend failures "fit $name: the fitting process printed '[string range $text 0 200]'"
+            } elseif {$kind eq "error"} {
+                lappend failures $result
+            } else {
+                dict set all $name $result
+                puts "fit: $name fitted"
+            }
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
     }
 
     # Write only once every corner has passed

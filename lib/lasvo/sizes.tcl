@@ -5,7 +5,7 @@ namespace eval lasvo::sizes {
     # Accepted ranges, in um and fingers
     variable limits {
         mtk {w {0.42 10.0} l {0.5 20.0} nf {1 64}}
-        mtn {w {0.42 10.0} l {0.5 20.0} nf {2 64}}
+        mtn {w {0.42 20.0} l {0.5 20.0} nf {2 64}}
     }
     variable groups_range {1 4}
     variable dummies_range {1 2}

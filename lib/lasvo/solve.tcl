@@ -20,9 +20,12 @@ namespace eval lasvo::solve {
     # Voltage of the MTK output's load, the gate of MTK, in V
     variable load 0.9
 
-    # Largest relative difference between MTN's drawn and characterised
+    # Largest relative difference between a drawn and a characterised
     # finger width, since the models are binned in width
     variable tolerance 0.005
+
+    # Leave out the progress lines, for the tests
+    variable quiet 0
 }
 
 # Read the targets in a safe interpreter
@@ -95,11 +98,19 @@ proc lasvo::solve::body {plain raised vsb density volts celsius} {
 }
 
 # Resistance of the bias resistor at a temperature
+#
+# R(T) follows the characterisation, unless the bias dict carries drift
+# {tc1 tc2}, the model card's coefficients about 27 C, which then replace
+# the characterised ones on the same R at 27 C.
 proc lasvo::solve::resistance {fits bias celsius} {
     set resistor [dict get $fits resistor]
     set x [expr {$celsius - 27.0}]
+    lassign [list [dict get $resistor tc1] [dict get $resistor tc2]] tc1 tc2
+    if {[dict exists $bias drift]} {
+        lassign [dict get $bias drift] tc1 tc2
+    }
     return [expr {[dict get $bias segments] * [dict get $resistor r0] \
-        * (1.0 + [dict get $resistor tc1] * $x + [dict get $resistor tc2] * $x * $x)}]
+        * (1.0 + $tc1 * $x + $tc2 * $x * $x)}]
 }
 
 # Output conductance g (1/V) of a device at a density (A/um) and temperature
@@ -169,24 +180,34 @@ proc lasvo::solve::dvgs {fits widths current celsius} {
         - [lasvo::fit::vgs [dict get $fits mtn] [expr {$current / $mtn}] $celsius]}]
 }
 
-# Slope of Delta V_GS in V/K at a temperature, with the pair current's law
-proc lasvo::solve::slope {fits widths bias celsius vdd} {
+# Slope of Delta V_GS in V/K at a temperature, from the pair currents at
+# the temperature less and plus delta
+proc lasvo::solve::slope {fits widths currents celsius} {
     variable delta
+    lassign $currents low_current high_current
     set high [expr {$celsius + $delta}]
     set low [expr {$celsius - $delta}]
-    return [expr {([dvgs $fits $widths [pair_current $fits $bias $high $vdd] $high] \
-        - [dvgs $fits $widths [pair_current $fits $bias $low $vdd] $low]) / (2.0 * $delta)}]
+    return [expr {([dvgs $fits $widths $high_current $high] \
+        - [dvgs $fits $widths $low_current $low]) / (2.0 * $delta)}]
 }
 
-# Temperatures of the pair current's table, in C
+# Temperatures of the pair current's table, in C: every 5 C of the range,
+# and 27 C, the reference of the box TC
 proc lasvo::solve::range_steps {} {
     variable range
     lassign $range low high
-    set steps {}
+    set steps {27}
     for {set celsius $low} {$celsius <= $high} {incr celsius 5} {
         lappend steps $celsius
     }
-    return $steps
+    return [lsort -real -unique $steps]
+}
+
+# Pair current at every temperature of the range: {celsius amps ...}
+proc lasvo::solve::pair_table {fits bias vdd} {
+    return [concat {*}[lmap step [range_steps] {
+        list $step [pair_current $fits $bias $step $vdd]
+    }]]
 }
 
 # Total widths of MTK and MTN for a ratio S_TN/S_TK
@@ -204,16 +225,20 @@ proc lasvo::solve::widths {pair ratio} {
 # makes its V_GS fall faster with temperature. Bisection in ln ratio.
 proc lasvo::solve::zero_tc_ratio {fits pair bias celsius vdd} {
     variable ratio_range
+    variable delta
     lassign $ratio_range low high
-    set slope_low [slope $fits [widths $pair $low] $bias $celsius $vdd]
-    set slope_high [slope $fits [widths $pair $high] $bias $celsius $vdd]
+    set currents [lmap step [list [expr {$celsius - $delta}] [expr {$celsius + $delta}]] {
+        pair_current $fits $bias $step $vdd
+    }]
+    set slope_low [slope $fits [widths $pair $low] $currents $celsius]
+    set slope_high [slope $fits [widths $pair $high] $currents $celsius]
     if {$slope_low * $slope_high > 0} {
         error [format "no ratio from %g to %g gives a zero slope at %g C (slopes %.3g and %.3g uV/K)" \
             $low $high $celsius [expr {1e6 * $slope_low}] [expr {1e6 * $slope_high}]]
     }
     for {set iteration 0} {$iteration < 60} {incr iteration} {
         set middle [expr {sqrt($low * $high)}]
-        set value [slope $fits [widths $pair $middle] $bias $celsius $vdd]
+        set value [slope $fits [widths $pair $middle] $currents $celsius]
         if {($value > 0) == ($slope_high > 0)} {
             set high $middle
         } else {
@@ -221,6 +246,109 @@ proc lasvo::solve::zero_tc_ratio {fits pair bias celsius vdd} {
         }
     }
     return [expr {sqrt($low * $high)}]
+}
+
+# Box TC of Delta V_GS in ppm/C over a pair current table
+#
+# (max - min) / (Delta V_GS at 27 C x the span of the table), as the tc row
+# of the specification takes it for the output.
+proc lasvo::solve::box_tc {fits widths table} {
+    set values {}
+    set reference {}
+    foreach {celsius amps} $table {
+        set value [dvgs $fits $widths $amps $celsius]
+        lappend values $value
+        if {$celsius == 27} {
+            set reference $value
+        }
+    }
+    if {$reference eq ""} {
+        error "the pair current table holds no 27 C"
+    }
+    set span [expr {[lindex $table end-1] - [lindex $table 0]}]
+    return [expr {1e6 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) \
+        / ($reference * $span)}]
+}
+
+# Worst box TC over a list of {fits table} cases at a ratio
+proc lasvo::solve::worst_tc {cases pair ratio} {
+    set widths [widths $pair $ratio]
+    return [tcl::mathfunc::max {*}[lmap case $cases {
+        box_tc [lindex $case 0] $widths [lindex $case 1]
+    }]]
+}
+
+# Ratio that minimises the worst box TC of the cases
+#
+# A scan in ln ratio over low to high brackets the least worst, and a golden
+# section refines it. Returns {ratio worst}.
+proc lasvo::solve::minimax_ratio {cases pair low high {points 41}} {
+    set step [expr {log($high / $low) / ($points - 1)}]
+    set best {}
+    for {set index 0} {$index < $points} {incr index} {
+        set ratio [expr {$low * exp($index * $step)}]
+        set worst [worst_tc $cases $pair $ratio]
+        if {$best eq "" || $worst < [lindex $best 1]} {
+            set best [list $index $worst]
+        }
+    }
+    set a [expr {log($low) + max(0, [lindex $best 0] - 1) * $step}]
+    set b [expr {log($low) + min($points - 1, [lindex $best 0] + 1) * $step}]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set c [expr {$b - $golden * ($b - $a)}]
+    set d [expr {$a + $golden * ($b - $a)}]
+    set fc [worst_tc $cases $pair [expr {exp($c)}]]
+    set fd [worst_tc $cases $pair [expr {exp($d)}]]
+    for {set iteration 0} {$iteration < 40} {incr iteration} {
+        if {$fc < $fd} {
+            set b $d; set d $c; set fd $fc
+            set c [expr {$b - $golden * ($b - $a)}]
+            set fc [worst_tc $cases $pair [expr {exp($c)}]]
+        } else {
+            set a $c; set c $d; set fc $fd
+            set d [expr {$a + $golden * ($b - $a)}]
+            set fd [worst_tc $cases $pair [expr {exp($d)}]]
+        }
+    }
+    set ratio [expr {exp(($a + $b) / 2.0)}]
+    return [list $ratio [worst_tc $cases $pair $ratio]]
+}
+
+# Inversion coefficient of a device at a current and temperature
+#
+# I_D / I_spec with the EKV specific current 2 n mu C_ox U_T^2 W/L. The
+# fit's strong-inversion branch, 2 n_s U_T sqrt(I / I_s), gives it as
+# I_s (n_w / n_s)^2 with n the weak-inversion slope factor n_w.
+proc lasvo::solve::inversion {fitted width amps celsius} {
+    set parameters [lasvo::fit::at $fitted $celsius]
+    dict with parameters {
+        return [expr {$amps / ($ispec * ($nw / $ns) ** 2 * $width)}]
+    }
+}
+
+# MTK finger width that holds the highest inversion coefficient of every
+# case at the target, rounded up to the grid: {width worst}
+#
+# cases is a list of {fits table}, each table {celsius amps ...}.
+proc lasvo::solve::mtk_finger {cases pair target} {
+    variable grid
+    set fingers [dict get $pair mtk nf]
+    set needed 0.0
+    foreach case $cases {
+        lassign $case fits table
+        foreach {celsius amps} $table {
+            set level [inversion [dict get $fits mtk] $fingers $amps $celsius]
+            set needed [expr {max($needed, $level / $target)}]
+        }
+    }
+    return [expr {$grid * ceil($needed / $grid - 1e-9)}]
+}
+
+# Sensitivity of Delta V_GS to ln I_pair at a temperature, in V, from the
+# pair current a factor sqrt(e) below and above
+proc lasvo::solve::sensitivity {fits widths amps celsius} {
+    return [expr {[dvgs $fits $widths [expr {$amps * exp(0.5)}] $celsius] \
+        - [dvgs $fits $widths [expr {$amps * exp(-0.5)}] $celsius]}]
 }
 
 # Refuse a trim code beyond the range, within half a step of its ends
@@ -239,6 +367,15 @@ proc lasvo::solve::recharge {charge allowed factor name} {
     if {$charge > $allowed} {
         error [format "C1 cannot recharge at %s: (C1 + C_p) Delta V_GS = %.4g pC exceeds I_pair T_phase / %s = %.4g pC" \
             $name [expr {$charge * 1e12}] $factor [expr {$allowed * 1e12}]]
+    }
+}
+
+# Refuse a finger width outside the range that the pair's generator draws
+proc lasvo::solve::drawable {device width} {
+    lassign [dict get $lasvo::sizes::limits $device w] low high
+    if {$width < $low || $width > $high} {
+        error [format "%s fingers of %.3f um are outside the drawn range of %s to %s um" \
+            [string toupper $device] $width $low $high]
     }
 }
 
@@ -274,9 +411,11 @@ proc lasvo::solve::core {fits k target inversion celsius vdd} {
 # Solve the sizing from the fits of every corner
 #
 # fits is a dict of corner name and fit, corners the corner dicts of the
-# specification with tt first. Returns the solved dict, or an error that
-# names the rule that the sizing breaks.
-proc lasvo::solve::solve {targets fits corners} {
+# specification with tt first, and laws a dict of limit, the tc row's bound
+# in ppm/C, and drift, the model card's {tc1 tc2} of the bias resistor.
+# Returns the solved dict, or an error that names the rule that the sizing
+# breaks.
+proc lasvo::solve::solve {targets fits corners laws} {
     variable grid
     variable range
     variable tolerance
@@ -286,6 +425,7 @@ proc lasvo::solve::solve {targets fits corners} {
     set tt [lindex $corners 0]
     set room [dict get $tt temp]
     set nominal [dict get $tt vdd]
+    set limit [dict get $laws limit]
 
     # Lengths must be those characterised
     foreach device {mtk mtn} {
@@ -298,6 +438,7 @@ proc lasvo::solve::solve {targets fits corners} {
 
     # Bias core: the K whose whole segments come closest to the target, and
     # the fewer segments where two come within 1 % of each other
+    progress "sizing the bias core"
     set target [dict get $targets bias core]
     set options {}
     foreach k [dict get $targets bias k] {
@@ -315,28 +456,81 @@ proc lasvo::solve::solve {targets fits corners} {
     lassign $best miss k segments core_amps m1
     set mirror [expr {max(1, round([dict get $pair current] / $core_amps))}]
     set bias [dict create k $k m1 $m1 segments $segments mirror $mirror]
+    set drifting [dict merge $bias [dict create drift [dict get $laws drift]]]
     set segment_ohms [dict get $typical resistor r0]
 
-    # Ratio at tt, drawn on the width grid
-    set ratio [zero_tc_ratio $typical $pair $bias $zero_tc $nominal]
-    lassign [widths $pair $ratio] mtk_width mtn_width
-    set finger [expr {$grid * round($mtn_width / [dict get $pair mtn nf] / $grid)}]
-    if {$finger < 0.42 || $finger > 10.0} {
-        error [format "MTN fingers of %.3f um are outside the model's 0.42 to 10 um" $finger]
+    # Pair current of every corner under both resistor laws
+    set tables {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        progress "pair current at $name under both resistor laws"
+        set corner_fits [dict get $fits $name]
+        dict set tables $name flat [pair_table $corner_fits $bias [dict get $corner vdd]]
+        dict set tables $name drift [pair_table $corner_fits $drifting [dict get $corner vdd]]
     }
-    set characterised [dict get $typical mtn w]
-    if {abs($finger / $characterised - 1.0) <= $tolerance} {
-        # Keep the characterised width, so that a fresh run draws the same
+    set cases {}
+    set flat_cases {}
+    dict for {name both} $tables {
+        foreach law {flat drift} {
+            lappend cases [list [dict get $fits $name] [dict get $both $law]]
+        }
+        lappend flat_cases [list [dict get $fits $name] [dict get $both flat]]
+    }
+
+    # MTK in weak inversion at the highest current of every case
+    set inversion_target [dict get $pair mtk inversion]
+    set finger [mtk_finger $cases $pair $inversion_target]
+    set characterised [dict get $typical mtk w]
+    if {$characterised >= $finger && $characterised <= $finger * (1.0 + $tolerance)} {
         set finger $characterised
     }
-    set mtn_width [expr {$finger * [dict get $pair mtn nf]}]
-    if {abs($finger / $characterised - 1.0) > $tolerance} {
-        return -code error -errorcode [list LASVO WIDTH $finger] [format \
-            "MTN fingers of %.3f um were characterised at %.3f um; characterise them at the drawn width" \
+    drawable mtk $finger
+    if {$finger != $characterised} {
+        return -code error -errorcode [list LASVO WIDTH mtk $finger] [format \
+            "MTK fingers of %.3f um were characterised at %.3f um; characterise them at the drawn width" \
             $finger $characterised]
     }
+    dict set pair mtk w $finger
+
+    # Optimum of each corner under each law, and the one ratio for all
+    set optima {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        progress "zero-TC ratio at $name"
+        set corner_fits [dict get $fits $name]
+        set vdd [dict get $corner vdd]
+        dict set optima $name flat [zero_tc_ratio $corner_fits $pair $bias $zero_tc $vdd]
+        dict set optima $name drift [zero_tc_ratio $corner_fits $pair $drifting $zero_tc $vdd]
+    }
+    set all [concat {*}[lmap {name both} $optima {dict values $both}]]
+    progress "ratio that minimises the worst box TC of [llength $cases] cases"
+    lassign [minimax_ratio $cases $pair [expr {0.8 * [tcl::mathfunc::min {*}$all]}] \
+        [expr {1.25 * [tcl::mathfunc::max {*}$all]}]] ratio
+
+    # MTN drawn on the width grid
+    lassign [widths $pair $ratio] mtk_width mtn_width
+    set mtn_finger [expr {$grid * round($mtn_width / [dict get $pair mtn nf] / $grid)}]
+    drawable mtn $mtn_finger
+    set characterised [dict get $typical mtn w]
+    if {abs($mtn_finger / $characterised - 1.0) <= $tolerance} {
+        # Keep the characterised width, so that a fresh run draws the same
+        set mtn_finger $characterised
+    }
+    if {abs($mtn_finger / $characterised - 1.0) > $tolerance} {
+        return -code error -errorcode [list LASVO WIDTH mtn $mtn_finger] [format \
+            "MTN fingers of %.3f um were characterised at %.3f um; characterise them at the drawn width" \
+            $mtn_finger $characterised]
+    }
+    set mtn_width [expr {$mtn_finger * [dict get $pair mtn nf]}]
     set drawn [expr {$mtn_width / [dict get $pair mtn l] / ($mtk_width / [dict get $pair mtk l])}]
     set widths [list $mtk_width $mtn_width]
+
+    # Box TC of every case at the drawn ratio, and the flat law's bound
+    set worst_flat [worst_tc $flat_cases $pair $drawn]
+    if {$worst_flat > $limit} {
+        error [format "the best single ratio, %.2f, leaves a predicted box TC of %.1f ppm/C under the flat resistor, beyond the tc row's %s ppm/C" \
+            $drawn $worst_flat $limit]
+    }
 
     # Capacitors for the output at the typical corner with the trim at code 8
     set caps [dict get $targets capacitors]
@@ -368,11 +562,12 @@ proc lasvo::solve::solve {targets fits corners} {
     lassign $best miss c1 c2 c2_trim c2_farads volts_typical
     set codes [expr {(1 << [dict get $caps bits]) - 1}]
 
-    # Every corner: ratio, pair current, trim reach, recharge and model range
+    # Every corner: pair current, trim reach, recharge and model range
     set period [expr {1.0 / [dict get $targets clock]}]
     set predictions {}
     foreach corner $corners {
         set name [dict get $corner name]
+        progress "checking $name"
         set corner_fits [dict get $fits $name]
         set celsius [dict get $corner temp]
         set vdd [dict get $corner vdd]
@@ -388,27 +583,37 @@ proc lasvo::solve::solve {targets fits corners} {
         set allowed [expr {$current * $period / [dict get $caps recharge]}]
         recharge $charge $allowed [dict get $caps recharge] $name
 
-        # Current densities inside each fit's range over the whole temperature range
-        foreach celsius_edge $range {
-            set edge_current [pair_current $corner_fits $bias $celsius_edge $vdd]
-            foreach {device width} [list mtk $mtk_width mtn $mtn_width] {
-                set density [expr {$edge_current / $width * 1e9}]
-                lassign [dict get $corner_fits $device window] low
-                fitted_range $device $density $low [dict get $corner_fits $device top] \
-                    "$name and $celsius_edge C"
+        # Current densities inside each fit's range under both laws
+        set level 0.0
+        foreach law {flat drift} {
+            foreach {step amps} [dict get $tables $name $law] {
+                foreach {device width} [list mtk $mtk_width mtn $mtn_width] {
+                    set density [expr {$amps / $width * 1e9}]
+                    set low [lindex [dict get $corner_fits $device window] 0]
+                    if {[dict exists $corner_fits $device floor]} {
+                        set low [dict get $corner_fits $device floor]
+                    }
+                    fitted_range $device $density $low [dict get $corner_fits $device top] \
+                        "$name and $step C"
+                }
+                set level [expr {max($level, [inversion [dict get $corner_fits mtk] $mtk_width $amps $step])}]
             }
         }
 
         dict set predictions $name [dict create \
             temp $celsius vdd $vdd \
-            ratio [zero_tc_ratio $corner_fits $pair $bias $zero_tc $vdd] \
+            ratio [dict get $optima $name flat] \
+            ratio_drift [dict get $optima $name drift] \
+            tc [box_tc $corner_fits $widths [dict get $tables $name flat]] \
+            tc_drift [box_tc $corner_fits $widths [dict get $tables $name drift]] \
             pair $current ib [expr {$current / $mirror}] dvgs $delta \
+            sensitivity [sensitivity $corner_fits $widths $current $celsius] \
+            inversion $level \
             recharge [expr {$allowed / $charge}] \
             code [format %.2f $needed] \
             m [slope_factor $corner_fits $bias $celsius $vdd] \
-            pair_law [concat {*}[lmap step [range_steps] {
-                list $step [pair_current $corner_fits $bias $step $vdd]
-            }]] \
+            pair_law [dict get $tables $name flat] \
+            pair_law_drift [dict get $tables $name drift] \
             supply [concat {*}[lmap supply {2.0 2.5 3.3 4.2 5.0} {
                 list $supply [pair_current $corner_fits $bias $celsius $supply]
             }]]]
@@ -426,11 +631,16 @@ proc lasvo::solve::solve {targets fits corners} {
         startup [dict get $bias_targets startup] \
         dummies [dict get $bias_targets dummies]]
 
+    set tc_values [lmap {name prediction} $predictions {dict get $prediction tc}]
+    set drift_values [lmap {name prediction} $predictions {dict get $prediction tc_drift}]
     return [dict create \
-        vgs_pair [dict create mtk [dict get $pair mtk] \
-            mtn [dict create w $finger l [dict get $pair mtn l] nf [dict get $pair mtn nf]] \
+        vgs_pair [dict create \
+            mtk [dict create w $finger l [dict get $pair mtk l] nf [dict get $pair mtk nf]] \
+            mtn [dict create w $mtn_finger l [dict get $pair mtn l] nf [dict get $pair mtn nf]] \
             groups [dict get $pair groups] dummies [dict get $pair dummies]] \
         ratio $drawn ratio_exact $ratio \
+        laws [dict create limit $limit drift [dict get $laws drift] \
+            worst [tcl::mathfunc::max {*}$tc_values] worst_drift [tcl::mathfunc::max {*}$drift_values]] \
         capacitors [dict create unit_f $unit trim_f $trim c1 $c1 c2 $c2 c2_trim $c2_trim \
             trim [lmap bit [lrange {1 2 4 8 16 32} 0 [expr {[dict get $caps bits] - 1}]] {set bit}] \
             code $code step_pct [expr {100.0 * $trim / ($c1 * $unit)}] output $volts_typical] \
@@ -438,6 +648,15 @@ proc lasvo::solve::solve {targets fits corners} {
             pair [expr {$mirror * $core_amps}]]] \
         beta_bias $cell \
         corners $predictions]
+}
+
+# Print a step of the solver
+proc lasvo::solve::progress {text} {
+    variable quiet
+    if {!$quiet} {
+        puts "solve: $text"
+        flush stdout
+    }
 }
 
 # Write the solved sizing as a generated Tcl file
@@ -450,6 +669,13 @@ proc lasvo::solve::write {path solved} {
         lappend lines "    $key [list $value]"
     }
     lappend lines "\}" "" "set ratio [format %.4g [dict get $solved ratio]]" ""
+    lappend lines "# Resistor laws: the tc row's bound in ppm/C, the model card's tc1 and tc2" \
+        "# of the bias resistor about 27 C, and the worst predicted box TC of" \
+        "# Delta V_GS over the corners at the drawn ratio under each law" "set laws \{"
+    dict for {key value} [dict get $solved laws] {
+        lappend lines "    $key [number $value]"
+    }
+    lappend lines "\}" ""
     foreach name {capacitors bias} {
         lappend lines "set $name \{"
         dict for {key value} [dict get $solved $name] {
@@ -463,15 +689,18 @@ proc lasvo::solve::write {path solved} {
         lappend lines "    $key [list $value]"
     }
     lappend lines "\}" ""
-    lappend lines "# Predictions at each corner: the ratio for zero TC, the pair current and" \
-        "# I_B at the corner's temperature and supply, Delta V_GS there, the" \
-        "# recharge margin of C1, the trim code that it needs, m of the bias law" \
-        "# there, the pair current from -40 to 125 C at the corner's supply, and" \
-        "# at the corner's temperature from 2.0 to 5.0 V" "set corners \{"
+    lappend lines "# Predictions at each corner: the ratio for zero TC at the target under" \
+        "# the flat and the drifting resistor, the box TC of Delta V_GS in ppm/C at" \
+        "# the drawn ratio under each, the pair current and I_B at the corner's" \
+        "# temperature and supply, Delta V_GS there and its change for a factor e" \
+        "# of pair current, MTK's highest inversion coefficient, the recharge" \
+        "# margin of C1, the trim code that it needs, m of the bias law there, the" \
+        "# pair current from -40 to 125 C at the corner's supply under each law," \
+        "# and at the corner's temperature from 2.0 to 5.0 V" "set corners \{"
     dict for {name prediction} [dict get $solved corners] {
         lappend lines "    $name \{"
         dict for {key value} $prediction {
-            if {$key in {pair_law supply}} {
+            if {$key in {pair_law pair_law_drift supply}} {
                 lappend lines "        $key \{"
                 foreach {celsius amps} $value {
                     lappend lines "            $celsius [format %.6g $amps]"
@@ -500,14 +729,15 @@ proc lasvo::solve::number {value} {
 
 # Read a solved file in a safe interpreter
 proc lasvo::solve::load {path} {
-    return [lasvo::sizes::read_vars $path {vgs_pair ratio capacitors bias beta_bias corners} solved]
+    return [lasvo::sizes::read_vars $path {vgs_pair ratio laws capacitors bias beta_bias corners} solved]
 }
 
 # Solve from the fit files and write the solved file
 #
-# When the drawn MTN finger differs from the characterised one, the devices
-# are characterised and fitted again at the drawn width, up to rounds times.
-proc lasvo::solve::run {targets_path corners settings char_folder fit_folder output jobs {rounds 4}} {
+# When a drawn MTK or MTN finger differs from the characterised one, the
+# devices are characterised and fitted again at the drawn width, up to
+# rounds times. laws is passed to solve.
+proc lasvo::solve::run {targets_path corners laws settings char_folder fit_folder output jobs {rounds 6}} {
     set targets [targets $targets_path]
     if {[dict get [lindex $corners 0] name] ne "tt"} {
         error "the first corner must be tt"
@@ -522,29 +752,32 @@ proc lasvo::solve::run {targets_path corners settings char_folder fit_folder out
             }
             dict set fits $name [lasvo::fit::load $path]
         }
-        if {![catch {solve $targets $fits $corners} solved options]} {
+        if {![catch {solve $targets $fits $corners $laws} solved options]} {
             break
         }
-        lassign [dict get $options -errorcode] group kind width
+        lassign [dict get $options -errorcode] group kind device width
         if {$group ne "LASVO" || $kind ne "WIDTH"} {
             return -options $options $solved
         }
         if {$round >= $rounds} {
-            error "MTN's width did not settle in $rounds rounds: $solved"
+            error "the finger widths did not settle in $rounds rounds: $solved"
         }
         puts "solve: $solved, round [expr {$round + 1}]"
-        dict set settings devices mtn w $width
+        dict set settings devices $device w $width
         lasvo::characterise::run $corners $settings $char_folder $jobs
-        lasvo::fit::run $corners $settings $char_folder $fit_folder
+        lasvo::fit::run $corners $settings $char_folder $fit_folder $jobs
     }
     write $output $solved
 
     # Summary
     set caps [dict get $solved capacitors]
     set bias [dict get $solved bias]
-    puts [format "solve: S_TN/S_TK %.2f drawn (%.2f exact), MTN %d fingers of %s/%s um" \
-        [dict get $solved ratio] [dict get $solved ratio_exact] \
+    puts [format "solve: MTK %d fingers of %s/%s um, MTN %d fingers of %s/%s um" \
+        [dict get $solved vgs_pair mtk nf] [dict get $solved vgs_pair mtk w] [dict get $solved vgs_pair mtk l] \
         [dict get $solved vgs_pair mtn nf] [dict get $solved vgs_pair mtn w] [dict get $solved vgs_pair mtn l]]
+    puts [format "solve: S_TN/S_TK %.2f drawn (%.2f exact), worst box TC %.1f ppm/C flat, %.1f ppm/C drifting" \
+        [dict get $solved ratio] [dict get $solved ratio_exact] \
+        [dict get $solved laws worst] [dict get $solved laws worst_drift]]
     puts [format "solve: C1 %d units, C2 %d units and %d trim units, trim step %.3f %% of C1, %.4f V at code %d" \
         [dict get $caps c1] [dict get $caps c2] [dict get $caps c2_trim] [dict get $caps step_pct] \
         [dict get $caps output] [dict get $caps code]]
@@ -552,8 +785,9 @@ proc lasvo::solve::run {targets_path corners settings char_folder fit_folder out
         [dict get $bias k] [expr {[dict get $bias ohms] / 1e6}] [dict get $bias segments] \
         [expr {[dict get $bias core] * 1e9}] [dict get $bias mirror] [expr {[dict get $bias pair] * 1e9}]]
     dict for {name prediction} [dict get $solved corners] {
-        puts [format "solve: %-8s ratio for zero TC %.2f, I_pair %.1f nA at %s C, Delta V_GS %.1f mV, code %s" \
-            $name [dict get $prediction ratio] [expr {[dict get $prediction pair] * 1e9}] \
+        puts [format "solve: %-8s zero TC at %.2f (%.2f drifting), box TC %.1f (%.1f) ppm/C, I_pair %.1f nA at %s C, Delta V_GS %.1f mV, code %s" \
+            $name [dict get $prediction ratio] [dict get $prediction ratio_drift] \
+            [dict get $prediction tc] [dict get $prediction tc_drift] [expr {[dict get $prediction pair] * 1e9}] \
             [dict get $prediction temp] [expr {[dict get $prediction dvgs] * 1e3}] [dict get $prediction code]]
     }
     puts "solve: wrote $output"

@@ -1,5 +1,6 @@
 # Zero-slope temperature of a simulated curve
 package provide lasvo::zerotc 0.1
+package require math::linearalgebra
 
 namespace eval lasvo::zerotc {
     # Where a zero slope counts, in C, and the figure when there is none
@@ -37,6 +38,13 @@ proc lasvo::zerotc::check {sweep} {
 # points changes sign, by linear interpolation of those slopes. Where the
 # slope keeps one sign, a least-squares parabola through the whole sweep is
 # extended, and its vertex counts if it lies within -100 to 200 C.
+#
+# A slope that changes sign more than once marks a nearly flat curve with
+# ripple. The vertex of the least-squares parabola through the whole sweep is
+# then taken, and it counts only if it lies within -100 to 200 C and the
+# parabola bends by more than the ripple: its bow across the sweep,
+# |c| (last - first)^2 / 4, must exceed the peak-to-peak residual of the
+# points about it. A curve that bends less than its ripple gives 999.
 proc lasvo::zerotc::find {sweep} {
     variable range
     variable none
@@ -69,11 +77,8 @@ proc lasvo::zerotc::find {sweep} {
     if {[llength $found] == 1} {
         return [lindex $found 0]
     }
-    if {[llength $found] > 1} {
-        error "the slope changes sign [llength $found] times, at [join [lmap t $found {format %.1f $t}] {, }] C"
-    }
 
-    # Extend a parabola beyond the sweep
+    # Fit a parabola through the whole sweep
     lassign [parabola $sweep] a b c
     if {$c == 0} {
         return $none
@@ -83,37 +88,36 @@ proc lasvo::zerotc::find {sweep} {
     if {$vertex < $low || $vertex > $high} {
         return $none
     }
+
+    # Refuse a bend smaller than the ripple
+    if {[llength $found] > 1} {
+        set residuals [lmap {celsius volts} $sweep {
+            expr {$volts - ($a + $b * $celsius + $c * $celsius * $celsius)}
+        }]
+        set ripple [expr {[tcl::mathfunc::max {*}$residuals] - [tcl::mathfunc::min {*}$residuals]}]
+        set bow [expr {abs($c) * ([lindex $sweep end-1] - [lindex $sweep 0]) ** 2 / 4.0}]
+        if {$bow <= $ripple} {
+            return $none
+        }
+    }
     return $vertex
 }
 
 # Least-squares parabola v = a + b t + c t^2 through a sweep
+#
+# Three distinct temperatures are needed. leastSquaresSVD passes over a
+# singular system, so the count is checked first.
 proc lasvo::zerotc::parabola {sweep} {
-    set sums [lrepeat 5 0.0]
-    set right [lrepeat 3 0.0]
+    set rows {}
+    set values {}
     foreach {celsius volts} $sweep {
-        set power 1.0
-        for {set k 0} {$k < 5} {incr k} {
-            lset sums $k [expr {[lindex $sums $k] + $power}]
-            if {$k < 3} {
-                lset right $k [expr {[lindex $right $k] + $power * $volts}]
-            }
-            set power [expr {$power * $celsius}]
-        }
+        lappend rows [list 1.0 $celsius [expr {$celsius * $celsius}]]
+        lappend values $volts
     }
-    lassign $sums s0 s1 s2 s3 s4
-    lassign $right r0 r1 r2
-    set det [determinant $s0 $s1 $s2 $s1 $s2 $s3 $s2 $s3 $s4]
-    if {$det == 0} {
+    if {[llength [lsort -unique -real [lmap row $rows {lindex $row 1}]]] < 3} {
         error "the sweep cannot hold a parabola"
     }
-    return [list \
-        [expr {[determinant $r0 $s1 $s2 $r1 $s2 $s3 $r2 $s3 $s4] / $det}] \
-        [expr {[determinant $s0 $r0 $s2 $s1 $r1 $s3 $s2 $r2 $s4] / $det}] \
-        [expr {[determinant $s0 $s1 $r0 $s1 $s2 $r1 $s2 $s3 $r2] / $det}]]
-}
-
-proc lasvo::zerotc::determinant {a b c d e f g h i} {
-    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+    return [math::linearalgebra::leastSquaresSVD $rows $values]
 }
 
 # Place a ratio on the curve of zero-slope temperature against ratio

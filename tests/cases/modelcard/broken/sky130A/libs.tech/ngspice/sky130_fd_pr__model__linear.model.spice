@@ -1,0 +1,3 @@
+* Library of the modelcard tests whose include is missing
+
+.include "absent.spice"

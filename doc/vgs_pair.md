@@ -40,7 +40,7 @@ Delta V_GS at tt spans 447.3 to 459.3 mV from -40 to 125 C, a box TC of
 
 | Key | Meaning | Accepted |
 |---|---|---|
-| `mtk`, `mtn` | `w` and `l` of one finger in um, `nf` fingers | w 0.42 to 10 um, l 0.5 to 20 um on the 5 nm grid, nf up to 64 |
+| `mtk`, `mtn` | `w` and `l` of one finger in um, `nf` fingers | w 0.42 to 10 um for MTK and 0.42 to 20 um for MTN, l 0.5 to 20 um on the 5 nm grid, nf up to 64 |
 | `groups` | number of MTK groups in the row | 1 to 4, and MTK nf must divide by it |
 | `dummies` | dummy fingers at each end of the row | 1 or 2 |
 
@@ -83,21 +83,34 @@ labelled on these buses, and VSS on the metal 1 of the outer ring.
 ## Range of the generator
 
 Every sizes dict that the generator accepts should give a clean cell. Besides
-the starting sizes, four sizes (`tests/cases/sizes/range_*.tcl`) were drawn
-with the thick-oxide region above and passed through
-`signoff run signoff/sc_vref.toml --only drc,lvs,pex` (signoff 1.6c) on
-scratch copies of the repository at commit f6a58b0, each with a netlist
-typed out for it by a scratch script. This was a run outside CI on
-2026-12-25, and `make check` does not repeat it; the layout tests do draw
-the four sizes and check their thick oxide.
+the starting sizes, ten sizes in `tests/cases/sizes` were drawn with the
+thick-oxide region above and passed through
+`signoff run signoff/sc_vref.toml --only drc,lvs,pex` (signoff 1.6c). The
+`range_*` sizes span the accepted range. The `wide_mtk_*` sizes lie near the
+solver's sizes with MTK in weak inversion, and the `wide_mtn_*` sizes take
+MTN fingers past the earlier limit of 10 um up to 20 um, because the solver
+now asks for about 48 fingers of 14 um at L = 4 um. Each size was written
+into the `vgs_pair` dict of `design/solved.tcl` in a scratch copy of the
+repository, its netlist and layout were made with `lasvo netlist` and
+`lasvo layout`, and the sign-off's cells were narrowed to `vgs_pair`. These
+were runs outside CI on scratch copies at commit 1cf4349 with uncommitted
+changes in the working tree, and `make check` does not repeat them. The
+layout tests do draw all ten sizes and check their thick oxide.
 
-| Sizes file | MTK W/L, nf | MTN W/L, nf | groups | dummies | Area (um2) | Wiring (fF) | Result |
-|---|---|---|---|---|---|---|---|
-| `range_smallest` | 0.42/0.5, 1 | 0.42/0.5, 2 | 1 | 1 | 102.7 | 10.2 | clean, match |
-| `range_mixed_width` | 0.42/20, 4 | 10/0.5, 8 | 2 | 2 | 1879 | 116.8 | clean, match |
-| `range_three_groups` | 3/1, 3 | 0.5/2, 6 | 3 | 1 | 420.2 | 38.4 | clean, match |
-| `range_largest` | 10/20, 8 | 10/20, 64 | 4 | 2 | 28841 | 1534.4 | clean, match |
+| Sizes file | MTK W/L, nf | MTN W/L, nf | groups | dummies | Width x height (um) | Area (um2) | Wiring (fF) | Result |
+|---|---|---|---|---|---|---|---|---|
+| `range_smallest` | 0.42/0.5, 1 | 0.42/0.5, 2 | 1 | 1 | 11.53 x 8.91 | 102.7 | 10.2 | clean, match |
+| `range_mixed_width` | 0.42/20, 4 | 10/0.5, 8 | 2 | 2 | 101.62 x 18.49 | 1879 | 116.8 | clean, match |
+| `range_three_groups` | 3/1, 3 | 0.5/2, 6 | 3 | 1 | 36.57 x 11.49 | 420.2 | 38.4 | clean, match |
+| `range_largest` | 10/20, 8 | 10/20, 64 | 4 | 2 | 1559.82 x 18.49 | 28841 | 1534.4 | clean, match |
+| `wide_mtk_a` | 7/20, 4 | 8.75/4, 64 | 2 | 1 | 375.28 x 17.24 | 6470 | 463.1 | clean, match |
+| `wide_mtk_b` | 9.5/20, 4 | 10/4, 64 | 2 | 1 | 375.28 x 18.49 | 6939 | 481.2 | clean, match |
+| `wide_mtk_c` | 6/20, 4 | 9/4, 48 | 2 | 2 | 315.22 x 17.49 | 5513 | 378.8 | clean, match |
+| `wide_mtn_a` | 7.3/20, 4 | 14.1/4, 48 | 2 | 1 | 306.64 x 22.59 | 6927 | 423.0 | clean, match |
+| `wide_mtn_b` | 10/20, 4 | 20/4, 48 | 2 | 2 | 315.22 x 28.49 | 8981 | 485.9 | clean, match |
+| `wide_mtn_c` | 0.42/20, 2 | 20/0.5, 4 | 1 | 1 | 52.90 x 28.49 | 1507 | 72.3 | clean, match |
 
+MTN fingers wider than 10 um needed no change to the generator.
 The second of these first showed a short between DK, GK and SK, because the
 source and drain straps of the narrower MTK rose to the height of the wider
 MTN row and crossed the MTK gate bar. Each strap now stops at its own
