@@ -66,17 +66,19 @@ dict for {law keys} $laws {
 # moved Delta V_GS by up to 0.3 mV after its first point
 lassign $sweep start stop step
 set count [expr {int(round(($stop - $start) / double($step))) + 1}]
+# Print with twelve digits, since echo gives six, a microvolt, which
+# is 0.2 uV/K over a 5 C step
 set values {}
-set prints {}
+set names {}
 for {set i 1} {$i <= $index} {incr i} {
     lappend values "let d$i = v(dk$i) - v(dn$i)"
-    lappend prints "\$&d$i"
+    lappend names d$i
 }
-lappend lines "" ".control" "set num_threads=1" \
+lappend lines "" ".control" "set num_threads=1" "set numdgt=12" \
     "let index = 0" "while index < $count" \
     "  let celsius = $start + index * $step" "  option temp=\$&celsius" "  op" \
     {*}[lmap value $values {string cat "  " $value}] \
-    "  echo \"zerotc_row \$&celsius [join $prints { }]\"" \
+    "  echo \"zerotc_row \$&celsius\"" "  print [join $names { }]" \
     "  let index = index + 1" "end" "echo \"zerotc_done = 1\"" ".endc" ".end"
 set deck [file join $env(SIGNOFF_DIR) zerotc.sp]
 set channel [open $deck w]
@@ -99,25 +101,35 @@ if {![string match "*zerotc_done = 1*" $log]} {
     fail "ngspice did not finish zerotc.sp"
 }
 
-# Curves of Delta V_GS against temperature
+# Curves of Delta V_GS against temperature: a row line, then one
+# "dN = value" line for each pair
 set curves [lrepeat $index {}]
 set rows 0
+set celsius {}
+set number 0
 foreach line [split $log \n] {
-    if {![string match "zerotc_row *" $line]} continue
-    incr rows
-    set words [lrange [regexp -all -inline {\S+} $line] 1 end]
-    if {[llength $words] != $index + 1} {
-        fail "zerotc.log: expected [expr {$index + 1}] values in '$line'"
-    }
-    foreach word $words {
-        if {![string is double -strict $word]} {
-            fail "zerotc.log: cannot read '$line'"
+    incr number
+    if {[regexp {^zerotc_row (\S+)$} $line -> word]} {
+        if {$celsius ne "" && $seen != $index} {
+            fail "zerotc.log:$number: $seen of $index values at $celsius C"
         }
+        if {![string is double -strict $word]} {
+            fail "zerotc.log:$number: cannot read '$line'"
+        }
+        set celsius $word
+        set seen 0
+        incr rows
+        continue
     }
-    set celsius [lindex $words 0]
-    for {set i 0} {$i < $index} {incr i} {
-        lset curves $i [concat [lindex $curves $i] [list $celsius [lindex $words [expr {$i + 1}]]]]
+    if {$celsius eq "" || ![regexp {^d(\d+) = (\S+)$} $line -> pair value]} continue
+    if {$pair != $seen + 1 || ![string is double -strict $value]} {
+        fail "zerotc.log:$number: cannot read '$line'"
     }
+    set seen $pair
+    lset curves [expr {$pair - 1}] [concat [lindex $curves [expr {$pair - 1}]] [list $celsius $value]]
+}
+if {$celsius ne "" && $seen != $index} {
+    fail "zerotc.log: $seen of $index values at $celsius C"
 }
 if {$rows != $count} {
     fail "zerotc.log holds $rows temperatures, not $count"

@@ -5,6 +5,10 @@
 # are binned in width and the solver sets it. The bias
 # devices are one finger at the lengths planned for the beta multiplier: an
 # NMOS pair of 8 um and a PMOS mirror of 20 um, the longest in the models.
+# MTK and MTN carry the junctions of a finger of vgs_pair, whose shared
+# 0.29 um diffusion columns give each finger a drain and a source 0.145 um
+# long. At 125 C the drain's leakage of the wide MTN takes about 1 % of its
+# current, which moved Delta V_GS by 0.7 mV in the extracted pair.
 # Every device is diode-connected with its source and body on the rail, as
 # MTK and MTN are in the reference, and swept in V_GS (V_SG for the PMOS)
 # from 0 V to its stop. bias_nb is the bias NMOS with its source 0.1 V
@@ -29,9 +33,9 @@
 
 set devices {
     mtk    {model sky130_fd_pr__nfet_g5v0d10v5 type n w solved l 20.0 stop 3.0
-            window {0.3 3.0} top 1500 residual 3.0 reproduce 5.0}
+            window {0.3 3.0} top 1500 residual 3.0 reproduce 5.0 junction 0.145}
     mtn    {model sky130_fd_pr__nfet_01v8 type n w solved l 4.0 stop 1.8
-            window {0.3 3.0} floor 0.05 top 500 residual 3.0 reproduce 5.0}
+            window {0.3 3.0} floor 0.05 top 500 residual 3.0 reproduce 5.0 junction 0.145}
     bias_n {model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.0 l 8.0 stop 3.0
             window {0.3 3.0} top 500 residual 3.0 reproduce 5.0}
     bias_nb {model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.0 l 8.0 stop 3.0 vsb 0.1

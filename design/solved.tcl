@@ -5,12 +5,12 @@
 
 set vgs_pair {
     mtk {w 7.325 l 20.0 nf 4}
-    mtn {w 14.065 l 4.0 nf 48}
+    mtn {w 13.68 l 4.0 nf 48}
     groups 2
     dummies 1
 }
 
-set ratio 115.2
+set ratio 112.1
 
 # Resistor laws: the tc row's bound in ppm/C, the model card's tc1 and tc2
 # of the bias resistor about 27 C, and the worst predicted box TC of
@@ -18,20 +18,20 @@ set ratio 115.2
 set laws {
     limit 100
     drift {-1.47e-3 2.7e-6}
-    worst 40.2994
-    worst_drift 40.9789
+    worst 40.1144
+    worst_drift 40.126
 }
 
 set capacitors {
     unit_f 3.4445e-14
     trim_f 9.245e-15
-    c1 29
+    c1 28
     c2 13
-    c2_trim 3
+    c2_trim 1
     trim {1 2 4 8}
     code 8
-    step_pct 0.925513
-    output 0.997273
+    step_pct 0.958567
+    output 1.0019
 }
 
 set bias {
@@ -69,17 +69,17 @@ set corners {
     tt {
         temp 27
         vdd 3.3
-        ratio 127.692
-        ratio_drift 103.807
-        tc 29.2641
-        tc_drift 25.9876
+        ratio 127.637
+        ratio_drift 103.78
+        tc 30.122
+        tc_drift 27.0567
         pair 1.0942e-07
         ib 2.73549e-08
-        dvgs 0.442016
-        sensitivity 0.0174404
-        inversion 0.234897
-        recharge 3.70141
-        code 8.32
+        dvgs 0.440956
+        sensitivity 0.0174273
+        inversion 0.233822
+        recharge 3.80839
+        code 7.79
         m 1.60923
         pair_law {
             -40 8.82776e-08
@@ -166,17 +166,17 @@ set corners {
     ss_cold {
         temp -40
         vdd 2
-        ratio 133.444
-        ratio_drift 107.796
-        tc 40.2994
-        tc_drift 16.494
+        ratio 133.317
+        ratio_drift 107.743
+        tc 40.1144
+        tc_drift 20.9767
         pair 6.80813e-08
         ib 1.70203e-08
-        dvgs 0.443369
-        sensitivity 0.0137145
-        inversion 0.190183
-        recharge 2.29601
-        code 7.96
+        dvgs 0.442532
+        sensitivity 0.0137039
+        inversion 0.189314
+        recharge 2.36115
+        code 7.39
         m 1.56256
         pair_law {
             -40 6.80813e-08
@@ -263,17 +263,17 @@ set corners {
     ff_hot {
         temp 125
         vdd 5
-        ratio 120.474
-        ratio_drift 98.6508
-        tc 13.5999
-        tc_drift 40.9789
+        ratio 120.439
+        ratio_drift 98.6294
+        tc 15.922
+        tc_drift 40.126
         pair 1.72112e-07
         ib 4.30279e-08
-        dvgs 0.441767
-        sensitivity 0.0224751
-        inversion 0.299854
-        recharge 5.82542
-        code 8.38
+        dvgs 0.440939
+        sensitivity 0.0218929
+        inversion 0.298481
+        recharge 5.99063
+        code 7.79
         m 1.5675
         pair_law {
             -40 1.18888e-07
@@ -360,17 +360,17 @@ set corners {
     sf_cold {
         temp -40
         vdd 2
-        ratio 123.567
-        ratio_drift 100.023
-        tc 21.945
-        tc_drift 37.5498
+        ratio 123.532
+        ratio_drift 100.006
+        tc 22.6807
+        tc_drift 37.7762
         pair 9.14135e-08
         ib 2.28534e-08
-        dvgs 0.427752
-        sensitivity 0.0136218
-        inversion 0.254583
-        recharge 3.19542
-        code 12.2
+        dvgs 0.426937
+        sensitivity 0.0136106
+        inversion 0.25467
+        recharge 3.28615
+        code 11.47
         m 1.5539
         pair_law {
             -40 9.14135e-08
@@ -457,17 +457,17 @@ set corners {
     fs_hot {
         temp 125
         vdd 5
-        ratio 130.979
-        ratio_drift 107.237
-        tc 33.7212
-        tc_drift 17.6868
+        ratio 130.894
+        ratio_drift 107.208
+        tc 34.7835
+        tc_drift 20.2042
         pair 1.2853e-07
         ib 3.21325e-08
-        dvgs 0.456138
-        sensitivity 0.0214301
-        inversion 0.226562
-        recharge 4.21327
-        code 4.71
+        dvgs 0.455485
+        sensitivity 0.0206328
+        inversion 0.226642
+        recharge 4.33083
+        code 4.21
         m 1.56484
         pair_law {
             -40 9.05752e-08

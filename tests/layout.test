@@ -77,7 +77,7 @@ test layout-3.2 {bad sizes leave the previous GDS in place} -setup {
 } -body {
     list {*}[lasvo layout vgs_pair --sizes tests/cases/sizes/wide_finger.tcl] \
         [expr {[digest build/gds/vgs_pair.gds] eq $before}]
-} -result {1 {lasvo: tests/cases/sizes/wide_finger.tcl (vgs_pair): mtn: w 10.005 um is outside 0.42 to 10.0 um} 1}
+} -result {1 {lasvo: tests/cases/sizes/wide_finger.tcl (vgs_pair): mtn: w 20.005 um is outside 0.42 to 20.0 um} 1}
 test layout-3.3 {missing option value} -body {
     lasvo layout vgs_pair --sizes
 } -result {1 {lasvo: option --sizes needs a value}}

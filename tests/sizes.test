@@ -24,11 +24,11 @@ test sizes-1.1 {starting sizes load} -body {
 
 # Finger width at and just past each end
 test sizes-2.1 {widest finger accepted} -body {
-    dict get [check [with mtn w 10.0]] mtn w
-} -result 10.0
+    dict get [check [with mtn w 20.0]] mtn w
+} -result 20.0
 test sizes-2.2 {finger 5 nm too wide} -body {
-    check [with mtn w 10.005]
-} -returnCodes error -result {test: mtn: w 10.005 um is outside 0.42 to 10.0 um}
+    check [with mtn w 20.005]
+} -returnCodes error -result {test: mtn: w 20.005 um is outside 0.42 to 20.0 um}
 test sizes-2.3 {narrowest finger accepted} -body {
     dict get [check [with mtk w 0.42]] mtk w
 } -result 0.42

@@ -40,9 +40,12 @@ proc lasvo::characterise::settings {path} {
         if {![regexp {^[a-z][a-z0-9_]*$} $device]} {
             error "$where: device name '$device' is not a lower-case word"
         }
-        set given [lsort [dict keys [dict remove $entry vsb floor]]]
+        set given [lsort [dict keys [dict remove $entry vsb floor junction]]]
         if {[catch {dict size $entry}] || $given ne [lsort $device_keys]} {
-            error "$where: device $device must give exactly [join $device_keys {, }], and may give vsb and floor"
+            error "$where: device $device must give exactly [join $device_keys {, }], and may give vsb, floor and junction"
+        }
+        if {[dict exists $entry junction]} {
+            positive [dict get $entry junction] "$where: device $device has junction"
         }
         if {[dict exists $entry vsb]} {
             positive [dict get $entry vsb] "$where: device $device has vsb"
@@ -164,8 +167,16 @@ proc lasvo::characterise::deck {corner settings} {
         dict with entry {
             lappend lines "VG_$device g_$device $source 0"
             lappend lines "VM_$device g_$device x_$device 0"
+            # Drain and source junctions as the layout draws a finger, so
+            # that the sweep holds the drain's leakage at 125 C
+            set junctions ""
+            if {[dict exists $entry junction]} {
+                set area [format %.6g [expr {$w * $junction}]]
+                set perimeter [format %.6g [expr {$w + 2.0 * $junction}]]
+                set junctions " ad=$area as=$area pd=$perimeter ps=$perimeter"
+            }
             if {$type eq "n"} {
-                lappend lines "X_$device x_$device x_$device $source 0 $model w=$w l=$l"
+                lappend lines "X_$device x_$device x_$device $source 0 $model w=$w l=$l$junctions"
             } else {
                 lappend lines "X_$device 0 0 x_$device x_$device $model w=$w l=$l"
             }

@@ -110,11 +110,11 @@ layout tests do draw all ten sizes and check their thick oxide.
 | `wide_mtn_b` | 10/20, 4 | 20/4, 48 | 2 | 2 | 315.22 x 28.49 | 8981 | 485.9 | clean, match |
 | `wide_mtn_c` | 0.42/20, 2 | 20/0.5, 4 | 1 | 1 | 52.90 x 28.49 | 1507 | 72.3 | clean, match |
 
-MTN fingers wider than 10 um needed no change to the generator.
 The second of these first showed a short between DK, GK and SK, because the
 source and drain straps of the narrower MTK rose to the height of the wider
 MTN row and crossed the MTK gate bar. Each strap now stops at its own
-group's diffusion.
+group's diffusion. MTN fingers wider than 10 um needed no change to the
+generator.
 
 ## Status
 
