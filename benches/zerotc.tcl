@@ -51,7 +51,12 @@ dict for {law keys} $laws {
     }
     set current "pwl(temper, [join $table {, }])"
 
-    # One pair for each ratio, MTN's current scaled by drawn / ratio
+    # One pair for each ratio, MTN's current scaled by drawn / ratio, and
+    # one at the drawn ratio for the box TC
+    incr index
+    lappend cases [list box_$law $drawn $drawn]
+    lappend lines "XPAIR$index dk$index dk$index 0 dn$index dn$index 0 0 vgs_pair" \
+        "BK$index 0 dk$index I = $current" "BN$index 0 dn$index I = $current"
     foreach factor $factors {
         incr index
         set ratio [expr {$predicted * $factor}]
@@ -141,8 +146,9 @@ set placed {}
 foreach law [dict keys $laws] {
     set curve {}
     foreach case $cases sweep_points $curves {
-        lassign $case case_law predicted ratio
+        lassign $case case_law case_predicted ratio
         if {$case_law ne $law} continue
+        set predicted $case_predicted
         if {[catch {lasvo::zerotc::find $sweep_points} celsius]} {
             fail "$law resistor, ratio [format %.2f $ratio]: $celsius"
         }
@@ -151,6 +157,16 @@ foreach law [dict keys $laws] {
         lappend curve $ratio $celsius
     }
     dict set placed $law [lasvo::zerotc::place $curve $predicted]
+}
+foreach case $cases sweep_points $curves {
+    lassign $case case_law
+    if {![string match box_* $case_law]} continue
+    set values [lmap {celsius volts} $sweep_points {set volts}]
+    set reference [expr {[lasvo::solve::table_at $sweep_points 25] \
+        + ([lasvo::solve::table_at $sweep_points 30] - [lasvo::solve::table_at $sweep_points 25]) * 0.4}]
+    set box [expr {1e6 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) \
+        / ($reference * ([lindex $sweep_points end-1] - [lindex $sweep_points 0]))}]
+    puts [format "%s_ppm = %.3f" [string map {box_flat tc box_drift tc_drift} $case_law] $box]
 }
 foreach {law suffix} {flat "" drift _drift} {
     set celsius [dict get $placed $law]

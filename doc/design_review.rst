@@ -288,3 +288,69 @@ phase 2. A later review of that change gave four more cases.
        simulated time.
      - medium
      - Not built yet. It comes with the preset benches of ``sc_vref``.
+
+Review of the assembly
+----------------------
+
+After the tool, the bias and the clock had landed, the plan for assembling
+the reference was reviewed again, with runs of the landed cells at their
+supply ends and crossings, the tool's prediction at other targets, and bad
+input. The findings that concern the sensing pair and its sizing are
+below. The others come with the parts that they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 36 8 32
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, and covering test or run
+   * - A2
+     - MTK in moderate inversion doubles every current sensitivity
+     - With MTK of two 2/20 um fingers at 100 nA, Delta V_GS moved
+       39.7 mV for each factor e of the pair current at 27 C, against
+       16.5 mV with MTK 20/20 um, near (n_K - n_N) U_T.
+     - high
+     - Built. The solver sizes MTK's fingers for an EKV inversion
+       coefficient of at most 0.3 at the highest pair current of every
+       corner and law (4 fingers of 7.325/20 um, at most 0.298 at ff_hot).
+       The predicted change is 17.4 mV for a factor e at tt and 27 C.
+       ``tests/sensitivity.test`` draws and extracts the pair and compares
+       that prediction with a simulation of the extracted pair at two
+       currents. ``tests/laws.test`` checks the inversion coefficient by
+       hand and the width rule just past its target.
+   * - A3
+     - No single ratio of the landed pair held both resistor laws
+     - With the model card's tc1 on the bias resistor, the extracted pair at
+       tt had no zero slope from -100 to 200 C and 116 ppm/C at the drawn
+       ratio. The optimum moved to about 0.67 times the flat one, and the
+       flat optima spanned 26.8 to 36.8 over the corners.
+     - high
+     - Built for the solver. It predicts the box TC of Delta V_GS at every
+       corner under both laws, draws the one ratio that minimises the worst
+       of the ten (112.05, worst 40.1 ppm/C under each law) and refuses a
+       flat-law worst above the tc row's 100 ppm/C. The ``zerotc`` bench
+       holds the ten figures on the extracted pair (own rows ``pair_tc`` and
+       ``pair_tc_drift``, within 0.3 ppm/C of the prediction) and places the
+       drifting law's optimum (own row ``zero_tc_placement_drift``, 1.2 to
+       5.8 C). Tests ``solve-3.*`` hold the refusal and the ten figures. The
+       tc bench with the drifting resistor is not built yet and stays in
+       ``signoff/pending`` as ``planned:case:resistor_drift``.
+   * - A9
+     - The zero-TC prediction was biased and could void its bench
+     - The prediction was 4 to 12 C high at every corner, and at one
+       corner a nearly flat curve with three slope sign changes made the
+       bench exit.
+     - medium
+     - Built. The cause was the fit's residual at the operating density,
+       which drifted by about 3 uV/K. The fit now tables the sweep's
+       residual and adds it to V_GS, and the bench takes a fresh operating
+       point at each temperature (``doc/sizing.md`` lists the attempts).
+       The finder gives a temperature or 999 on any sweep, tested on
+       rippled curves in ``tests/zerotc.test``. The weak-inversion pair of
+       finding A2 has almost no curvature under the flat law, so the
+       specification's row ``zero_tc_placement`` is missed (1.8 C at ss_cold, 999
+       elsewhere)
+       and stands in ``signoff/pending`` with that reason.

@@ -41,8 +41,10 @@ proc extracted_pair {} {
 
 proc simulated_sensitivity {netlist amps} {
     set tt [lindex [lasvo::corners::read [file join $::root signoff sc_vref.limits.toml]] 0]
+    # The deck runner takes paths relative to the deck's folder
+    set relative [file join {*}[lrange [file split $netlist] [llength [file split $::scratch]] end]]
     set lines [list "* Pair current sensitivity at tt" {*}[lasvo::spice::models $tt] \
-        ".include $netlist" ""]
+        ".include $relative" ""]
     foreach {name factor} {low -0.5 high 0.5} {
         set current [format %.6g [expr {$amps * exp($factor)}]]
         lappend lines "X$name k$name k$name 0 n$name n$name 0 0 vgs_pair" \

@@ -54,15 +54,16 @@ built yet.
 
 | Cell | Contents | DRC | LVS | Area | Wiring capacitance |
 |---|---|---|---|---|---|
-| `vgs_pair` | MTK and MTN, interdigitated in one row, see [doc/vgs_pair.md](doc/vgs_pair.md) | clean | match | 1187.1 um2 | 107.8 fF |
+| `vgs_pair` | MTK and MTN, interdigitated in one row, see [doc/vgs_pair.md](doc/vgs_pair.md) | clean | match | 6798.2 um2 | 419.0 fF |
 | `beta_bias` | Beta-multiplier bias with its start-up, see [doc/beta_bias.md](doc/beta_bias.md) | clean | match | 8008.1 um2 | 513.6 fF |
 | `cap_array` | C1, C2, C_SPL and trim capacitors | not built yet | | | |
 | `clock_gen` | Divider by two and non-overlapping phases, see [doc/clock_gen.md](doc/clock_gen.md) | clean | match | 874.7 um2 | 133.2 fF |
 | `sc_vref` | The whole reference | not built yet | | | |
 
-The figures of `vgs_pair` and `beta_bias` are those of `signoff run
-signoff/sc_vref.toml` (signoff 1.6c) on 2026-12-25 at commit 75b5b14, on the
-layouts drawn from the solved sizes of `design/solved.tcl`. The figures of
+The figures of `vgs_pair` are those of `signoff run signoff/sc_vref.toml`
+(signoff 1.6c) on 2026-12-25 on the sizing of commit 2aa1da7, and those of
+`beta_bias` of the same command at commit 75b5b14, each on the layout drawn
+from the solved sizes of `design/solved.tcl`. The figures of
 `clock_gen` are from the same command on 2026-12-25 at commit 02319e2. The wiring capacitance is the sum of the
 capacitors that Magic extracts between the cell's nets.
 
@@ -79,9 +80,10 @@ reverse). The reasons are given in [doc/clock_gen.md](doc/clock_gen.md).
 
 Each bench is an ngspice deck or a command in `benches/` that signoff runs
 on the extracted cells. `zerotc`, the command `benches/zerotc.tcl`, feeds
-the pair from the predicted I_B(T) at each corner and prints how far the
-zero slope of the predicted ratio lies from 42.5 C (see
-[doc/sizing.md](doc/sizing.md)). `bias` compares the current of
+the pair from the predicted I_B(T) at each corner, under the flat and the
+drifting bias resistor, and prints how far the zero slope of each law's
+predicted ratio lies from 42.5 C and the box TC of Delta V_GS at the drawn
+ratio (see [doc/sizing.md](doc/sizing.md)). `bias` compares the current of
 `beta_bias` with the solver's prediction at each corner, through its post
 script `benches/bias_post.tcl`, and `bias_start` times its start-up from a
 supply ramp of 10 us and of 1 ms (see [doc/beta_bias.md](doc/beta_bias.md)).
@@ -112,8 +114,8 @@ that prints no value stops it with the deck's name and log.
 | Command | What it does |
 |---|---|
 | `bin/lasvo characterise [--jobs N] [--corners A,B]` | Sweeps each device of `design/char.tcl` and the bias resistor over temperature at each corner of `signoff/sc_vref.limits.toml`, one ngspice for each corner, and writes `build/char/CORNER/DEVICE.csv`. Needs `PDK_ROOT`. |
-| `bin/lasvo fit [--corners A,B]` | Fits the sweeps and writes `build/fit/CORNER.tcl` and `build/fit/report.md`. A fit beyond a bound of `design/char.tcl` stops it, and no fit file is written. |
-| `bin/lasvo solve` | Sizes the reference from `build/fit` and `design/targets.tcl` into `design/solved.tcl`, and characterises MTN again where the sizing moves its width. See [doc/sizing.md](doc/sizing.md). |
+| `bin/lasvo fit [--corners A,B]` | Fits the sweeps, one tclsh for each corner, and writes `build/fit/CORNER.tcl` and `build/fit/report.md`. A fit beyond a bound of `design/char.tcl` stops it, and no fit file is written. Sweeps made at other widths than the settings are refused. |
+| `bin/lasvo solve` | Sizes the reference from `build/fit` and `design/targets.tcl` into `design/solved.tcl`, under the characterised bias resistor and the kit's model card, and characterises MTK and MTN again where the sizing moves their widths. Needs `PDK_ROOT`. See [doc/sizing.md](doc/sizing.md). |
 | `bin/lasvo netlist CELL` | Writes `netlist/CELL.spice` from `cells/CELL.spice.in` and `design/solved.tcl`, for `vgs_pair` and `beta_bias`. |
 | `bin/lasvo layout CELL [--sizes FILE]` | Checks the sizes, draws CELL with Magic and writes `build/gds/CELL.gds`. A failed run leaves the previous GDS in place. `clock_gen` takes its sizes from `netlist/clock_gen.spice` and no `--sizes`. |
 | `bin/lasvo render CELL` | Renders `build/gds/CELL.gds` to `doc/CELL.png` with KLayout. |
@@ -129,7 +131,7 @@ reason. They are printed as misses and do not fail the run.
 | Folder | Contents |
 |---|---|
 | `bin/` | the `lasvo` command |
-| `lib/lasvo/` | Tcl packages: sizes, corners, netlist reader and deck runner, characterisation and fit, solver, netlist templates, zero-slope finder, drawing primitives, layout runner, thick-oxide check of a GDS, rendering, waveform reading and the clock figures |
+| `lib/lasvo/` | Tcl packages: sizes, corners and limits, model-card coefficients of the kit, netlist reader and deck runner, characterisation and fit, solver, netlist templates, zero-slope finder, drawing primitives, layout runner, thick-oxide check of a GDS, rendering, waveform reading and the clock figures |
 | `design/` | the hand-written targets, characterisation settings and starting sizes, and the generated `solved.tcl` |
 | `cells/` | SPICE templates of the generated netlists |
 | `netlist/` | netlists of the cells, written apart from the layout |

@@ -23,8 +23,8 @@ of the capacitor array are measured at 27 C from their admittance at 1 kHz.
 
 | Device | Model | W/L (um) | Sweep (V) | Window (nA/um) | Fit up to (nA/um) |
 |---|---|---|---|---|---|
-| `mtk` | `nfet_g5v0d10v5` | 2 / 20 | 0 to 3.0 | 0.3 to 3 | 500 |
-| `mtn` | `nfet_01v8` | from `design/solved.tcl` (2.145) / 4 | 0 to 1.8 | 0.3 to 3 | 500 |
+| `mtk` | `nfet_g5v0d10v5` | from `design/solved.tcl` (7.325) / 20 | 0 to 3.0 | 0.3 to 3 | 1500 |
+| `mtn` | `nfet_01v8` | from `design/solved.tcl` (13.68) / 4 | 0 to 1.8 | 0.3 to 3, floor 0.05 | 500 |
 | `bias_n` | `nfet_g5v0d10v5` | 2 / 8 | 0 to 3.0 | 0.3 to 3 | 500 |
 | `bias_nb` | `nfet_g5v0d10v5`, source 0.1 V above the body | 2 / 8 | 0 to 3.0 | 0.3 to 3 | 500 |
 | `bias_p` | `pfet_g5v0d10v5` | 2 / 20 | 0 to 3.0 (V_SG) | 0.02 to 0.2 | 1500 |
@@ -40,14 +40,32 @@ body-effect slope of 0.47. `bias_n` and `bias_p` are also swept with the
 drain held 2.5 V from the source, and `lasvo fit` turns each pair of sweeps
 into a table of the output conductance g = ln(I_held / I_diode) /
 (2.5 V - V_GS) against density and temperature, which the bias law uses
-for the drain voltages of M2, M4 and the mirror outputs. MTN takes the finger width that the solver
-draws, because the models are binned in width (see
-[sizing.md](sizing.md)). The window is the subthreshold region, where the
+for the drain voltages of M2, M4 and the mirror outputs. MTK and MTN take
+the finger widths that the solver draws, because the models are binned in
+width (see [sizing.md](sizing.md)), and `lasvo characterise` records them
+in `build/char/CORNER/widths.tcl`. `lasvo fit` refuses sweeps whose widths
+differ from the settings. MTK and MTN also carry the drain and source
+junctions of a drawn finger, 0.145 um of diffusion each side (half of the
+shared 0.29 um column), because at 125 C the drain leakage of the wide MTN
+takes about 1 % of its current. The window is the subthreshold region, where the
 local slope of ln I_D against V_GS is flat within a few per cent at every
 temperature. Below it the junction leakage bends the curve, so the fit
 starts at its bottom. The NMOS fits stop at 500 nA/um, well above the
 operating points, so that the model spends its freedom where the zero-TC
-solution needs it.
+solution needs it. MTK's fit runs to 1500 nA/um, which holds its V_GS
+within the 5 mV bound at 1000 nA/um for its wider finger. MTN runs near
+0.2 nA/um in the weak-inversion sizing, below its window, down to
+0.09 nA/um at ss_cold. Its floor of 0.05 nA/um is the least density that
+the solver may use there.
+
+The fitted model leaves a residual of a few tenths of a millivolt at a given
+density, and that residual drifts with temperature by about 3 uV/K, which
+the zero-slope temperature of Delta V_GS turns into about 8 C. `lasvo fit`
+therefore tables each sweep's residual against the model, at ten densities
+a decade from the window's bottom (or the floor) to the top, and the solver
+adds it to the model's V_GS, linearly in ln density and cubically in
+temperature. At the fitted temperatures the solver's V_GS is then the
+sweep's own.
 
 ## Model
 
@@ -121,37 +139,38 @@ under 1 % of the 2.0 V supply.
 
 ## Results
 
-This is the run of `bin/lasvo characterise` and `bin/lasvo fit` at commit
-75b5b14 on 2026-12-25, on this machine's 8 cores. Characterisation of the
-five corners took 3.8 s (7.2 s with `--jobs 2`) and the fit 10.0 s. The
-worst V_GS error is that of the model, with the parameters of each
-temperature, against the sweep at 10, 100 and 1000 nA/um. The columns n_t
-and k_t are the laws' linear terms.
+This is the run of `bin/lasvo characterise` and `bin/lasvo fit` inside
+`bin/lasvo solve` for the sizing of commit 2aa1da7 on 2026-12-25, on this
+machine's 8 cores. The fit solves its least squares with tcllib's
+`math::linearalgebra` and took 21 s for the five corners, one tclsh each.
+The worst V_GS error is that of the model, with the parameters of each
+temperature and without the residual table, against the sweep at 10, 100
+and 1000 nA/um. The columns n_t and k_t are the laws' linear terms.
 
 | Corner | Device | n_w at 27 C | n_t | V_TH at 27 C (mV) | k_t (mV) | I_spec at 27 C (nA/um) | Worst RMS error (mV) | Worst V_GS error (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | mtk | 2.033 | -0.333 | 774.9 | -422.9 | 6.9 | 0.31 | -4.04 at 125 C, 1000 nA/um |
-| tt | mtn | 1.484 | -0.060 | 555.5 | -217.5 | 98.2 | 0.19 | -1.19 at -40 C, 1000 nA/um |
-| tt | bias_n | 2.128 | -0.326 | 771.6 | -419.4 | 15.2 | 0.49 | +2.38 at -25 C, 1000 nA/um |
+| tt | mtk | 2.025 | -0.214 | 767.7 | -434.4 | 6.85 | 1.10 | -1.15 at 125 C, 100 nA/um |
+| tt | mtn | 1.463 | -0.055 | 548.9 | -220.1 | 106 | 0.19 | -1.23 at -40 C, 1000 nA/um |
+| tt | bias_n | 2.128 | -0.326 | 771.6 | -419.4 | 15.2 | 0.49 | +2.37 at -25 C, 1000 nA/um |
 | tt | bias_nb | 2.094 | -0.275 | 814.4 | -418.5 | 14.9 | 0.46 | +2.10 at 20 C, 1000 nA/um |
 | tt | bias_p | 1.579 | -0.478 | 1197.5 | -341.0 | 1.21e+03 | 7.13 | -12.11 at 125 C, 10 nA/um |
-| ss_cold | mtk | 2.035 | -0.337 | 795.8 | -422.8 | 6.72 | 0.31 | -4.14 at 125 C, 1000 nA/um |
-| ss_cold | mtn | 1.485 | -0.061 | 571.7 | -216.7 | 95.3 | 0.17 | -1.28 at -40 C, 1000 nA/um |
+| ss_cold | mtk | 2.027 | -0.226 | 786.4 | -434.3 | 6.77 | 1.10 | -1.15 at 125 C, 100 nA/um |
+| ss_cold | mtn | 1.463 | -0.055 | 563.7 | -220.2 | 105 | 0.19 | -1.25 at -40 C, 1000 nA/um |
 | ss_cold | bias_n | 2.128 | -0.315 | 794.0 | -419.7 | 14.9 | 0.48 | +2.29 at 5 C, 1000 nA/um |
 | ss_cold | bias_nb | 2.093 | -0.273 | 836.8 | -418.4 | 14.6 | 0.46 | +2.04 at -25 C, 1000 nA/um |
 | ss_cold | bias_p | 1.580 | -0.481 | 1235.3 | -342.6 | 1.17e+03 | 6.96 | -11.69 at 125 C, 10 nA/um |
-| ff_hot | mtk | 2.034 | -0.350 | 753.9 | -422.8 | 7.06 | 0.33 | -3.99 at 125 C, 1000 nA/um |
-| ff_hot | mtn | 1.484 | -0.061 | 539.2 | -218.0 | 101 | 0.18 | -1.21 at -40 C, 1000 nA/um |
+| ff_hot | mtk | 2.025 | -0.218 | 749.1 | -434.4 | 6.92 | 1.09 | -1.14 at 125 C, 100 nA/um |
+| ff_hot | mtn | 1.463 | -0.055 | 534.2 | -219.9 | 106 | 0.19 | -1.21 at -40 C, 1000 nA/um |
 | ff_hot | bias_n | 2.128 | -0.328 | 749.3 | -419.5 | 15.5 | 0.49 | +2.36 at 20 C, 1000 nA/um |
 | ff_hot | bias_nb | 2.094 | -0.275 | 792.0 | -418.6 | 15.2 | 0.47 | +2.21 at -10 C, 1000 nA/um |
 | ff_hot | bias_p | 1.577 | -0.475 | 1159.6 | -339.4 | 1.26e+03 | 7.30 | -12.54 at 125 C, 10 nA/um |
-| sf_cold | mtk | 2.033 | -0.344 | 728.0 | -422.9 | 6.93 | 0.33 | -4.03 at 125 C, 1000 nA/um |
-| sf_cold | mtn | 1.484 | -0.062 | 526.0 | -216.6 | 98 | 0.17 | -1.12 at -25 C, 1000 nA/um |
+| sf_cold | mtk | 2.024 | -0.219 | 725.7 | -434.6 | 6.9 | 1.08 | -1.12 at 125 C, 100 nA/um |
+| sf_cold | mtn | 1.463 | -0.056 | 522.2 | -219.1 | 106 | 0.18 | -1.13 at -40 C, 1000 nA/um |
 | sf_cold | bias_n | 2.128 | -0.326 | 721.7 | -419.5 | 15.2 | 0.49 | +2.44 at -25 C, 1000 nA/um |
 | sf_cold | bias_nb | 2.094 | -0.276 | 764.5 | -418.6 | 15 | 0.47 | +2.15 at 20 C, 1000 nA/um |
 | sf_cold | bias_p | 1.583 | -0.474 | 1274.8 | -341.0 | 1.17e+03 | 6.96 | -11.72 at 125 C, 10 nA/um |
-| fs_hot | mtk | 2.035 | -0.343 | 821.8 | -422.7 | 6.85 | 0.31 | -4.15 at 125 C, 1000 nA/um |
-| fs_hot | mtn | 1.484 | -0.060 | 585.0 | -217.4 | 98.3 | 0.18 | -1.21 at -40 C, 1000 nA/um |
+| fs_hot | mtk | 2.028 | -0.227 | 809.7 | -434.1 | 6.77 | 1.11 | -1.14 at 125 C, 100 nA/um |
+| fs_hot | mtn | 1.463 | -0.053 | 575.5 | -220.9 | 105 | 0.19 | -1.34 at -40 C, 1000 nA/um |
 | fs_hot | bias_n | 2.129 | -0.325 | 821.5 | -419.4 | 15.1 | 0.48 | +2.31 at 5 C, 1000 nA/um |
 | fs_hot | bias_nb | 2.094 | -0.275 | 864.3 | -418.5 | 14.9 | 0.46 | +2.04 at 20 C, 1000 nA/um |
 | fs_hot | bias_p | 1.575 | -0.481 | 1120.1 | -341.1 | 1.26e+03 | 7.32 | -12.54 at 125 C, 10 nA/um |
@@ -165,11 +184,9 @@ and k_t are the laws' linear terms.
 | fs_hot | 847.98 | -1.43e-07 | -3.83e-09 | 2.4e-05 |
 
 The worst MTK and MTN errors lie at the ends of the range, in strong
-inversion. At the solved operating points, 27.1 nA/um in MTK and 4.2 nA/um
-in MTN at tt and 27 C, the model's error stays within -0.23 to +0.27 mV at
-every characterised temperature and corner (a scratch check of this run).
-The PMOS fit is poorer: its n_s and I_spec have no physical meaning, and
-only its V_SG is used.
+inversion. At the operating points the residual table takes the sweep's own
+V_GS. The PMOS fit is poorer: its n_s and I_spec have no physical meaning,
+and only its V_SG is used.
 
 ## Hand checks
 

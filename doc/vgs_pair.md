@@ -20,18 +20,21 @@ bench can bias them as it needs.
 ## Sizes
 
 The sizes come from the solver (see [sizing.md](sizing.md)), which sets
-MTN's finger width for a zero slope of the output at 42.5 C. They live in
+MTK's finger width for weak inversion and MTN's for the ratio that keeps
+the box TC of the output lowest over the corners under both resistor laws. They live in
 one Tcl dict, `vgs_pair` in the generated `design/solved.tcl`, from which
 `lasvo netlist` writes `netlist/vgs_pair.spice` and the generator draws the
 layout, each after checking the dict.
 
 | Device | Type | Finger W/L (um) | Fingers | S = W/L |
 |---|---|---|---|---|
-| MTK | `nfet_g5v0d10v5` | 2 / 20 | 2 | 0.2 |
-| MTN | `nfet_01v8` | 2.145 / 4 | 12 | 6.435 |
-| Dummy | `nfet_01v8` | 2.145 / 4 | 1 at each end | |
+| MTK | `nfet_g5v0d10v5` | 7.325 / 20 | 4 | 1.465 |
+| MTN | `nfet_01v8` | 13.68 / 4 | 48 | 164.16 |
+| Dummy | `nfet_01v8` | 13.68 / 4 | 1 at each end | |
 
-S_TN/S_TK is 32.17. The starting sizes of `design/start_sizes.tcl` (MTN 20
+S_TN/S_TK is 112.05. The cell is 306.6 um by 22.2 um, a long row, because
+MTN needs 657 um of width at L = 4 um to sit near 0.2 nA/um beside an MTK
+in weak inversion. The starting sizes of `design/start_sizes.tcl` (MTN 20
 fingers of 2/4 um, a ratio of 50) remain for the tests and the review decks.
 That ratio was far from zero TC: with 100 nA at 27 C following a PTAT law,
 Delta V_GS at tt spans 447.3 to 459.3 mV from -40 to 125 C, a box TC of
@@ -123,9 +126,10 @@ generator.
 | Schematic | `netlist/vgs_pair.spice`, generated from `cells/vgs_pair.spice.in` and `design/solved.tcl` |
 | Layout | `layout/vgs_pair.tcl` |
 | DRC | clean in Magic and KLayout through signoff; thick oxide over each MTK group checked by `tests/layout.test` |
-| LVS | 16 devices (10 after netgen merges parallel fingers) and 7 ports match |
-| Extraction | 107.8 fF of wiring |
-| Simulation | `zerotc` bench, zero slope within 4.0 to 11.6 C of 42.5 C at every corner (see [sizing.md](sizing.md)) |
+| LVS | 54 devices and 7 ports match |
+| Extraction | 419.0 fF of wiring |
+| Simulation | `zerotc` bench: box TC of Delta V_GS 16.1 to 40.1 ppm/C under the flat resistor and 20.1 to 39.9 ppm/C under the drifting one, and the drifting law's zero slope within 1.2 to 5.8 C of 42.5 C. The flat law's zero slope is placed only at ss_cold (see [sizing.md](sizing.md)) |
 
 The LVS, extraction and simulation figures are from `signoff run
-signoff/sc_vref.toml` at commit 75b5b14 on 2026-12-25.
+signoff/sc_vref.toml` (signoff 1.6c) on 2026-12-25 on the sizing of commit
+2aa1da7, with the zerotc bench's placement fix that followed it.
