@@ -163,7 +163,7 @@ test laws-1.19 {a body in the fifth card of a chain is refused} -setup {
     lasvo::modelcard::resistor_law sky130_test__chain5
 } -cleanup {
     kit_back
-} -returnCodes error -result {the card of sky130_test__chain5 calls subcircuits more than 4 deep}
+} -returnCodes error -result {the body of sky130_test__chain5 lies more than 4 cards down its calls}
 test laws-1.20 {a library whose include is missing is refused} -setup {
     kit_at [file join $root tests cases modelcard broken]
 } -body {
@@ -542,13 +542,13 @@ proc sweeps_with {name widths} {
 }
 test laws-10.1 {sweeps made 5 nm wider than the settings are refused} -body {
     lasvo::fit::corner [sweeps_with wider {set widths {mtk 2.0 mtn 2.15}}] $settings
-} -returnCodes error -match glob -result {fit tt mtn: the sweeps in */wider/tt were made at another width than the settings' 2.145 um; run lasvo characterise again}
+} -returnCodes error -match glob -result {fit tt mtn: the sweeps in */wider/tt were made at 2.15 um, not the settings' 2.145 um; run lasvo characterise again}
 test laws-10.2 {sweeps made 5 nm narrower than the settings are refused} -body {
     lasvo::fit::corner [sweeps_with narrower {set widths {mtk 2.0 mtn 2.14}}] $settings
-} -returnCodes error -match glob -result {fit tt mtn: * than the settings' 2.145 um; run lasvo characterise again}
+} -returnCodes error -match glob -result {fit tt mtn: * not the settings' 2.145 um; run lasvo characterise again}
 test laws-10.3 {a widths file without the device is refused} -body {
     lasvo::fit::corner [sweeps_with absent {set widths {mtk 2.0}}] $settings
-} -returnCodes error -match glob -result {fit tt mtn: * than the settings' 2.145 um; run lasvo characterise again}
+} -returnCodes error -match glob -result {fit tt mtn: * not the settings' 2.145 um; run lasvo characterise again}
 test laws-10.4 {a missing widths file is refused} -body {
     lasvo::fit::corner [sweeps_with missing ""] $settings
 } -returnCodes error -match glob -result {sweep widths file */missing/tt/widths.tcl cannot be read}

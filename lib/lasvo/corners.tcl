@@ -105,6 +105,9 @@ proc lasvo::corners::limit {path row key} {
         if {$line eq "" || [string index $line 0] eq "#"} continue
         if {[string index $line 0] eq "\["} {
             if {$inside && [dict exists $fields name] && [dict get $fields name] eq $row} {
+                if {$found ne ""} {
+                    error "limits file $path gives the \[\[spec\]\] row $row twice"
+                }
                 set found $fields
             }
             set inside [expr {$line eq "\[\[spec\]\]"}]
@@ -116,6 +119,9 @@ proc lasvo::corners::limit {path row key} {
         }
     }
     if {$inside && [dict exists $fields name] && [dict get $fields name] eq $row} {
+        if {$found ne ""} {
+            error "limits file $path gives the \[\[spec\]\] row $row twice"
+        }
         set found $fields
     }
     if {$found eq ""} {

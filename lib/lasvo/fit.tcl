@@ -335,16 +335,15 @@ proc lasvo::fit::law {fitted celsius} {
     }
 }
 
-# Parameters between the fitted temperatures
+# Weights of the cubic through the four temperatures of a table nearest a
+# temperature: {node weight ...}
 #
-# Each parameter, the specific current in its logarithm, follows the cubic
-# through the four nearest temperatures, so that the slope in temperature
-# stays smooth. Outside the table the end cubic is extended.
-proc lasvo::fit::interpolate {table celsius} {
-    set temperatures [lsort -real [dict keys $table]]
+# Outside the table the end cubic is extended. kind names the table.
+proc lasvo::fit::cubic_weights {temperatures celsius kind} {
+    set temperatures [lsort -real $temperatures]
     set count [llength $temperatures]
     if {$count < 4} {
-        error "the fit table holds $count temperatures, and interpolation needs 4"
+        error "the $kind table holds $count temperatures, and interpolation needs 4"
     }
     set first 0
     while {$first < $count - 4 && [lindex $temperatures [expr {$first + 2}]] < $celsius} {
@@ -352,15 +351,29 @@ proc lasvo::fit::interpolate {table celsius} {
     }
     set nodes [lrange $temperatures $first [expr {$first + 3}]]
     set result {}
+    foreach node $nodes {
+        set weight 1.0
+        foreach other $nodes {
+            if {$other != $node} {
+                set weight [expr {$weight * ($celsius - $other) / ($node - $other)}]
+            }
+        }
+        lappend result $node $weight
+    }
+    return $result
+}
+
+# Parameters between the fitted temperatures
+#
+# Each parameter, the specific current in its logarithm, follows the cubic
+# through the four nearest temperatures, so that the slope in temperature
+# stays smooth.
+proc lasvo::fit::interpolate {table celsius} {
+    set weights [cubic_weights [dict keys $table] $celsius fit]
+    set result {}
     foreach key {nw ns vth ispec} {
         set sum 0.0
-        foreach node $nodes {
-            set weight 1.0
-            foreach other $nodes {
-                if {$other != $node} {
-                    set weight [expr {$weight * ($celsius - $other) / ($node - $other)}]
-                }
-            }
+        foreach {node weight} $weights {
             set value [dict get $table $node $key]
             if {$key eq "ispec"} {
                 set value [expr {log($value)}]
@@ -392,7 +405,7 @@ proc lasvo::fit::vgs {fitted density celsius} {
 # each decade from the window's bottom to the top, in A per um.
 proc lasvo::fit::residuals {fitted sweep width low top {steps 10}} {
     set result {}
-    set count [expr {int(ceil($steps * log10($top / $low)))}]
+    set count [expr {int(floor($steps * log10($top / $low) + 1e-9))}]
     foreach celsius [lsort -real [dict keys $sweep]] {
         set parameters [dict get $fitted each $celsius]
         set row {}
@@ -411,24 +424,8 @@ proc lasvo::fit::residuals {fitted sweep width low top {steps 10}} {
 # Linear in ln density within each temperature's row, held at the row's
 # ends, and cubic through the four nearest temperatures, as the parameters.
 proc lasvo::fit::residual_at {table density celsius} {
-    set temperatures [lsort -real [dict keys $table]]
-    set count [llength $temperatures]
-    if {$count < 4} {
-        error "the residual table holds $count temperatures, and interpolation needs 4"
-    }
-    set first 0
-    while {$first < $count - 4 && [lindex $temperatures [expr {$first + 2}]] < $celsius} {
-        incr first
-    }
-    set nodes [lrange $temperatures $first [expr {$first + 3}]]
     set sum 0.0
-    foreach node $nodes {
-        set weight 1.0
-        foreach other $nodes {
-            if {$other != $node} {
-                set weight [expr {$weight * ($celsius - $other) / ($node - $other)}]
-            }
-        }
+    foreach {node weight} [cubic_weights [dict keys $table] $celsius residual] {
         set sum [expr {$sum + $weight * [row_at [dict get $table $node] $density]}]
     }
     return $sum
@@ -531,7 +528,8 @@ proc lasvo::fit::corner {folder settings} {
     dict for {device entry} [dict get $settings devices] {
         set where "fit $name $device"
         if {![dict exists $widths $device] || [dict get $widths $device] != [dict get $entry w]} {
-            error "$where: the sweeps in $folder were made at another width than the settings' [dict get $entry w] um; run lasvo characterise again"
+            set made [expr {[dict exists $widths $device] ? "[dict get $widths $device] um" : "no recorded width"}]
+            error "$where: the sweeps in $folder were made at $made, not the settings' [dict get $entry w] um; run lasvo characterise again"
         }
         set sweep [read_sweep [file join $folder $device.csv]]
         if {[catch {device $sweep [dict get $entry w] [dict get $entry window] \

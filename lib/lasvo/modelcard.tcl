@@ -52,7 +52,7 @@ proc lasvo::modelcard::subcircuit {files name} {
         foreach line [logical_lines $path] {
             set words [regexp -all -inline {\S+} $line]
             if {!$inside} {
-                if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $name} {
+                if {[string tolower [lindex $words 0]] eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
                     set inside 1
                 }
                 continue
@@ -103,7 +103,7 @@ proc lasvo::modelcard::resistor_law {model} {
         }
         set name $next
     }
-    error "the card of $model calls subcircuits more than 4 deep"
+    error "the body of $model lies more than 4 cards down its calls"
 }
 
 # tc1 and tc2 given on one element line
