@@ -261,13 +261,17 @@ test solve-3.3 {a three-bit trim cannot hold code 8} -body {
     dict set short capacitors bits 3
     lasvo::solve::solve $short $fits $corners $laws
 } -returnCodes error -result {the trim cannot reach 1.000 V at tt: it needs code 7.79, outside 0 to 7}
-test solve-3.4 {MTN fingers below the drawn range are refused} -body {
-    # MTN's 656.6 um in 1580 fingers are 0.4156 um each, 0.415 um on the grid
-    puts "solve.test: solving with MTN in 1580 fingers"
-    set narrow $targets
-    dict set narrow pair mtn nf 1580
-    lasvo::solve::solve $narrow $fits $corners $laws
-} -returnCodes error -result {MTN fingers of 0.415 um are outside the drawn range of 0.42 to 20.0 um}
+test solve-3.4 {MTN with one finger more than the generator draws is refused} -body {
+    set many $targets
+    dict set many pair mtn nf 65
+    lasvo::solve::solve $many $fits $corners $laws
+} -returnCodes error -result {MTN has 65 fingers, outside the drawn range of 2 to 64}
+test solve-3.4.0 {a tc bound that is not a number is refused} -body {
+    lasvo::solve::solve $targets $fits $corners [dict replace $laws limit abc]
+} -returnCodes error -result {the tc bound 'abc' is not a positive number}
+test solve-3.4.0.1 {a drifting law of one coefficient is refused} -body {
+    lasvo::solve::solve $targets $fits $corners [dict replace $laws drift -1.47e-3]
+} -returnCodes error -result {the drifting law '-1.47e-3' is not two coefficients tc1 and tc2}
 test solve-3.4.1 {an MTN finger one grid step below the drawn range is refused} -body {
     lasvo::solve::drawable mtn 0.415
 } -returnCodes error -result {MTN fingers of 0.415 um are outside the drawn range of 0.42 to 20.0 um}

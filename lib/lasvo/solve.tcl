@@ -426,6 +426,23 @@ proc lasvo::solve::solve {targets fits corners laws} {
     set room [dict get $tt temp]
     set nominal [dict get $tt vdd]
     set limit [dict get $laws limit]
+    if {![string is double -strict $limit] || $limit <= 0} {
+        error "the tc bound '$limit' is not a positive number"
+    }
+    set drift [dict get $laws drift]
+    if {[llength $drift] != 2 || ![string is double -strict [lindex $drift 0]] \
+            || ![string is double -strict [lindex $drift 1]]} {
+        error "the drifting law '$drift' is not two coefficients tc1 and tc2"
+    }
+
+    # Finger counts must be drawable
+    foreach device {mtk mtn} {
+        lassign [dict get $lasvo::sizes::limits $device nf] least most
+        set fingers [dict get $pair $device nf]
+        if {![string is integer -strict $fingers] || $fingers < $least || $fingers > $most} {
+            error "[string toupper $device] has $fingers fingers, outside the drawn range of $least to $most"
+        }
+    }
 
     # Lengths must be those characterised
     foreach device {mtk mtn} {
