@@ -228,8 +228,22 @@ at the predicted ratio, showed the following.
 | The sweep's residual against the model tabled at 10 densities a decade from the window's bottom (or the floor) to the top, linear in ln density and cubic in temperature, and added to V_GS | The prediction then matches the characterised fingers within 0.012 mV from -40 to 70 C and 0.06 mV at 120 C. |
 | Junction leakage in the wide pair of this sizing | The extracted pair's Delta V_GS rose 0.7 mV from 85 to 125 C more than the characterised fingers without junctions, so MTK and MTN are now characterised with the drain and source junctions of a drawn finger. |
 
-A second target of 70 C, solved and placed the same way outside CI, is
-reported below.
+The same sizing was solved for a second target of 70 C in a scratch copy
+outside CI (the drawn ratio, set by the box TC, stays 112.05), and the
+zerotc bench was run with `signoff sim signoff/sc_vref.toml zerotc --corner
+C` on that copy's extracted pair. The error no longer grows with the target.
+
+| Corner | error_drift_c at 42.5 C | error_drift_c at 70 C | error_c at 70 C |
+|---|---|---|---|
+| tt | 5.8 | 2.1 | 999 |
+| ss_cold | 1.2 | 1.8 | 2.5 |
+| ff_hot | 5.6 | 4.1 | 999 |
+| sf_cold | 1.6 | 0.6 | 999 |
+| fs_hot | 2.0 | 1.4 | 0.3 |
+
+The first run at 70 C found a fault in the bench, which placed the drifting
+law's ratio on the flat law's curve. The figures above and in the table of
+the previous section come from the mended bench.
 
 ## Fits before and after tcllib
 
