@@ -162,8 +162,7 @@ foreach case $cases sweep_points $curves {
     lassign $case case_law
     if {![string match box_* $case_law]} continue
     set values [lmap {celsius volts} $sweep_points {set volts}]
-    set reference [expr {[lasvo::solve::table_at $sweep_points 25] \
-        + ([lasvo::solve::table_at $sweep_points 30] - [lasvo::solve::table_at $sweep_points 25]) * 0.4}]
+    set reference [lasvo::solve::table_at $sweep_points 27]
     set box [expr {1e6 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) \
         / ($reference * ([lindex $sweep_points end-1] - [lindex $sweep_points 0]))}]
     puts [format "%s_ppm = %.3f" [string map {box_flat tc box_drift tc_drift} $case_law] $box]

@@ -293,9 +293,9 @@ Review of the assembly
 ----------------------
 
 After the tool, the bias and the clock had landed, the plan for assembling
-the reference was reviewed again, with runs of the landed cells at their
-supply ends and crossings, the tool's prediction at other targets, and bad
-input. The findings that concern the sensing pair and its sizing are
+the reference was checked again before any of it was built, with runs of
+the landed cells at their supply ends and crossings, the tool's prediction
+at other targets, and bad input. The findings that concern the sensing pair and its sizing are
 below. The others come with the parts that they concern.
 
 .. list-table::

@@ -6,6 +6,38 @@ namespace eval lasvo::corners {
     variable processes {tt ss ff sf fs}
 }
 
+# Tables of one kind in a limits file, such as [[corner]]
+#
+# Returns one list for each table in file order, of {number line} with
+# comments and blank lines dropped.
+proc lasvo::corners::tables {path header} {
+    if {![file readable $path]} {
+        error "limits file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set tables {}
+    set number 0
+    set inside 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {\s+#.*$} $line ""]]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq "\[\[$header\]\]"}]
+            if {$inside} {
+                lappend tables {}
+            }
+            continue
+        }
+        if {$inside} {
+            lset tables end [concat [lindex $tables end] [list [list $number $line]]]
+        }
+    }
+    return $tables
+}
+
 # Read the [[corner]] tables of a limits file
 #
 # Returns a list of dicts in file order. Other tables are passed over, but a
@@ -14,42 +46,27 @@ namespace eval lasvo::corners {
 proc lasvo::corners::read {path} {
     variable keys
     variable processes
-    if {![file readable $path]} {
-        error "limits file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-
     set corners {}
-    set inside 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {\s+#.*$} $line ""]]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[string index $line 0] eq "\["} {
-            if {$inside} {lappend corners $corner}
-            set inside [expr {$line eq "\[\[corner\]\]"}]
-            set corner {}
-            continue
+    foreach table [tables $path corner] {
+        set corner {}
+        foreach entry $table {
+            lassign $entry number line
+            set where "$path:$number"
+            if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+                error "$where: cannot read '$line'"
+            }
+            if {$key ni $keys} {
+                error "$where: unknown corner key '$key' (expected [join $keys {, }])"
+            }
+            if {[regexp {^"([^"]*)"$} $value -> text]} {
+                set value $text
+            } elseif {![string is double -strict $value]} {
+                error "$where: $key = $value is neither a string nor a number"
+            }
+            dict set corner $key $value
         }
-        if {!$inside} continue
-        set where "$path:$number"
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-            error "$where: cannot read '$line'"
-        }
-        if {$key ni $keys} {
-            error "$where: unknown corner key '$key' (expected [join $keys {, }])"
-        }
-        if {[regexp {^"([^"]*)"$} $value -> text]} {
-            set value $text
-        } elseif {![string is double -strict $value]} {
-            error "$where: $key = $value is neither a string nor a number"
-        }
-        dict set corner $key $value
+        lappend corners $corner
     }
-    if {$inside} {lappend corners $corner}
 
     # Check each corner
     if {![llength $corners]} {
@@ -91,38 +108,20 @@ proc lasvo::corners::pick {corners names} {
 
 # A bound of one [[spec]] row of a limits file, such as the max of tc
 proc lasvo::corners::limit {path row key} {
-    if {![file readable $path]} {
-        error "limits file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    set inside 0
-    set fields {}
     set found {}
-    foreach line [split $text \n] {
-        set line [string trim [regsub {\s+#.*$} $line ""]]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[string index $line 0] eq "\["} {
-            if {$inside && [dict exists $fields name] && [dict get $fields name] eq $row} {
-                if {$found ne ""} {
-                    error "limits file $path gives the \[\[spec\]\] row $row twice"
-                }
-                set found $fields
+    foreach table [tables $path spec] {
+        set fields {}
+        foreach entry $table {
+            if {[regexp {^([A-Za-z_]+)\s*=\s*"?([^"]*)"?$} [lindex $entry 1] -> name value]} {
+                dict set fields $name $value
             }
-            set inside [expr {$line eq "\[\[spec\]\]"}]
-            set fields {}
-            continue
         }
-        if {$inside && [regexp {^([A-Za-z_]+)\s*=\s*"?([^"]*)"?$} $line -> name value]} {
-            dict set fields $name $value
+        if {[dict exists $fields name] && [dict get $fields name] eq $row} {
+            if {$found ne ""} {
+                error "limits file $path gives the \[\[spec\]\] row $row twice"
+            }
+            set found $fields
         }
-    }
-    if {$inside && [dict exists $fields name] && [dict get $fields name] eq $row} {
-        if {$found ne ""} {
-            error "limits file $path gives the \[\[spec\]\] row $row twice"
-        }
-        set found $fields
     }
     if {$found eq ""} {
         error "limits file $path has no \[\[spec\]\] row $row"

@@ -417,7 +417,6 @@ proc lasvo::solve::core {fits k target inversion celsius vdd} {
 # breaks.
 proc lasvo::solve::solve {targets fits corners laws} {
     variable grid
-    variable range
     variable tolerance
     set pair [dict get $targets pair]
     set typical [dict get $fits tt]
@@ -473,7 +472,7 @@ proc lasvo::solve::solve {targets fits corners laws} {
     lassign $best miss k segments core_amps m1
     set mirror [expr {max(1, round([dict get $pair current] / $core_amps))}]
     set bias [dict create k $k m1 $m1 segments $segments mirror $mirror]
-    set drifting [dict merge $bias [dict create drift [dict get $laws drift]]]
+    set drifting [dict merge $bias [dict create drift $drift]]
     set segment_ohms [dict get $typical resistor r0]
 
     # Pair current of every corner under both resistor laws
@@ -656,7 +655,7 @@ proc lasvo::solve::solve {targets fits corners laws} {
             mtn [dict create w $mtn_finger l [dict get $pair mtn l] nf [dict get $pair mtn nf]] \
             groups [dict get $pair groups] dummies [dict get $pair dummies]] \
         ratio $drawn ratio_exact $ratio \
-        laws [dict create limit $limit drift [dict get $laws drift] \
+        laws [dict create limit $limit drift $drift \
             worst [tcl::mathfunc::max {*}$tc_values] worst_drift [tcl::mathfunc::max {*}$drift_values]] \
         capacitors [dict create unit_f $unit trim_f $trim c1 $c1 c2 $c2 c2_trim $c2_trim \
             trim [lmap bit [lrange {1 2 4 8 16 32} 0 [expr {[dict get $caps bits] - 1}]] {set bit}] \
