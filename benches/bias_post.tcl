@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib lasvo]
 package require lasvo::solve
+package require lasvo::spice
 
 proc fail {message} {
     puts stderr "bias_post: $message"
@@ -23,9 +24,21 @@ if {![file readable $log]} {
 set channel [open $log r]
 set text [read $channel]
 close $channel
-if {![regexp -line {^\s*ik_a\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)} $text -> amps]} {
-    fail "run.log holds no ik_a"
+if {[catch {lasvo::spice::values $text run.log} values]} {
+    fail $values
 }
+set names {ik_a vdd_v ik_v in_v vp_v vpc_v vn_v vnc_v vr_v b1_v b2_v a3_v a4_v ak_v an_v aa_v}
+foreach name $names {
+    if {![dict exists $values $name]} {
+        fail "run.log holds no $name"
+    }
+    set value [dict get $values $name]
+    if {$value != $value} {
+        fail "run.log gives $name as $value"
+    }
+    set $name $value
+}
+set amps $ik_a
 
 # Predicted I_B at the run's temperature and the corner's supply
 if {[catch {lasvo::solve::load [file join $root design solved.tcl]} solved]} {
@@ -59,3 +72,13 @@ set simulated [expr {$amps / $fingers}]
 puts [format "ib_na = %.4f" [expr {$simulated * 1e9}]]
 puts [format "ib_predicted_na = %.4f" [expr {$predicted * 1e9}]]
 puts [format "ib_error_pct = %.3f" [expr {100.0 * abs($simulated / $predicted - 1.0)}]]
+
+# Voltage across each device, cascodes after the device that each holds
+set across [dict create \
+    m1 $b1_v m1c [expr {$vn_v - $b1_v}] m2 [expr {$b2_v - $vr_v}] m2c [expr {$vpc_v - $b2_v}] \
+    m3 [expr {$vdd_v - $a3_v}] m3c [expr {$a3_v - $vp_v}] m4 [expr {$vdd_v - $a4_v}] m4c [expr {$a4_v - $vnc_v}] \
+    k [expr {$vdd_v - $ak_v}] kc [expr {$ak_v - $ik_v}] n [expr {$vdd_v - $an_v}] nc [expr {$an_v - $in_v}] \
+    a [expr {$vdd_v - $aa_v}] ac [expr {$aa_v - 1.2}]]
+dict for {device volts} $across {
+    puts [format "vds_%s_v = %.4f" $device $volts]
+}

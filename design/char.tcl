@@ -44,14 +44,6 @@ set devices {
             window {0.02 0.2} top 1500 residual 10.0 reproduce 15.0}
 }
 
-# The bias devices again with the drain held vds from the source, for the
-# output conductance of M2 and of the PMOS mirror, whose drains sit far from
-# their gates at high supply
-set drains {
-    bias_n {vds 2.5}
-    bias_p {vds 2.5}
-}
-
 # Gate sweep step, in V
 set step 0.005
 

@@ -50,10 +50,29 @@ set capacitors {
 # the current by little against U_T ln K. M1 gets enough fingers to stay at
 # or below a fifth of its specific current. The mirror multiplies the core
 # current by a whole number to about the pair current, and the amplifier's
-# output to about 150 nA. The start-up couples X to VDD through a MIM
-# capacitor, so that the injector pulls the PMOS gates down while the bias
-# is off, and the sense device, a copy of M1, discharges X once it runs.
-# The model names the resistor whose card gives the drifting law.
+# output to about 150 nA. The model names the resistor whose card gives the
+# drifting law.
+#
+# Low-voltage cascodes hold every drain of the core, the mirror and the
+# outputs away from the supply. Their gates come from resistors of the
+# core's unit segment in the core's own branches, whose drop I R is given
+# here in U_T at the typical corner: n is the drop from the NMOS cascodes'
+# gate to M1's gate, which leaves M1 and M2 about drop / n_w of drain
+# voltage, and p the drop from the mirror's gate to the PMOS cascodes' gate,
+# which sets the mirror's source-drain voltage. M1C has m1 fingers and M2C
+# K times as many. The solver refuses a sizing that leaves less than
+# headroom volts across a cascode at any corner from 2.0 to 5.0 V. Schematic
+# runs outside CI on 2026-12-25, with the outputs
+# into 0.9, 0.5 and 1.2 V, gave 0.41 to 0.57 %/V of supply dependence and
+# IN within 0.1 % of IK at the five corners with 8 and 18 segments (5.6 and
+# 12.6 U_T), against 1.1 to 1.3 %/V and 0.28 % with 10 and 8 segments, and
+# 1.7 to 2.2 %/V and 0.42 % with 6 and 6.
+#
+# The start-up couples X to VDD through a MIM capacitor, so that the
+# injector pulls the PMOS gates down while the bias is off, and the sense
+# device, a copy of M1, discharges X once it runs. The injector has a long
+# channel, because a 0.42/0.5 um one leaked about 2.5 % of the core current
+# out of VP at ff and 125 C, more at a higher supply.
 set bias {
     core 25e-9
     k {4 8}
@@ -61,6 +80,7 @@ set bias {
     amplifier 150e-9
     resistor {w 0.35 l 100.0}
     model sky130_fd_pr__res_xhigh_po_0p35
-    startup {cap {w 10.0 l 10.0} sense {nf 2} inject {w 0.42 l 0.5}}
+    cascode {n {w 2.0 l 2.0 m1 1 drop 5.5} p {w 2.0 l 20.0 drop 12.5} headroom 0.3}
+    startup {cap {w 10.0 l 10.0} sense {nf 2} inject {w 2.0 l 8.0}}
     dummies 1
 }

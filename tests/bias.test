@@ -1,4 +1,4 @@
-# Bias law, output conductance and the bias bench's post script
+# Bias tables and the bias bench's post script
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -7,45 +7,6 @@ package require lasvo::solve
 source tests/helpers.tcl
 
 set scratch [scratch_folder bias]
-
-# Output conductance from a diode sweep and a sweep with the drain held
-#
-# The held sweep is the diode sweep times exp(0.02 (2.5 V - V_GS)), so the
-# table must read g = 0.02 /V at every density.
-proc sweeps {} {
-    set base {}
-    set held {}
-    for {set v 0.300} {$v <= 1.2} {set v [expr {$v + 0.005}]} {
-        set amps [expr {1e-12 * exp(($v - 0.3) / 0.05)}]
-        lappend base $v $amps
-        lappend held $v [expr {$amps * exp(0.02 * (2.5 - $v))}]
-    }
-    return [list [dict create 27 $base] [dict create 27 $held]]
-}
-test bias-1.1 {the drain table gives back the conductance of the sweeps} -body {
-    lassign [sweeps] base held
-    set table [lasvo::fit::drain_table $base $held 2.0 2.5]
-    lsort -unique [lmap {density g} [dict get $table 27] {format %.5f $g}]
-} -result 0.02000
-test bias-1.2 {a drain sweep without the base's temperature} -body {
-    lassign [sweeps] base held
-    lasvo::fit::drain_table [dict create 27 [dict get $base 27] 85 [dict get $base 27]] $held 2.0 2.5
-} -returnCodes error -result {the drain sweep has no 85 C}
-
-# Conductance between the table's rows
-set fits [dict create drains [dict create bias_n [dict create vds 2.5 table {
-    20 {1 0.010 10 0.020}
-    35 {1 0.030 10 0.040}
-}]]]
-test bias-2.1 {halfway in ln density and in temperature} -body {
-    # sqrt(10) nA/um is halfway in ln between 1 and 10, and 27.5 C halfway
-    # between 20 and 35 C: (0.015 + 0.035) / 2
-    format %.4f [lasvo::solve::conductance $fits bias_n [expr {sqrt(10) * 1e-9}] 27.5]
-} -result 0.0250
-test bias-2.2 {held at the table's ends} -body {
-    list [format %.3f [lasvo::solve::conductance $fits bias_n 100e-9 -40]] \
-        [format %.3f [lasvo::solve::conductance $fits bias_n 0.1e-9 125]]
-} -result {0.020 0.030}
 
 # Pair current table
 test bias-3.1 {linear between two rows} -body {
@@ -74,20 +35,49 @@ set solved [lasvo::solve::load design/solved.tcl]
 set predicted [expr {[lasvo::solve::table_at [dict get $solved corners tt pair_law] 27] \
     / [dict get $solved bias mirror]}]
 set fingers [dict get $solved beta_bias outputs ik]
+
+# A log of the bias bench: the IK current and the node voltages of a run at
+# ss_cold and 2.0 V
+proc log {amps args} {
+    set lines [list "ik_a                =  $amps from=  9.000000e-04 to=  1.000000e-03"]
+    foreach {name volts} {vdd_v 2.0 ik_v 0.859 in_v 0.413 vp_v 0.794 vpc_v 0.535 vn_v 0.811
+            vnc_v 0.926 vr_v 0.043 b1_v 0.075 b2_v 0.117 a3_v 1.802 a4_v 1.803 ak_v 1.801
+            an_v 1.800 aa_v 1.804} {
+        lappend lines "$name                =  $volts from=  9.000000e-04 to=  1.000000e-03"
+    }
+    foreach {from to} $args {
+        set lines [lmap line $lines {string map [list $from $to] $line}]
+    }
+    return [join $lines \n]
+}
 test bias-4.1 {an IK current 10 % above the prediction reads 10 %} -body {
-    lassign [post "ik_a = [expr {1.1 * $predicted * $fingers}]"] status output
+    lassign [post [log [expr {1.1 * $predicted * $fingers}]]] status output
     list $status [regexp {ib_error_pct = 10.000} $output]
 } -result {0 1}
 test bias-4.2 {an IK current 10 % below the prediction reads 10 % too} -body {
-    lassign [post "ik_a = [expr {0.9 * $predicted * $fingers}]"] status output
+    lassign [post [log [expr {0.9 * $predicted * $fingers}]]] status output
     list $status [regexp {ib_error_pct = 10.000} $output]
 } -result {0 1}
 test bias-4.3 {a missing log fails} -body {
     post ""
 } -match glob -result {1 {bias_post: */run.log is missing}}
-test bias-4.4 {a log without the current fails} -body {
-    post "ik_a = nan"
-} -result {1 {bias_post: run.log holds no ik_a}}
+test bias-4.4 {a log with a garbled current fails} -body {
+    post [log nan]
+} -result {1 {bias_post: run.log gives ik_a as nan}}
+test bias-4.5 {a log without a node voltage fails} -body {
+    post [log 1e-7 vpc_v xx_v]
+} -result {1 {bias_post: run.log holds no vpc_v}}
+
+# Voltages across the devices, taken by hand from the log: M2C from VPC to
+# B2 (0.535 - 0.117), M4 from VDD to A4 (2.0 - 1.803), the IK cascode from
+# AK to the MTK gate (1.801 - 0.859) and the IA cascode from AA to 1.2 V
+test bias-4.6 {the voltage across each device follows its nodes} -body {
+    lassign [post [log 1e-7]] status output
+    lmap name {m2c m4 kc ac} {
+        regexp -line "^vds_${name}_v = (\\S+)" $output -> volts
+        set volts
+    }
+} -result {0.4180 0.1970 0.9420 0.6040}
 
 file delete -force $scratch
 cleanupTests

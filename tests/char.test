@@ -67,14 +67,6 @@ test char-3.2 {a window that does not rise} -body {
     lasvo::characterise::settings [scratch_file window.tcl \
         [string map {{window {0.3 3.0}} {window {3.0 0.3}}} $text]]
 } -returnCodes error -match glob -result {*device mtk has window '3.0 0.3', which does not rise}
-test char-3.2.1 {a drain sweep of a device that is not characterised} -body {
-    set channel [open design/char.tcl]
-    set text [read $channel]
-    close $channel
-    file copy -force design/solved.tcl [file join $scratch solved.tcl]
-    lasvo::characterise::settings [scratch_file drains.tcl \
-        [string map {{bias_p {vds 2.5}} {nodevice {vds 2.5}}} $text]]
-} -returnCodes error -match glob -result {*drain sweep of nodevice, which is not a device}
 test char-3.3 {garbled settings} -body {
     lasvo::characterise::settings [scratch_file garbled.tcl "set devices \{\n"]
 } -returnCodes error -match glob -result {settings file *garbled.tcl is garbled: *}
@@ -103,9 +95,6 @@ test char-5.1 {characterise at tt writes each device and the resistor} -body {
     }
     set counts
 } -result {mtk 7213 mtn 4333 bias_n 7213 bias_p 7213 resistor 13}
-test char-5.1.1 {the drain sweeps are written beside the devices} -body {
-    lmap sweep {bias_n_drain bias_p_drain} {file exists [file join $scratch out tt $sweep.csv]}
-} -result {1 1}
 test char-5.2 {a run whose deck fails leaves no CSV} -body {
     set broken $settings
     dict set broken devices mtk model nokit_device

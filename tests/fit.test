@@ -104,7 +104,6 @@ test fit-2.1 {a sweep made from the model gives its parameters back} -body {
 set settings [lasvo::characterise::settings design/char.tcl]
 dict set settings devices [dict create mtn [dict get $settings devices mtn]]
 dict set settings devices mtn w 2.145
-dict set settings drains {}
 set reached [lasvo::fit::corner $cases $settings]
 set figures [list \
     {devices mtn residual} [expr {1000 * [dict get $reached mtn errors residual]}] \

@@ -389,9 +389,9 @@ set tilted {
 foreach {number z result} {3 2.0 10.0000 4 180.0 900.0000} {
     test laws-7.$number "the zero-TC ratio is 5 z for z = $z" -setup {
         stub dvgs {fits widths current celsius} $tilted
-        stub pair_current {fits bias celsius vdd} {expr {100e-9}}
+        stub pair_current {fits bias celsius} {expr {100e-9}}
     } -body {
-        format %.4f [lasvo::solve::zero_tc_ratio [dict create z $z] $pair {} 42 3.3]
+        format %.4f [lasvo::solve::zero_tc_ratio [dict create z $z] $pair {} 42]
     } -cleanup {
         unstub dvgs
         unstub pair_current
@@ -399,9 +399,9 @@ foreach {number z result} {3 2.0 10.0000 4 180.0 900.0000} {
 }
 test laws-7.5 {a zero slope past the ratio range is refused} -setup {
     stub dvgs {fits widths current celsius} $tilted
-    stub pair_current {fits bias celsius vdd} {expr {100e-9}}
+    stub pair_current {fits bias celsius} {expr {100e-9}}
 } -body {
-    lasvo::solve::zero_tc_ratio [dict create z 220.0] $pair {} 42 3.3
+    lasvo::solve::zero_tc_ratio [dict create z 220.0] $pair {} 42
 } -cleanup {
     unstub dvgs
     unstub pair_current
@@ -523,7 +523,6 @@ test laws-9.8 {the residual of a sweep 1 mV above the model is 1 mV on the grid}
 set settings [lasvo::characterise::settings design/char.tcl]
 dict set settings devices [dict create mtn [dict get $settings devices mtn]]
 dict set settings devices mtn w 2.145
-dict set settings drains {}
 
 # Copy the tt sweeps with another widths file, or none
 proc sweeps_with {name widths} {

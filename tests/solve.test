@@ -63,51 +63,51 @@ proc residual {rows amps width celsius} {
 # The solver takes the slope of Delta V_GS between 42 and 43 C, about the
 # target of 42.5 C. The fitted parameters there, the cubic through the rows
 # at 20, 35, 50 and 65 C of the table in tests/cases/solve/tt.tcl:
-#   MTK  42 C: V_TH 0.74594060, n_w 2.0143516, n_s 1.0865971, I_spec 6.8961964 nA/um
-#        43 C: V_TH 0.74449015, n_w 2.0133282, n_s 1.0864950, I_spec 6.9009668 nA/um
-#   MTN  42 C: V_TH 0.53812032, n_w 1.4615441, n_s 1.0332101, I_spec 104.61333 nA/um
-#        43 C: V_TH 0.53744766, n_w 1.4614816, n_s 1.0320724, I_spec 104.62739 nA/um
-# and the solver's pair current, 113.72095 nA at 42 C and 114.00033 nA at
-# 43 C. MTK is 29.3 um wide (4 x 7.325 um), and MTN 5.86 um per unit of the
-# ratio (S_TK = 29.3/20, L_N = 4 um).
+#   MTK  42 C: V_TH 0.74757996, n_w 2.0232065, n_s 1.0848743, I_spec 6.9133984 nA/um
+#        43 C: V_TH 0.74612561, n_w 2.0221418, n_s 1.0847614, I_spec 6.9179998 nA/um
+#   MTN  42 C: V_TH 0.53825618, n_w 1.4615334, n_s 1.0332945, I_spec 104.56180 nA/um
+#        43 C: V_TH 0.53758349, n_w 1.4614710, n_s 1.0321562, I_spec 104.57568 nA/um
+# and the solver's pair current, 102.64983 nA at 42 C and 102.91217 nA at
+# 43 C. MTK is 24.16 um wide (4 x 6.04 um), and MTN 4.832 um per unit of
+# the ratio (S_TK = 24.16/20, L_N = 4 um).
 #
 # V_GS also carries the residual table of each fit, which moves the ratio
-# by about 4 %, so it is taken in here. MTK runs at 3.88 nA/um and MTN near
-# 0.152 nA/um, and the rows of tt.tcl around those densities are, in mV:
-#            MTK at 3.7768 and 4.7547 nA/um    MTN at 0.12559 and 0.15811 nA/um
-#   20 C         -0.02705  -0.1854                 1.084   0.8967
-#   35 C         -0.07841  -0.2196                 1.109   0.9183
-#   50 C         -0.1351   -0.2517                 1.149   0.951
-#   65 C         -0.2124   -0.2957                 1.206   0.9989
-# This gives MTK -0.1188 mV at 42 C and -0.1237 mV at 43 C, a drift of
-# -4.9 uV/K, and MTN 0.966 mV at both. The MTN rows hold for ratios of 123
-# to 154, and outside them the bisection only needs the sign of the slope.
+# by about 3.6 %, so it is taken in here. MTK runs at 4.25 nA/um and MTN
+# near 0.171 nA/um, and the rows of tt.tcl around those densities are, in mV:
+#            MTK at 3.7768 and 4.7547 nA/um    MTN at 0.15811 and 0.19905 nA/um
+#   20 C         -0.06336  -0.2156                 0.8936  0.7192
+#   35 C         -0.1106   -0.2479                 0.9152  0.7362
+#   50 C         -0.1729   -0.281                  0.9481  0.7623
+#   65 C         -0.2526   -0.3285                 0.9958  0.8017
+# This gives MTK -0.2015 mV at 42 C and -0.2060 mV at 43 C, a drift of
+# -4.5 uV/K, and MTN 0.8685 mV at both. The MTN rows hold for ratios of 107
+# to 134, and outside them the bisection only needs the sign of the slope.
 #
 # The flat law's optimum is the ratio where Delta V_GS is equal at 42 and
 # 43 C, found by bisection. The solved tt ratio is this optimum, while the
 # drawn ratio is the minimax one of solve-3.11.
 set mtk_rows_hot {
-    20 {3.7768e-09 -2.705e-05 4.7547e-09 -0.0001854}
-    35 {3.7768e-09 -7.841e-05 4.7547e-09 -0.0002196}
-    50 {3.7768e-09 -0.0001351 4.7547e-09 -0.0002517}
-    65 {3.7768e-09 -0.0002124 4.7547e-09 -0.0002957}
+    20 {3.7768e-09 -6.336e-05 4.7547e-09 -0.0002156}
+    35 {3.7768e-09 -0.0001106 4.7547e-09 -0.0002479}
+    50 {3.7768e-09 -0.0001729 4.7547e-09 -0.000281}
+    65 {3.7768e-09 -0.0002526 4.7547e-09 -0.0003285}
 }
 set mtn_rows_hot {
-    20 {1.2559e-10 0.001084 1.5811e-10 0.0008967}
-    35 {1.2559e-10 0.001109 1.5811e-10 0.0009183}
-    50 {1.2559e-10 0.001149 1.5811e-10 0.000951}
-    65 {1.2559e-10 0.001206 1.5811e-10 0.0009989}
+    20 {1.5811e-10 0.0008936 1.9905e-10 0.0007192}
+    35 {1.5811e-10 0.0009152 1.9905e-10 0.0007362}
+    50 {1.5811e-10 0.0009481 1.9905e-10 0.0007623}
+    65 {1.5811e-10 0.0009958 1.9905e-10 0.0008017}
 }
 proc side {fitted rows width amps celsius} {
     return [expr {[model {*}$fitted $width $amps $celsius] + [residual $rows $amps $width $celsius]}]
 }
 proc slope {ratio} {
     global mtk_rows_hot mtn_rows_hot
-    set width [expr {5.86 * $ratio}]
-    set k42 [side {0.74594060 2.0143516 1.0865971 6.8961964e-9} $mtk_rows_hot 29.3 113.72095e-9 42]
-    set k43 [side {0.74449015 2.0133282 1.0864950 6.9009668e-9} $mtk_rows_hot 29.3 114.00033e-9 43]
-    set n42 [side {0.53812032 1.4615441 1.0332101 1.0461333e-7} $mtn_rows_hot $width 113.72095e-9 42]
-    set n43 [side {0.53744766 1.4614816 1.0320724 1.0462739e-7} $mtn_rows_hot $width 114.00033e-9 43]
+    set width [expr {4.832 * $ratio}]
+    set k42 [side {0.74757996 2.0232065 1.0848743 6.9133984e-9} $mtk_rows_hot 24.16 102.64983e-9 42]
+    set k43 [side {0.74612561 2.0221418 1.0847614 6.9179998e-9} $mtk_rows_hot 24.16 102.91217e-9 43]
+    set n42 [side {0.53825618 1.4615334 1.0332945 1.0456180e-7} $mtn_rows_hot $width 102.64983e-9 42]
+    set n43 [side {0.53758349 1.4614710 1.0321562 1.0457568e-7} $mtn_rows_hot $width 102.91217e-9 43]
     return [expr {($k43 - $n43) - ($k42 - $n42)}]
 }
 test solve-1.1 {the zero-TC ratio at tt against the hand calculation} -body {
@@ -119,47 +119,47 @@ test solve-1.1 {the zero-TC ratio at tt against the hand calculation} -body {
     }
     set ratio [dict get $solved corners tt ratio]
     list [format %.1f $low] [expr {abs($ratio / $low - 1.0) < 0.01}]
-} -result {127.6 1}
+} -result {124.5 1}
 
 # Hand calculation of C1/C2 at tt and 27 C
 #
-# At 27 C, the cubic through 5, 20, 35 and 50 C: MTK V_TH 0.76766440, n_w
-# 2.0271332, n_s 1.0888587, I_spec 6.8301220 nA/um; MTN V_TH 0.54851781,
-# n_w 1.4628141, n_s 1.0533444, I_spec 105.11350 nA/um; pair current
-# 109.41961 nA. MTN is drawn as 48 fingers of 13.68 um, 656.64 um, so MTK
-# runs at 3.7345 nA/um and MTN at 0.16664 nA/um. Their residual rows there
+# At 27 C, the cubic through 5, 20, 35 and 50 C: MTK V_TH 0.76933145, n_w
+# 2.0369885, n_s 1.0867705, I_spec 6.8421626 nA/um; MTN V_TH 0.54865490,
+# n_w 1.4628025, n_s 1.0534441, I_spec 105.06648 nA/um; pair current
+# 98.601627 nA. MTN is drawn as 48 fingers of 10.93 um, 524.64 um, so MTK
+# runs at 4.0812 nA/um and MTN at 0.18794 nA/um. Their residual rows there
 # are, in mV:
-#            MTK at 3.0 and 3.7768 nA/um    MTN at 0.15811 and 0.19905 nA/um
-#    5 C         0.1883   0.01566               0.8947   0.7186
-#   20 C         0.1374  -0.02705               0.8967   0.722
-#   35 C         0.07016 -0.07841               0.9183   0.7389
-#   50 C        -0.01093 -0.1351                0.951    0.765
-# which gives MTK -0.042 mV and MTN 0.865 mV, and Delta V_GS 0.44096 V.
+#            MTK at 3.7768 and 4.7547 nA/um    MTN at 0.15811 and 0.19905 nA/um
+#    5 C         -0.01932  -0.1858                 0.8915   0.7159
+#   20 C         -0.06336  -0.2156                 0.8936   0.7192
+#   35 C         -0.1106   -0.2479                 0.9152   0.7362
+#   50 C         -0.1729   -0.281                  0.9481   0.7623
+# which gives MTK -0.134 mV and MTN 0.770 mV, and Delta V_GS 0.44237 V.
 #
 # With C_u = 34.445 fF (2 fF/um2 x 4.15 um x 4.15 um) and C_t = 9.245 fF
 # (2.15 um x 2.15 um), C1 of 26 to 31 units keeps the trim step within 0.85
 # to 1.05 % of C1. For each C1, C2 takes 0 to 3 trim units and the nearest
 # whole count of units, and the output at code 8 is
 #   V = (C1 + 8 C_t) / C2 x Delta V_GS
-# The pick nearest 1.0 V is 28 units for C1, and 13 units with one trim unit
-# for C2: V = (28 C_u + 8 C_t) / (13 C_u + C_t) x Delta V_GS
-# = 2.2721 x 0.44096 V = 1.0019 V.
+# The pick nearest 1.0 V is 29 units for C1, and 13 units with three trim
+# units for C2: V = (29 C_u + 8 C_t) / (13 C_u + 3 C_t) x Delta V_GS
+# = 2.2562 x 0.44237 V = 0.9981 V.
 set mtk_rows_room {
-    5 {3e-09 0.0001883 3.7768e-09 1.566e-05}
-    20 {3e-09 0.0001374 3.7768e-09 -2.705e-05}
-    35 {3e-09 7.016e-05 3.7768e-09 -7.841e-05}
-    50 {3e-09 -1.093e-05 3.7768e-09 -0.0001351}
+    5 {3.7768e-09 -1.932e-05 4.7547e-09 -0.0001858}
+    20 {3.7768e-09 -6.336e-05 4.7547e-09 -0.0002156}
+    35 {3.7768e-09 -0.0001106 4.7547e-09 -0.0002479}
+    50 {3.7768e-09 -0.0001729 4.7547e-09 -0.000281}
 }
 set mtn_rows_room {
-    5 {1.5811e-10 0.0008947 1.9905e-10 0.0007186}
-    20 {1.5811e-10 0.0008967 1.9905e-10 0.000722}
-    35 {1.5811e-10 0.0009183 1.9905e-10 0.0007389}
-    50 {1.5811e-10 0.000951 1.9905e-10 0.000765}
+    5 {1.5811e-10 0.0008915 1.9905e-10 0.0007159}
+    20 {1.5811e-10 0.0008936 1.9905e-10 0.0007192}
+    35 {1.5811e-10 0.0009152 1.9905e-10 0.0007362}
+    50 {1.5811e-10 0.0009481 1.9905e-10 0.0007623}
 }
 test solve-1.2 {C1/C2 and the output at code 8 against the hand calculation} -body {
-    set amps 109.41961e-9
-    set delta [expr {[side {0.76766440 2.0271332 1.0888587 6.8301220e-9} $mtk_rows_room 29.3 $amps 27] \
-        - [side {0.54851781 1.4628141 1.0533444 1.0511350e-7} $mtn_rows_room 656.64 $amps 27]}]
+    set amps 98.601627e-9
+    set delta [expr {[side {0.76933145 2.0369885 1.0867705 6.8421626e-9} $mtk_rows_room 24.16 $amps 27] \
+        - [side {0.54865490 1.4628025 1.0534441 1.0506648e-7} $mtn_rows_room 524.64 $amps 27]}]
     set best {}
     for {set c1 26} {$c1 <= 31} {incr c1} {
         for {set extra 0} {$extra <= 3} {incr extra} {
@@ -176,35 +176,36 @@ test solve-1.2 {C1/C2 and the output at code 8 against the hand calculation} -bo
         [format %.4f [lindex $best end]] \
         [expr {[lrange $best 0 2] eq [list [dict get $caps c1] [dict get $caps c2] [dict get $caps c2_trim]]
             && abs([dict get $caps output] - [lindex $best end]) < 0.001}]
-} -result {28 13 1 1.0019 1}
+} -result {29 13 3 0.9981 1}
 test solve-1.3 {the trim step lies in 0.85 to 1.05 % of C1} -body {
-    # One trim unit against 28 units: 9.245 fF / 964.46 fF
-    set step [expr {100 * 9.245 / (28 * 34.445)}]
+    # One trim unit against 29 units: 9.245 fF / 998.905 fF
+    set step [expr {100 * 9.245 / (29 * 34.445)}]
     list [format %.3f $step] [expr {$step >= 0.85 && $step <= 1.05}] \
         [expr {abs([dict get $solved capacitors step_pct] - $step) < 1e-4}]
-} -result {0.959 1 1}
+} -result {0.926 1 1}
 
 # Hand calculation of I_B at tt and 27 C
 #
 # In weak inversion M2's source sits at V_R = I R, and with its body on VSS
 # that raises its V_GS by b V_R, so I = m U_T ln K / R with m = n_w / (1 + b).
-# M2 is 20 fingers of 2 um, which puts the solver's core current of 26.084 nA
-# at 0.652 nA/um. From the fits at 27 C, the cubic through 5, 20, 35 and
+# M2 is 20 fingers of 2 um, which puts the solver's core current of 24.650 nA
+# at 0.616 nA/um. From the fits at 27 C, the cubic through 5, 20, 35 and
 # 50 C, with the source on the body: V_TH 0.77166372, n_w 2.1287740, n_s
-# 1.0640337, I_spec 15.207649 nA/um, which gives V_GS 0.602891 V; with the
+# 1.0640337, I_spec 15.207649 nA/um, which gives V_GS 0.599684 V; with the
 # source 0.1 V above: V_TH 0.81437946, n_w 2.0952479, n_s 1.0427193, I_spec
-# 14.897989 nA/um, which gives 0.649386 V. The residual tables shift these
-# by 0.1 mV at most and m by 0.05 %, and are left out. So b = 0.465 and
-# m = 1.453. With U_T = 25.865 mV, K = 4 and three segments of 737381 ohm,
-# I = 1.453 x 25.865 mV x 1.3863 / 2.2121 MOhm = 23.55 nA. The solver adds
-# moderate inversion and the drain voltages, and lies within 15 % of this.
+# 14.897989 nA/um, which gives 0.646230 V. The residual tables shift these
+# by less than 0.2 mV and m by less than 0.05 %, and are left out. So
+# b = 0.465 and m = 1.453. With U_T = 25.865 mV, K = 4 and three segments of
+# 737381 ohm, I = 1.453 x 25.865 mV x 1.3863 / 2.2121 MOhm = 23.55 nA. The
+# solver adds moderate inversion, while the cascodes hold the drains and add
+# no term, and lies within 15 % of this.
 test solve-1.5 {I_B at tt against the hand calculation of m k T ln K / (q R)} -body {
-    set plain [model 0.77166372 2.1287740 1.0640337 1.5207649e-8 40.0 26.084e-9 27]
-    set raised [model 0.81437946 2.0952479 1.0427193 1.4897989e-8 40.0 26.084e-9 27]
+    set plain [model 0.77166372 2.1287740 1.0640337 1.5207649e-8 40.0 24.650e-9 27]
+    set raised [model 0.81437946 2.0952479 1.0427193 1.4897989e-8 40.0 24.650e-9 27]
     set b [expr {($raised - $plain) / 0.1}]
     set m [expr {2.1287740 / (1.0 + $b)}]
     set hand [expr {$m * 8.617333262e-5 * 300.15 * log(4) / (3 * 737381)}]
-    set core [lasvo::solve::core_current [dict get $fits tt] [dict get $solved bias] 27 3.3]
+    set core [lasvo::solve::core_current [dict get $fits tt] [dict get $solved bias] 27]
     list [format %.2f [expr {$hand * 1e9}]] [expr {abs($core / $hand - 1.0) < 0.15}]
 } -result {23.55 1}
 
@@ -260,7 +261,7 @@ test solve-3.3 {a three-bit trim cannot hold code 8} -body {
     set short $targets
     dict set short capacitors bits 3
     lasvo::solve::solve $short $fits $corners $laws
-} -returnCodes error -result {the trim cannot reach 1.000 V at tt: it needs code 7.79, outside 0 to 7}
+} -returnCodes error -result {the trim cannot reach 1.000 V at tt: it needs code 8.22, outside 0 to 7}
 test solve-3.4 {MTN with one finger more than the generator draws is refused} -body {
     set many $targets
     dict set many pair mtn nf 65
@@ -294,15 +295,16 @@ test solve-3.5.2 {a current density inside the fitted range passes} -body {
     lasvo::solve::fitted_range mtn 499.9 0.3 500 "tt and 27 C"
 } -result {}
 
-# MTN is drawn at 13.68 um. A fit within 0.5 % of that is taken as is, so
-# 13.75 um, 0.51 % wide of it, lies just past the tolerance.
+# MTN comes to 10.935 um on the grid, and the fit at 10.93 um lies within
+# 0.5 % of that and is drawn as is. 10.99 um, 0.5005 % wide of 10.935 um,
+# lies just past the tolerance.
 test solve-3.6 {MTN characterised at another width is refused} -body {
-    puts "solve.test: solving with MTN characterised at 13.75 um"
+    puts "solve.test: solving with MTN characterised at 10.99 um"
     set other $fits
-    dict set other tt mtn w 13.75
+    dict set other tt mtn w 10.99
     catch {lasvo::solve::solve $targets $other $corners $laws} message options
     list [dict get $options -errorcode] $message
-} -result {{LASVO WIDTH mtn 13.68} {MTN fingers of 13.680 um were characterised at 13.750 um; characterise them at the drawn width}}
+} -result {{LASVO WIDTH mtn 10.935} {MTN fingers of 10.935 um were characterised at 10.990 um; characterise them at the drawn width}}
 test solve-3.7 {garbled targets} -body {
     set path [file join $scratch targets.tcl]
     set channel [open $path w]
@@ -317,31 +319,31 @@ test solve-3.8 {a flat-law worst box TC 1 % below the limit passes} -body {
     set wide $laws
     dict set wide limit [expr {1.01 * $worst}]
     dict get [lasvo::solve::solve $targets $fits $corners $wide] vgs_pair mtn w
-} -result 13.68
+} -result 10.93
 test solve-3.8.1 {a flat-law worst box TC 1 % above the limit is refused} -body {
     puts "solve.test: solving with the tc limit 1 % below the worst box TC"
     set narrow $laws
     dict set narrow limit [expr {0.99 * $worst}]
     lasvo::solve::solve $targets $fits $corners $narrow
-} -returnCodes error -match glob -result {the best single ratio, 112.05, leaves a predicted box TC of 40.1 ppm/C under the flat resistor, beyond the tc row's 39.7* ppm/C}
+} -returnCodes error -match glob -result {the best single ratio, 108.58, leaves a predicted box TC of 42.3 ppm/C under the flat resistor, beyond the tc row's 41.89* ppm/C}
 
-# MTK needs 7.2879 um at ff_hot and 125 C under the drifting law, 7.290 um
-# on the grid, and takes a characterised width from 7.290 to 7.326 um, so
-# 7.285 um lies one step below and 7.330 um just above.
+# MTK needs 6.0332 um at sf_cold and 125 C under the drifting law, 6.035 um
+# on the grid, and takes a characterised width from 6.035 to 6.065 um, so
+# 6.030 um lies one step below and 6.070 um one step above.
 test solve-3.9 {MTK characterised one grid step narrower is refused} -body {
-    puts "solve.test: solving with MTK characterised at 7.285 um"
+    puts "solve.test: solving with MTK characterised at 6.030 um"
     set other $fits
-    dict set other tt mtk w 7.285
+    dict set other tt mtk w 6.030
     catch {lasvo::solve::solve $targets $other $corners $laws} message options
     list [dict get $options -errorcode] $message
-} -result {{LASVO WIDTH mtk 7.29} {MTK fingers of 7.290 um were characterised at 7.285 um; characterise them at the drawn width}}
+} -result {{LASVO WIDTH mtk 6.035} {MTK fingers of 6.035 um were characterised at 6.030 um; characterise them at the drawn width}}
 test solve-3.9.1 {MTK characterised just past 0.5 % wider is refused} -body {
-    puts "solve.test: solving with MTK characterised at 7.33 um"
+    puts "solve.test: solving with MTK characterised at 6.07 um"
     set other $fits
-    dict set other tt mtk w 7.33
+    dict set other tt mtk w 6.07
     catch {lasvo::solve::solve $targets $other $corners $laws} message options
     list [dict get $options -errorcode] $message
-} -result {{LASVO WIDTH mtk 7.29} {MTK fingers of 7.290 um were characterised at 7.330 um; characterise them at the drawn width}}
+} -result {{LASVO WIDTH mtk 6.035} {MTK fingers of 6.035 um were characterised at 6.070 um; characterise them at the drawn width}}
 
 # The ten predicted box TCs, recomputed from the written pair current tables
 set written_path [file join $scratch predicted.tcl]
@@ -361,8 +363,8 @@ test solve-3.10 {each written tc and tc_drift is the box TC of its written pair 
     set result
 } -result {tt tc 1 tt tc_drift 1 ss_cold tc 1 ss_cold tc_drift 1 ff_hot tc 1 ff_hot tc_drift 1 sf_cold tc 1 sf_cold tc_drift 1 fs_hot tc 1 fs_hot tc_drift 1}
 test solve-3.10.1 {the written worst of each law is the largest of its five box TCs} -body {
-    # Flat law: 30.1, 40.1, 15.9, 22.7 and 34.8 ppm/C, largest at ss_cold.
-    # Drifting law: 27.1, 21.0, 40.1, 37.8 and 20.2 ppm/C, largest at ff_hot.
+    # Flat law: 31.8, 42.3, 18.0, 22.5 and 38.1 ppm/C, largest at ss_cold.
+    # Drifting law: 27.2, 17.3, 42.1, 38.7 and 20.4 ppm/C, largest at ff_hot.
     set result {}
     foreach {key worst} {tc worst tc_drift worst_drift} {
         set values [lmap {name prediction} [dict get $written corners] {dict get $prediction $key}]
@@ -394,7 +396,7 @@ test solve-3.11 {the drawn ratio lies between the least and greatest of the ten 
     set drawn [dict get $solved ratio]
     list [format %.2f $least] [format %.2f $drawn] [format %.2f $greatest] \
         [expr {$least < $drawn && $drawn < $greatest}]
-} -result {98.63 112.05 133.32 1}
+} -result {94.54 108.58 130.18 1}
 test solve-3.12 {laws without a limit are refused} -body {
     lasvo::solve::solve $targets $fits $corners [dict remove $laws limit]
 } -returnCodes error -result {key "limit" not known in dictionary}
@@ -403,7 +405,7 @@ test solve-3.12 {laws without a limit are refused} -body {
 set values [lasvo::netlist::values [lasvo::sizes::load design/solved.tcl vgs_pair]]
 test solve-4.1 {a repeated line counts from 1} -body {
     lasvo::netlist::fill "@repeat mtk.nf X@i@ D G S B m W=@mtk.w@" $values test
-} -result "X1 D G S B m W=7.325\nX2 D G S B m W=7.325\nX3 D G S B m W=7.325\nX4 D G S B m W=7.325"
+} -result "X1 D G S B m W=6.04\nX2 D G S B m W=6.04\nX3 D G S B m W=6.04\nX4 D G S B m W=6.04"
 test solve-4.2 {an unknown size} -body {
     lasvo::netlist::fill "X1 D G S B m W=@mtk.width@" $values test
 } -returnCodes error -result {test:1: unknown value @mtk.width@}

@@ -16,7 +16,7 @@ proc lasvo::characterise::settings {path} {
     variable resistor_keys
     variable capacitor_keys
     set result [lasvo::sizes::read_vars $path \
-        {devices drains step temperatures resistor capacitors fit} settings]
+        {devices step temperatures resistor capacitors fit} settings]
 
     # Take a finger width of `solved` from the solved sizing beside it
     set where "settings file $path"
@@ -75,17 +75,6 @@ proc lasvo::characterise::settings {path} {
                 error "$where: device $device has floor [dict get $entry floor] above its window's bottom $low"
             }
         }
-    }
-
-    # Check the drain sweeps
-    dict for {device entry} [dict get $result drains] {
-        if {![dict exists $result devices $device]} {
-            error "$where: drain sweep of $device, which is not a device"
-        }
-        if {[catch {dict size $entry}] || [dict keys $entry] ne "vds"} {
-            error "$where: drain sweep of $device must give exactly vds"
-        }
-        positive [dict get $entry vds] "$where: drain sweep of $device has vds"
     }
 
     # Check the fit bounds
@@ -182,22 +171,6 @@ proc lasvo::characterise::deck {corner settings} {
             }
         }
     }
-    # The same devices with the drain held vds from the source
-    dict for {device entry} [dict get $settings drains] {
-        set name ${device}_drain
-        set vds [dict get $entry vds]
-        dict with settings devices $device {
-            lappend lines "VG_$name g_$name 0 0" "VM_$name g_$name x_$name 0"
-            if {$type eq "n"} {
-                lappend lines "VD_$name d_$name 0 $vds" \
-                    "X_$name d_$name x_$name 0 0 $model w=$w l=$l"
-            } else {
-                # Hold the drain vds below the swept source
-                lappend lines "E_$name e_$name 0 x_$name 0 1" "VD_$name e_$name d_$name $vds" \
-                    "X_$name d_$name 0 x_$name x_$name $model w=$w l=$l"
-            }
-        }
-    }
     dict with settings resistor {
         lappend lines "VR r 0 $volts" "X_resistor r 0 0 $model w=$w l=$l"
     }
@@ -216,12 +189,6 @@ proc lasvo::characterise::deck {corner settings} {
         dict for {device entry} [dict get $settings devices] {
             lappend lines "dc VG_$device 0 [dict get $entry stop] [dict get $settings step]" \
                 "wrdata ${device}_$index i(VM_$device)"
-        }
-        foreach device [dict keys [dict get $settings drains]] {
-            set name ${device}_drain
-            set meter [expr {[dict get $settings devices $device type] eq "n" ? "VD_$name" : "VM_$name"}]
-            lappend lines "dc VG_$name 0 [dict get $settings devices $device stop] [dict get $settings step]" \
-                "wrdata ${name}_$index i($meter)"
         }
         lappend lines "op" \
             "let r_ohm = [dict get $settings resistor volts] / -i(VR)" \
@@ -289,12 +256,8 @@ proc lasvo::characterise::run {corners settings output jobs} {
     foreach corner $corners values $results {
         set name [dict get $corner name]
         set run [file join $output $name run]
-        set sweeps [dict keys [dict get $settings devices]]
-        foreach device [dict keys [dict get $settings drains]] {
-            lappend sweeps ${device}_drain
-        }
-        foreach sweep $sweeps {
-            set rows [points $settings [regsub {_drain$} $sweep ""]]
+        foreach sweep [dict keys [dict get $settings devices]] {
+            set rows [points $settings $sweep]
             set csv [list "temp_c,vgs_v,id_a"]
             set index 0
             foreach temperature [dict get $settings temperatures] {

@@ -56,9 +56,11 @@ proc lasvo::netlist::fill {text values where} {
 proc lasvo::netlist::bias_values {sizes} {
     set values {}
     flatten $sizes "" values
-    set segments [dict get $sizes resistor segments]
-    dict set values resistor.inner [expr {$segments - 2}]
-    dict set values resistor.before [expr {$segments - 1}]
+    foreach path {resistor cascode.n cascode.p} {
+        set segments [dict get $sizes {*}[split $path .] segments]
+        dict set values $path.inner [expr {$segments - 2}]
+        dict set values $path.before [expr {$segments - 1}]
+    }
     return $values
 }
 

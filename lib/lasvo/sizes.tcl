@@ -160,6 +160,9 @@ proc lasvo::sizes::check_bias {sizes where} {
         n.w length n.l length p.w length p.l length m1 count m2 count
         outputs.ik count outputs.in count outputs.ia count
         resistor.w length resistor.l length resistor.segments count
+        cascode.n.w length cascode.n.l length cascode.n.m1 count cascode.n.m2 count
+        cascode.n.segments count cascode.p.w length cascode.p.l length
+        cascode.p.segments count
         startup.cap.w length startup.cap.l length startup.sense.nf count
         startup.inject.w length startup.inject.l length dummies count
     }
@@ -176,8 +179,10 @@ proc lasvo::sizes::check_bias {sizes where} {
             error "$where: $path is '$value', not a positive length"
         }
     }
-    if {[dict get $sizes resistor segments] < 2} {
-        error "$where: the resistor needs at least 2 segments"
+    foreach path {resistor.segments cascode.n.segments cascode.p.segments} {
+        if {[dict get $sizes {*}[split $path .]] < 2} {
+            error "$where: $path is [dict get $sizes {*}[split $path .]]; a resistor needs at least 2 segments"
+        }
     }
 
     # The template and the extraction name the 0.35 um resistor cell

@@ -17,9 +17,6 @@ namespace eval lasvo::solve {
     # Grid of drawn widths, in um
     variable grid 0.005
 
-    # Voltage of the MTK output's load, the gate of MTK, in V
-    variable load 0.9
-
     # Largest relative difference between a drawn and a characterised
     # finger width, since the models are binned in width
     variable tolerance 0.005
@@ -36,30 +33,44 @@ proc lasvo::solve::targets {path} {
             error "targets file $path: $key is not a number"
         }
     }
+
+    # Cascodes of the bias
+    foreach key {n.w n.l n.m1 n.drop p.w p.l p.drop headroom} {
+        set keys [concat bias cascode [split $key .]]
+        if {[catch {dict get $result {*}$keys} value]} {
+            error "targets file $path: bias has no cascode $key"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            error "targets file $path: bias cascode $key is '$value', not a positive number"
+        }
+    }
+    if {![string is integer -strict [dict get $result bias cascode n m1]]} {
+        error "targets file $path: bias cascode n.m1 is '[dict get $result bias cascode n m1]', not a whole count"
+    }
     return $result
 }
 
-# Core current of the beta multiplier at a temperature and supply
+# Core current of the beta multiplier at a temperature
 #
-# M1 (m1 fingers) is diode-connected and M2 (K times as many) carries R in
-# its source, with both bodies on VSS. Both gates sit at one voltage, so
+# M1 (m1 fingers) is diode-connected through its cascode and M2 (K times as
+# many) carries R in its source, with both bodies on VSS. Both gates sit at
+# one voltage, so
 #
-#     V_GS1(I1 / W1) = I2 R(T) + V_GS2(I2 / (K W1), V_SB = I2 R(T), V_DS2)
+#     V_GS1(I / W1) = I R(T) + V_GS2(I / (K W1), V_SB = I R(T))
 #
 # where V_GS2 is taken between the fits of the bias NMOS with its source on
-# its body and with the source raised by vsb, linearly in V_SB, and moved
-# for its drain voltage by the output conductance of the drain sweeps. M4
-# feeds M1 with M3's current (I2), corrected for their different drain
-# voltages. In weak inversion this gives I = m U_T ln K / R with
-# m = n_w / (1 + b), b the body-effect slope of V_GS. Returns the current in
-# M3 and R (I2); bisection in ln I.
-proc lasvo::solve::core_current {fits bias celsius vdd} {
+# its body and with the source raised by vsb, linearly in V_SB. The
+# cascodes hold M1 and M2 at one drain voltage and M3 and M4 at one
+# source-drain voltage, none of which follows the supply, so both branches
+# carry I and the drain terms of the two sides cancel. In weak inversion
+# this gives I = m U_T ln K / R with m = n_w / (1 + b), b the body-effect
+# slope of V_GS. Returns I; bisection in ln I.
+proc lasvo::solve::core_current {fits bias celsius} {
     set plain [dict get $fits bias_n]
     set raised [dict get $fits bias_nb]
     set vsb [dict get $raised vsb]
     set ohms [resistance $fits $bias $celsius]
     set width [expr {[dict get $bias m1] * [dict get $plain w]}]
-    set pwidth [dict get $fits bias_p w]
     set k [dict get $bias k]
     set low [expr {log(1e-12)}]
     set high [expr {log(1e-5)}]
@@ -67,21 +78,8 @@ proc lasvo::solve::core_current {fits bias celsius vdd} {
         set middle [expr {($low + $high) / 2.0}]
         set amps [expr {exp($middle)}]
         set volts [expr {$amps * $ohms}]
-
-        # M3 and M2
-        set source_gate [lasvo::fit::vgs [dict get $fits bias_p] [expr {$amps / $pwidth}] $celsius]
-        set density [expr {$amps / ($k * $width)}]
-        set second [body $plain $raised $vsb $density $volts $celsius]
-        set drain [expr {$vdd - $source_gate - $volts - $second}]
-        set density [expr {$density * exp(-[conductance $fits bias_n $density $celsius] * $drain)}]
-        set second [body $plain $raised $vsb $density $volts $celsius]
-
-        # M4 and M1
         set first [lasvo::fit::vgs $plain [expr {$amps / $width}] $celsius]
-        set feed [expr {$amps * exp([conductance $fits bias_p [expr {$amps / $pwidth}] $celsius] \
-            * ($vdd - $first - $source_gate))}]
-        set first [lasvo::fit::vgs $plain [expr {$feed / $width}] $celsius]
-
+        set second [body $plain $raised $vsb [expr {$amps / ($k * $width)}] $volts $celsius]
         if {$first - $volts - $second < 0} {
             set high $middle
         } else {
@@ -113,64 +111,52 @@ proc lasvo::solve::resistance {fits bias celsius} {
         * (1.0 + $tc1 * $x + $tc2 * $x * $x)}]
 }
 
-# Output conductance g (1/V) of a device at a density (A/um) and temperature
-#
-# Linear between the table's temperatures and in ln density between its
-# densities, and held at the table's ends.
-proc lasvo::solve::conductance {fits device density celsius} {
-    set table [dict get $fits drains $device table]
-    set temperatures [lsort -real [dict keys $table]]
-    set celsius [expr {min(max($celsius, [lindex $temperatures 0]), [lindex $temperatures end])}]
-    set upper [lindex $temperatures end]
-    set lower [lindex $temperatures 0]
-    foreach t $temperatures {
-        if {$t <= $celsius} {set lower $t}
-    }
-    foreach t [lreverse $temperatures] {
-        if {$t >= $celsius} {set upper $t}
-    }
-    set values {}
-    foreach t [list $lower $upper] {
-        set row [dict get $table $t]
-        set nano [expr {min(max($density * 1e9, [lindex $row 0]), [lindex $row end-1])}]
-        set value [lindex $row 1]
-        set previous {}
-        foreach {d g} $row {
-            if {$previous ne "" && $nano >= [lindex $previous 0] && $nano <= $d} {
-                lassign $previous dp gp
-                set value [expr {$gp + ($g - $gp) * log($nano / $dp) / log(double($d) / $dp)}]
-            }
-            set previous [list $d $g]
-        }
-        lappend values $value
-    }
-    lassign $values g_lower g_upper
-    if {$upper == $lower} {
-        return $g_lower
-    }
-    return [expr {$g_lower + ($g_upper - $g_lower) * ($celsius - $lower) / double($upper - $lower)}]
-}
-
-# Current of one PMOS output finger into a load voltage
-proc lasvo::solve::output_current {fits bias celsius vdd load} {
-    set amps [core_current $fits $bias $celsius $vdd]
-    set pwidth [dict get $fits bias_p w]
-    set source_gate [lasvo::fit::vgs [dict get $fits bias_p] [expr {$amps / $pwidth}] $celsius]
-    return [expr {$amps * exp([conductance $fits bias_p [expr {$amps / $pwidth}] $celsius] \
-        * ($vdd - $load - $source_gate))}]
-}
-
-# Pair current at a temperature and supply: the mirror's MTK output, into
-# the load of MTK's gate
-proc lasvo::solve::pair_current {fits bias celsius vdd} {
-    variable load
-    return [expr {[dict get $bias mirror] * [output_current $fits $bias $celsius $vdd $load]}]
+# Pair current at a temperature: the mirror's MTK output, whose cascode
+# holds its mirror finger at M3's source-drain voltage
+proc lasvo::solve::pair_current {fits bias celsius} {
+    return [expr {[dict get $bias mirror] * [core_current $fits $bias $celsius]}]
 }
 
 # m(T) of the bias law I_B = m k T ln K / (q R), from the core current
-proc lasvo::solve::slope_factor {fits bias celsius vdd} {
-    return [expr {[core_current $fits $bias $celsius $vdd] * [resistance $fits $bias $celsius] \
+proc lasvo::solve::slope_factor {fits bias celsius} {
+    return [expr {[core_current $fits $bias $celsius] * [resistance $fits $bias $celsius] \
         / ([lasvo::fit::thermal $celsius] * log([dict get $bias k]))}]
+}
+
+# Fewest whole segments, and at least two, whose drops reach a drop
+proc lasvo::solve::segments_for {drop per_segment} {
+    return [expr {max(2, int(ceil($drop / $per_segment - 1e-9)))}]
+}
+
+# Least voltage across a cascode at a temperature and supply
+#
+# The mirror's gate VP sits V_SG of M3 below VDD and the PMOS cascodes'
+# gate VPC a further I RP below it; M2C's drain is VPC and its source lies
+# at most I R + I RB above VSS. M4C's source lies at most I RP below VDD and
+# its drain at VNC, V_GS of M1 plus I RB. An output cascode's source lies at
+# most I RP below VDD and its drain at the load. The bounds take the
+# mirror's and M1's source-drain voltages as the whole drop of their
+# resistors, which they are not quite, so the figure errs low. Returns
+# {volts name} of the least.
+proc lasvo::solve::headroom {fits bias celsius vdd load} {
+    set amps [core_current $fits $bias $celsius]
+    set unit [expr {[resistance $fits $bias $celsius] / [dict get $bias segments]}]
+    set drop_r [expr {$amps * $unit * [dict get $bias segments]}]
+    set drop_n [expr {$amps * $unit * [dict get $bias cascode n]}]
+    set drop_p [expr {$amps * $unit * [dict get $bias cascode p]}]
+    set source_gate [lasvo::fit::vgs [dict get $fits bias_p] [expr {$amps / [dict get $fits bias_p w]}] $celsius]
+    set first [lasvo::fit::vgs [dict get $fits bias_n] \
+        [expr {$amps / ([dict get $bias m1] * [dict get $fits bias_n w])}] $celsius]
+    set least {}
+    foreach {name volts} [list \
+            M2C [expr {$vdd - $source_gate - $drop_p - $drop_r - $drop_n}] \
+            M4C [expr {$vdd - $drop_p - $first - $drop_n}] \
+            output [expr {$vdd - $drop_p - $load}]] {
+        if {$least eq "" || $volts < [lindex $least 0]} {
+            set least [list $volts $name]
+        }
+    }
+    return $least
 }
 
 # Delta V_GS of the pair at a temperature, MTN's width given per um of MTK
@@ -204,9 +190,9 @@ proc lasvo::solve::range_steps {} {
 }
 
 # Pair current at every temperature of the range: {celsius amps ...}
-proc lasvo::solve::pair_table {fits bias vdd} {
+proc lasvo::solve::pair_table {fits bias} {
     return [concat {*}[lmap step [range_steps] {
-        list $step [pair_current $fits $bias $step $vdd]
+        list $step [pair_current $fits $bias $step]
     }]]
 }
 
@@ -223,12 +209,12 @@ proc lasvo::solve::widths {pair ratio} {
 #
 # The slope rises with the ratio, because a lower current density in MTN
 # makes its V_GS fall faster with temperature. Bisection in ln ratio.
-proc lasvo::solve::zero_tc_ratio {fits pair bias celsius vdd} {
+proc lasvo::solve::zero_tc_ratio {fits pair bias celsius} {
     variable ratio_range
     variable delta
     lassign $ratio_range low high
     set currents [lmap step [list [expr {$celsius - $delta}] [expr {$celsius + $delta}]] {
-        pair_current $fits $bias $step $vdd
+        pair_current $fits $bias $step
     }]
     set slope_low [slope $fits [widths $pair $low] $currents $celsius]
     set slope_high [slope $fits [widths $pair $high] $currents $celsius]
@@ -392,14 +378,14 @@ proc lasvo::solve::fitted_range {device density low top where} {
 # M1 gets the fewest fingers that hold it at or below the target inversion
 # level at the typical corner's temperature and supply, and the segments the
 # whole count whose current lies nearest the target.
-proc lasvo::solve::core {fits k target inversion celsius vdd} {
+proc lasvo::solve::core {fits k target inversion celsius} {
     set device [dict get $fits bias_n]
     set ispec [dict get [lasvo::fit::at $device $celsius] ispec]
     set fingers [expr {int(ceil($target / ($inversion * $ispec * [dict get $device w])))}]
     set best {}
     for {set segments 1} {$segments <= 40} {incr segments} {
         set bias [dict create k $k m1 $fingers segments $segments mirror 1]
-        set amps [core_current $fits $bias $celsius $vdd]
+        set amps [core_current $fits $bias $celsius]
         set miss [expr {abs($amps / $target - 1.0)}]
         if {$best eq "" || $miss < [lindex $best 0]} {
             set best [list $miss $segments $amps]
@@ -458,7 +444,7 @@ proc lasvo::solve::solve {targets fits corners laws} {
     set target [dict get $targets bias core]
     set options {}
     foreach k [dict get $targets bias k] {
-        lassign [core $typical $k $target [dict get $targets bias inversion] $room $nominal] \
+        lassign [core $typical $k $target [dict get $targets bias inversion] $room] \
             fingers segments amps
         lappend options [list [expr {abs($amps / $target - 1.0)}] $k $segments $amps $fingers]
     }
@@ -472,6 +458,17 @@ proc lasvo::solve::solve {targets fits corners laws} {
     lassign $best miss k segments core_amps m1
     set mirror [expr {max(1, round([dict get $pair current] / $core_amps))}]
     set bias [dict create k $k m1 $m1 segments $segments mirror $mirror]
+
+    # Cascode gate resistors: the whole segments whose drop I R reaches each
+    # target in U_T at the typical corner, where I R over all the core's
+    # segments is m U_T ln K
+    set cascode_targets [dict get $targets bias cascode]
+    set per_segment [expr {[slope_factor $typical $bias $room] * log($k) / $segments}]
+    set cascode {}
+    foreach side {n p} {
+        dict set cascode $side [segments_for [dict get $cascode_targets $side drop] $per_segment]
+    }
+    dict set bias cascode $cascode
     set drifting [dict merge $bias [dict create drift $drift]]
     set segment_ohms [dict get $typical resistor r0]
 
@@ -481,8 +478,8 @@ proc lasvo::solve::solve {targets fits corners laws} {
         set name [dict get $corner name]
         progress "pair current at $name under both resistor laws"
         set corner_fits [dict get $fits $name]
-        dict set tables $name flat [pair_table $corner_fits $bias [dict get $corner vdd]]
-        dict set tables $name drift [pair_table $corner_fits $drifting [dict get $corner vdd]]
+        dict set tables $name flat [pair_table $corner_fits $bias]
+        dict set tables $name drift [pair_table $corner_fits $drifting]
     }
     set cases {}
     set flat_cases {}
@@ -514,9 +511,8 @@ proc lasvo::solve::solve {targets fits corners laws} {
         set name [dict get $corner name]
         progress "zero-TC ratio at $name"
         set corner_fits [dict get $fits $name]
-        set vdd [dict get $corner vdd]
-        dict set optima $name flat [zero_tc_ratio $corner_fits $pair $bias $zero_tc $vdd]
-        dict set optima $name drift [zero_tc_ratio $corner_fits $pair $drifting $zero_tc $vdd]
+        dict set optima $name flat [zero_tc_ratio $corner_fits $pair $bias $zero_tc]
+        dict set optima $name drift [zero_tc_ratio $corner_fits $pair $drifting $zero_tc]
     }
     set all [concat {*}[lmap {name both} $optima {dict values $both}]]
     progress "ratio that minimises the worst box TC of [llength $cases] cases"
@@ -554,7 +550,7 @@ proc lasvo::solve::solve {targets fits corners laws} {
     set trim [dict get $typical capacitors [dict get $caps trim]]
     set code [dict get $caps code]
     set output [dict get $targets output]
-    set dvgs_typical [dvgs $typical $widths [pair_current $typical $bias $room $nominal] $room]
+    set dvgs_typical [dvgs $typical $widths [pair_current $typical $bias $room] $room]
     lassign [dict get $caps step] step_low step_high
     set first [expr {int(ceil($trim / ($step_high / 100.0) / $unit))}]
     set last [expr {int(floor($trim / ($step_low / 100.0) / $unit))}]
@@ -578,8 +574,11 @@ proc lasvo::solve::solve {targets fits corners laws} {
     lassign $best miss c1 c2 c2_trim c2_farads volts_typical
     set codes [expr {(1 << [dict get $caps bits]) - 1}]
 
-    # Every corner: pair current, trim reach, recharge and model range
+    # Every corner: pair current, trim reach, recharge, model range and
+    # cascode headroom. The cascodes keep the supply out of the modelled
+    # current, so its supply table is flat from 2.0 to 5.0 V.
     set period [expr {1.0 / [dict get $targets clock]}]
+    set supplies {2.0 2.5 3.3 4.2 5.0}
     set predictions {}
     foreach corner $corners {
         set name [dict get $corner name]
@@ -587,8 +586,21 @@ proc lasvo::solve::solve {targets fits corners laws} {
         set corner_fits [dict get $fits $name]
         set celsius [dict get $corner temp]
         set vdd [dict get $corner vdd]
-        set current [pair_current $corner_fits $bias $celsius $vdd]
+        set current [pair_current $corner_fits $bias $celsius]
         set delta [dvgs $corner_fits $widths $current $celsius]
+
+        # Cascode headroom at every supply of the range, the MTK output
+        # into MTK's gate
+        set gate [lasvo::fit::vgs [dict get $corner_fits mtk] [expr {$current / $mtk_width}] $celsius]
+        set headrooms {}
+        foreach supply $supplies {
+            lassign [headroom $corner_fits $bias $celsius $supply $gate] volts device
+            if {$volts < [dict get $cascode_targets headroom]} {
+                error [format "%s has %.3f V at %s and %s V, less than the cascodes' headroom of %s V" \
+                    $device $volts $name $supply [dict get $cascode_targets headroom]]
+            }
+            lappend headrooms $supply [format %.4f $volts]
+        }
 
         # Trim code that lands nearest the output
         set needed [expr {($output * $c2_farads / $delta - $c1 * $unit) / $trim}]
@@ -627,12 +639,11 @@ proc lasvo::solve::solve {targets fits corners laws} {
             inversion $level \
             recharge [expr {$allowed / $charge}] \
             code [format %.2f $needed] \
-            m [slope_factor $corner_fits $bias $celsius $vdd] \
+            m [slope_factor $corner_fits $bias $celsius] \
             pair_law [dict get $tables $name flat] \
             pair_law_drift [dict get $tables $name drift] \
-            supply [concat {*}[lmap supply {2.0 2.5 3.3 4.2 5.0} {
-                list $supply [pair_current $corner_fits $bias $celsius $supply]
-            }]]]
+            supply [concat {*}[lmap supply $supplies {list $supply $current}]] \
+            headroom $headrooms]
     }
 
     # Beta multiplier sizes
@@ -644,6 +655,12 @@ proc lasvo::solve::solve {targets fits corners laws} {
         outputs [dict create ik $mirror in $mirror \
             ia [expr {max(1, round([dict get $bias_targets amplifier] / $core_amps))}]] \
         resistor [dict merge [dict get $bias_targets resistor] [dict create segments $segments]] \
+        cascode [dict create \
+            n [dict create w [dict get $cascode_targets n w] l [dict get $cascode_targets n l] \
+                m1 [dict get $cascode_targets n m1] m2 [expr {$k * [dict get $cascode_targets n m1]}] \
+                segments [dict get $cascode n]] \
+            p [dict create w [dict get $cascode_targets p w] l [dict get $cascode_targets p l] \
+                segments [dict get $cascode p]]] \
         startup [dict get $bias_targets startup] \
         dummies [dict get $bias_targets dummies]]
 
@@ -700,7 +717,8 @@ proc lasvo::solve::write {path solved} {
         lappend lines "\}" ""
     }
     lappend lines "# Beta multiplier: unit fingers, M1 and M2 fingers, PMOS fingers of each" \
-        "# output, the resistor's segments and the start-up devices" "set beta_bias \{"
+        "# output, the resistor's segments, the cascodes with the segments of" \
+        "# their gate resistors, and the start-up devices" "set beta_bias \{"
     dict for {key value} [dict get $solved beta_bias] {
         lappend lines "    $key [list $value]"
     }
@@ -711,12 +729,13 @@ proc lasvo::solve::write {path solved} {
         "# temperature and supply, Delta V_GS there and its change for a factor e" \
         "# of pair current, MTK's highest inversion coefficient, the recharge" \
         "# margin of C1, the trim code that it needs, m of the bias law there, the" \
-        "# pair current from -40 to 125 C at the corner's supply under each law," \
-        "# and at the corner's temperature from 2.0 to 5.0 V" "set corners \{"
+        "# pair current from -40 to 125 C under each law, and at the corner's" \
+        "# temperature from 2.0 to 5.0 V the pair current and the least voltage" \
+        "# across a cascode" "set corners \{"
     dict for {name prediction} [dict get $solved corners] {
         lappend lines "    $name \{"
         dict for {key value} $prediction {
-            if {$key in {pair_law pair_law_drift supply}} {
+            if {$key in {pair_law pair_law_drift supply headroom}} {
                 lappend lines "        $key \{"
                 foreach {celsius amps} $value {
                     lappend lines "            $celsius [format %.6g $amps]"
@@ -800,6 +819,9 @@ proc lasvo::solve::run {targets_path corners laws settings char_folder fit_folde
     puts [format "solve: K %d, R %.3f MOhm in %d segments, core %.2f nA, mirror %d, pair %.1f nA" \
         [dict get $bias k] [expr {[dict get $bias ohms] / 1e6}] [dict get $bias segments] \
         [expr {[dict get $bias core] * 1e9}] [dict get $bias mirror] [expr {[dict get $bias pair] * 1e9}]]
+    puts [format "solve: cascode gate resistors of %d and %d segments, least headroom %.3f V" \
+        [dict get $bias cascode n] [dict get $bias cascode p] [tcl::mathfunc::min {*}[concat {*}[lmap \
+            {name prediction} [dict get $solved corners] {dict values [dict get $prediction headroom]}]]]]
     dict for {name prediction} [dict get $solved corners] {
         puts [format "solve: %-8s zero TC at %.2f (%.2f drifting), box TC %.1f (%.1f) ppm/C, I_pair %.1f nA at %s C, Delta V_GS %.1f mV, code %s" \
             $name [dict get $prediction ratio] [dict get $prediction ratio_drift] \

@@ -36,11 +36,9 @@ The bias lengths are those of the beta multiplier, an NMOS pair of 8 um and
 a PMOS mirror of 20 um. M2 of the beta multiplier sits on the resistor with
 its body on VSS, so `bias_nb` repeats the bias NMOS with its source 0.1 V
 above its body. Its V_GS is 0.047 V higher at tt, 27 C and 0.65 nA/um, a
-body-effect slope of 0.47. `bias_n` and `bias_p` are also swept with the
-drain held 2.5 V from the source, and `lasvo fit` turns each pair of sweeps
-into a table of the output conductance g = ln(I_held / I_diode) /
-(2.5 V - V_GS) against density and temperature, which the bias law uses
-for the drain voltages of M2, M4 and the mirror outputs. MTK and MTN take
+body-effect slope of 0.47. The cascodes of the bias hold M1 and M2 at one
+drain voltage and every mirror finger at one source-drain voltage, so the
+bias law needs no output conductance and no drain sweep. MTK and MTN take
 the finger widths that the solver draws, because the models are binned in
 width (see [sizing.md](sizing.md)), and `lasvo characterise` records them
 in `build/char/CORNER/widths.tcl`. `lasvo fit` refuses sweeps whose widths

@@ -33,25 +33,40 @@ The pair current comes from the beta multiplier of
 fingers and the resistor R in its source, and both bodies sit on VSS. Both
 gates are at one voltage, so the core current I solves
 
-    V_GS1(I / W1) = I R(T) + V_GS2(I / (K W1), V_SB = I R(T), V_DS2)
+    V_GS1(I / W1) = I R(T) + V_GS2(I / (K W1), V_SB = I R(T))
 
-with V_GS from the fits of the bias NMOS: with its source on its body, with
-the source raised 0.1 V (taken linearly in V_SB), and corrected for the
-drain voltage by the output conductance of the drain sweeps. M4 feeds M1
-with M3's current, corrected for their different drain voltages, and each
-output copies M3 by the same rule into its load (0.9 V, the MTK gate, for
-IK). In weak inversion this is the law I_B = m k T ln K / (q R) with
-m = n_w / (1 + b), where b is the body-effect slope of V_GS, about 0.47 for
-the thick NMOS, so m is about 1.45. The solver reports m(T) from the full
-solution, which adds moderate inversion and the drain voltages. The current
-depends on the supply through the drain voltages, so every prediction is
-made at the corner's supply.
+with V_GS from the fits of the bias NMOS: with its source on its body, and
+with the source raised 0.1 V (taken linearly in V_SB). The cascodes hold M1
+and M2 at one drain voltage, and M3, M4 and every output finger at one
+source-drain voltage, so both branches and every output finger carry I and
+the drain terms cancel. In weak inversion this is the law
+I_B = m k T ln K / (q R) with m = n_w / (1 + b), where b is the body-effect
+slope of V_GS, about 0.47 for the thick NMOS, so m is about 1.45. The solver
+reports m(T) from the full solution, which adds moderate inversion. No
+supply enters the law, so the supply table of each corner is flat, and the
+`bias_line` bench measures what the cascodes leave (see
+[beta_bias.md](beta_bias.md)).
 
 K and the count of resistor segments are chosen for a core current nearest
 25 nA, and the fewer segments where two choices come within 1 %. M1 gets
 the fewest fingers that hold it at or below a fifth of its specific current
 at tt and 27 C. The mirror ratio M is the whole number nearest 100 nA over
 the core current.
+
+The cascodes take their gates from two resistors of the core's segment in
+the core's branches, RB from the NMOS cascode gate VNC down to M1's gate VN,
+and RP from the mirror gate VP down to the PMOS cascode gate VPC. Their
+drops I RB and I RP are whole numbers of segments, each the least that
+reaches the drop of the bias targets in U_T at tt and 27 C, where one
+segment drops m ln K / 3 U_T (0.70 U_T in the solved sizing). The targets
+of 5.5 and 12.5 U_T give 8 and 18 segments. At every corner and at each
+supply from 2.0 to 5.0 V, the solver bounds the least voltage across a
+cascode from the fits (M2C between VPC and M2's drain, M4C between M4's
+drain and VNC, and an output cascode into MTK's gate) and refuses a sizing
+below the targets' 0.3 V. The bounds take the whole drop of each resistor
+as the voltage of the device below it, so they err low: the solved sizing
+gives at least 0.321 V (sf_cold at 2.0 V), and the schematic gives 0.418 V
+across M2C at ss_cold and 2.0 V.
 
 Every pair current is solved twice, under two laws of R(T). The flat law is
 R(T) from the characterisation, which is flat because the combined library
