@@ -15,6 +15,9 @@ VLA la 0 1.2
 
 .control
 set num_threads=1
+* Gear integration, because the trapezoidal rule rang by 8 % from step to
+* step on the IK current of the cascoded cell at a 1 us step
+option method=gear
 tran 1u 1m
 meas tran ik_a avg i(VK) from=900u to=1m
 meas tran in_a avg i(VN) from=900u to=1m

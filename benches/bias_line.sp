@@ -32,6 +32,9 @@ VLA5V0 la5v0 0 1.2
 
 .control
 set num_threads=1
+* Gear integration, because the trapezoidal rule rang by 8 % from step to
+* step on the IK current of the cascoded cell at a 1 us step
+option method=gear
 tran 1u 1m
 meas tran ik_2v0 avg i(VK2V0) from=900u to=1m
 meas tran in_2v0 avg i(VN2V0) from=900u to=1m

@@ -4,6 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [pwd] lib lasvo]
 package require lasvo::solve
+package require lasvo::spice
 source tests/helpers.tcl
 
 set scratch [scratch_folder bias]
@@ -78,6 +79,33 @@ test bias-4.6 {the voltage across each device follows its nodes} -body {
         set volts
     }
 } -result {0.4180 0.1970 0.9420 0.6040}
+
+# Start-up time of bias_start's control block on a made-up IK current: a
+# spike of 100 nA at 1 us, back to 0 by 2 us, and a rise from 10 to 20 us
+# to 100 nA, where it stays. The last crossing of 90 nA is at 19 us.
+proc start_time {final} {
+    set channel [open benches/bias_start.sp]
+    set text [read $channel]
+    close $channel
+    if {![regexp {(?s)\n(\.control\n.*\.endc)\n} $text -> control]} {
+        error "benches/bias_start.sp has no control block"
+    }
+    set folder [file join $::scratch start]
+    file mkdir $folder
+    set deck [file join $folder start.sp]
+    set channel [open $deck w]
+    puts $channel [join [list "* Start-up time of a made-up current" \
+        "I1 0 ik PWL(0 0 1u 100n 2u 0 10u 0 20u $final 3m $final)" "VK ik 0 0" \
+        $control ".end"] \n]
+    close $channel
+    dict get [lasvo::spice::run_deck $deck [file join $folder run]] t90_us
+}
+test bias-5.1 {a spike before the loop runs does not count} -body {
+    format %.1f [start_time 100n]
+} -result 19.0
+test bias-5.2 {a bias that ends below 1 nA reads 999} -body {
+    format %.0f [start_time 0.5n]
+} -result 999
 
 file delete -force $scratch
 cleanupTests
