@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib lasvo]
 package require lasvo::biasline
+package require lasvo::spice
 
 proc fail {message} {
     puts stderr "bias_line_post: $message"
@@ -11,16 +12,9 @@ proc fail {message} {
 }
 
 # Read the run's log
-if {![info exists env(SIGNOFF_DIR)]} {
-    fail "SIGNOFF_DIR is not set; run this script through signoff"
+if {[catch {lasvo::spice::signoff_log} text]} {
+    fail $text
 }
-set log [file join $env(SIGNOFF_DIR) run.log]
-if {![file readable $log]} {
-    fail "$log is missing"
-}
-set channel [open $log r]
-set text [read $channel]
-close $channel
 
 # Print the figures
 if {[catch {lasvo::biasline::figures [lasvo::biasline::currents $text run.log]} figures]} {

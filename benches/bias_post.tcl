@@ -12,18 +12,14 @@ proc fail {message} {
 }
 
 # Read the run's log
-foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP} {
+foreach name {SIGNOFF_CORNER SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
         fail "$name is not set; run this script through signoff"
     }
 }
-set log [file join $env(SIGNOFF_DIR) run.log]
-if {![file readable $log]} {
-    fail "$log is missing"
+if {[catch {lasvo::spice::signoff_log} text]} {
+    fail $text
 }
-set channel [open $log r]
-set text [read $channel]
-close $channel
 if {[catch {lasvo::spice::values $text run.log} values]} {
     fail $values
 }

@@ -295,8 +295,9 @@ Review of the assembly
 After the tool, the bias and the clock had landed, the plan for assembling
 the reference was checked again before any of it was built, with runs of
 the landed cells at their supply ends and crossings, the tool's prediction
-at other targets, and bad input. The findings that concern the sensing pair and its sizing are
-below. The others come with the parts that they concern.
+at other targets, and bad input. The findings that concern the bias, the
+sensing pair and its sizing are below. The others come with the parts that
+they concern.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +308,24 @@ below. The others come with the parts that they concern.
      - Failing case
      - Severity
      - Fix, and covering test or run
+   * - A1
+     - The bias alone used the whole line budget
+     - The extracted plain beta multiplier gave I_B of 16.93 nA at 2.0 V and
+       22.46 nA at 5.0 V at ss_cold (24.82 and 31.03 nA at tt), 7.4 to
+       9.5 %/V in ln I. With Delta V_GS moving 24.2 to 37.7 mV for each
+       factor e of the pair current, that gave about 0.52 %/V of line
+       regulation at the output, against the limit of 0.5 %/V.
+     - high
+     - Built. ``beta_bias`` has low-voltage cascodes on M1, M2, the mirror
+       and every output, with their gates from resistors in the core's own
+       branches, sized by the solver in U_T and held to 0.3 V of headroom
+       from 2.0 to 5.0 V. The own rows ``bias_line`` (0.45 to 0.58 %/V,
+       limit 2.0 %/V) and ``bias_match`` (IN within 0.12 % of IK, limit
+       0.2 %) hold it at all five corners on the extracted cell, and
+       ``tests/biasline.test`` compares the bench with three operating
+       points. With the weak-inversion pair this predicts 0.015 to
+       0.025 %/V of line regulation from the bias (beta_bias guide,
+       section Supply).
    * - A2
      - MTK in moderate inversion doubles every current sensitivity
      - With MTK of two 2/20 um fingers at 100 nA, Delta V_GS moved
@@ -315,8 +334,8 @@ below. The others come with the parts that they concern.
      - high
      - Built. The solver sizes MTK's fingers for an EKV inversion
        coefficient of at most 0.3 at the highest pair current of every
-       corner and law (4 fingers of 7.325/20 um, at most 0.298 at ff_hot).
-       The predicted change is 17.4 mV for a factor e at tt and 27 C.
+       corner and law (4 fingers of 6.04/20 um, at most 0.300 at sf_cold).
+       The predicted change is 17.6 mV for a factor e at tt and 27 C.
        ``tests/sensitivity.test`` draws and extracts the pair and compares
        that prediction with a simulation of the extracted pair at two
        currents. ``tests/laws.test`` checks the inversion coefficient by
@@ -330,12 +349,15 @@ below. The others come with the parts that they concern.
      - high
      - Built for the solver. It predicts the box TC of Delta V_GS at every
        corner under both laws, draws the one ratio that minimises the worst
-       of the ten (112.05, worst 40.1 ppm/C under each law) and refuses a
-       flat-law worst above the tc row's 100 ppm/C. The ``zerotc`` bench
-       holds the ten figures on the extracted pair (own rows ``pair_tc`` and
-       ``pair_tc_drift``, within 0.3 ppm/C of the prediction) and places the
-       drifting law's optimum (own row ``zero_tc_placement_drift``, 1.2 to
-       5.8 C). Tests ``solve-3.*`` hold the refusal and the ten figures. The
+       of the ten (108.58, worst 42.3 ppm/C flat and 42.1 ppm/C drifting)
+       and refuses a flat-law worst above the tc row's 100 ppm/C. The
+       ``zerotc`` bench holds the ten figures on the extracted pair (own
+       rows ``pair_tc`` and ``pair_tc_drift``, 17.2 to 42.4 ppm/C, within
+       0.21 ppm/C of the prediction) and places the drifting law's optimum
+       (own row ``zero_tc_placement_drift``, 0.1 to 6.2 C). The cascoded
+       bias of finding A1 took the supply out of the current's temperature
+       law: I(125 C)/I(-40 C) is now 1.568 to 1.587 at 2.0 and 5.0 V at
+       every corner. Tests ``solve-3.*`` hold the refusal and the ten figures. The
        tc bench with the drifting resistor is not built yet and stays in
        ``signoff/pending`` as ``planned:case:resistor_drift``.
    * - A9
@@ -351,6 +373,6 @@ below. The others come with the parts that they concern.
        The finder gives a temperature or 999 on any sweep, tested on
        rippled curves in ``tests/zerotc.test``. The weak-inversion pair of
        finding A2 has almost no curvature under the flat law, so the
-       specification's row ``zero_tc_placement`` is missed (1.8 C at ss_cold, 999
-       elsewhere)
-       and stands in ``signoff/pending`` with that reason.
+       specification's row ``zero_tc_placement`` is missed (999 at all five
+       corners with the sizing of the cascoded bias) and stands in
+       ``signoff/pending`` with that reason.

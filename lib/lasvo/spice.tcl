@@ -459,6 +459,21 @@ proc lasvo::spice::finished {token index channel name log started progress} {
     incr state(done)
 }
 
+# Text of the run log that signoff leaves for a post script
+proc lasvo::spice::signoff_log {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set; run this script through signoff"
+    }
+    set log [file join $::env(SIGNOFF_DIR) run.log]
+    if {![file readable $log]} {
+        error "$log is missing"
+    }
+    set channel [open $log r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
 # Read `name = value` lines, refusing error lines and failed measures
 proc lasvo::spice::values {output where} {
     set problem [first_problem $output ""]

@@ -54,16 +54,15 @@ built yet.
 
 | Cell | Contents | DRC | LVS | Area | Wiring capacitance |
 |---|---|---|---|---|---|
-| `vgs_pair` | MTK and MTN, interdigitated in one row, see [doc/vgs_pair.md](doc/vgs_pair.md) | clean | match | 6798.2 um2 | 419.0 fF |
-| `beta_bias` | Beta-multiplier bias with its start-up, see [doc/beta_bias.md](doc/beta_bias.md) | clean | match | 8008.1 um2 | 513.6 fF |
+| `vgs_pair` | MTK and MTN, interdigitated in one row, see [doc/vgs_pair.md](doc/vgs_pair.md) | clean | match | 5954.9 um2 | 392.0 fF |
+| `beta_bias` | Cascoded beta-multiplier bias with its start-up, see [doc/beta_bias.md](doc/beta_bias.md) | clean | match | 12682 um2 | 909.9 fF |
 | `cap_array` | C1, C2, C_SPL and trim capacitors | not built yet | | | |
 | `clock_gen` | Divider by two and non-overlapping phases, see [doc/clock_gen.md](doc/clock_gen.md) | clean | match | 874.7 um2 | 133.2 fF |
 | `sc_vref` | The whole reference | not built yet | | | |
 
-The figures of `vgs_pair` are those of `signoff run signoff/sc_vref.toml`
-(signoff 1.6c) on 2026-12-25 on the sizing of commit 2aa1da7, and those of
-`beta_bias` of the same command at commit 75b5b14, each on the layout drawn
-from the solved sizes of `design/solved.tcl`. The figures of
+The figures of `vgs_pair` and `beta_bias` are those of `signoff run
+signoff/sc_vref.toml` (signoff 1.6c) on 2026-12-25 at commit 598e5e8, each
+on the layout drawn from the solved sizes of `design/solved.tcl`. The figures of
 `clock_gen` are from the same command on 2026-12-25 at commit 02319e2. The wiring capacitance is the sum of the
 capacitors that Magic extracts between the cell's nets.
 
@@ -85,8 +84,11 @@ drifting bias resistor, and prints how far the zero slope of each law's
 predicted ratio lies from 42.5 C and the box TC of Delta V_GS at the drawn
 ratio (see [doc/sizing.md](doc/sizing.md)). `bias` compares the current of
 `beta_bias` with the solver's prediction at each corner, through its post
-script `benches/bias_post.tcl`, and `bias_start` times its start-up from a
-supply ramp of 10 us and of 1 ms (see [doc/beta_bias.md](doc/beta_bias.md)).
+script `benches/bias_post.tcl`, which also prints the voltage across each
+device, `bias_line` runs the bias from 2.0, 3.3 and 5.0 V in one run and
+prints each output's supply dependence and the match of IN to IK, and
+`bias_start` times its start-up from a supply ramp of 10 us and of 1 ms
+(see [doc/beta_bias.md](doc/beta_bias.md)).
 `clock` drives `clock_gen` from a supply ramp, and its post
 script `benches/clock_post.tcl` prints the timing and current figures.
 `clock_preset` checks the preset state at the operating point. `clock_state`
