@@ -23,8 +23,8 @@ of the capacitor array are measured at 27 C from their admittance at 1 kHz.
 
 | Device | Model | W/L (um) | Sweep (V) | Window (nA/um) | Fit up to (nA/um) |
 |---|---|---|---|---|---|
-| `mtk` | `nfet_g5v0d10v5` | from `design/solved.tcl` (7.325) / 20 | 0 to 3.0 | 0.3 to 3 | 1500 |
-| `mtn` | `nfet_01v8` | from `design/solved.tcl` (13.68) / 4 | 0 to 1.8 | 0.3 to 3, floor 0.05 | 500 |
+| `mtk` | `nfet_g5v0d10v5` | from `design/solved.tcl` (6.04) / 20 | 0 to 3.0 | 0.3 to 3 | 1500 |
+| `mtn` | `nfet_01v8` | from `design/solved.tcl` (10.93) / 4 | 0 to 1.8 | 0.3 to 3, floor 0.05 | 500 |
 | `bias_n` | `nfet_g5v0d10v5` | 2 / 8 | 0 to 3.0 | 0.3 to 3 | 500 |
 | `bias_nb` | `nfet_g5v0d10v5`, source 0.1 V above the body | 2 / 8 | 0 to 3.0 | 0.3 to 3 | 500 |
 | `bias_p` | `pfet_g5v0d10v5` | 2 / 20 | 0 to 3.0 (V_SG) | 0.02 to 0.2 | 1500 |
@@ -53,8 +53,8 @@ operating points, so that the model spends its freedom where the zero-TC
 solution needs it. MTK's fit runs to 1500 nA/um, which holds its V_GS
 within the 5 mV bound at 1000 nA/um for its wider finger. MTN runs near
 0.2 nA/um in the weak-inversion sizing, below its window, down to
-0.09 nA/um at ss_cold. Its floor of 0.05 nA/um is the least density that
-the solver may use there.
+0.12 nA/um at ss_cold and fs_hot. Its floor of 0.05 nA/um is the least
+density that the solver may use there.
 
 The fitted model leaves a residual of a few tenths of a millivolt at a given
 density, and that residual drifts with temperature by about 3 uV/K, which
@@ -137,38 +137,39 @@ under 1 % of the 2.0 V supply.
 
 ## Results
 
-This is the run of `bin/lasvo characterise` and `bin/lasvo fit` inside
-`bin/lasvo solve` for the sizing of commit 2aa1da7 on 2026-12-25, on this
-machine's 8 cores. The fit solves its least squares with tcllib's
-`math::linearalgebra` and took 21 s for the five corners, one tclsh each.
-The worst V_GS error is that of the model, with the parameters of each
-temperature and without the residual table, against the sweep at 10, 100
-and 1000 nA/um. The columns n_t and k_t are the laws' linear terms.
+This is the run of `bin/lasvo characterise` and `bin/lasvo fit` by `make`
+ahead of the `bin/lasvo solve` that gave the sizing of commit 598e5e8, on
+2026-12-25 on this machine's 8 cores. The fit solves its least squares with
+tcllib's `math::linearalgebra` and took 26.9 s for the five corners, one
+tclsh each. The worst V_GS error is that of the model, with the parameters
+of each temperature and without the residual table, against the sweep at
+10, 100 and 1000 nA/um. The columns n_t and k_t are the laws' linear
+terms.
 
 | Corner | Device | n_w at 27 C | n_t | V_TH at 27 C (mV) | k_t (mV) | I_spec at 27 C (nA/um) | Worst RMS error (mV) | Worst V_GS error (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | mtk | 2.025 | -0.214 | 767.7 | -434.4 | 6.85 | 1.10 | -1.15 at 125 C, 100 nA/um |
-| tt | mtn | 1.463 | -0.055 | 548.9 | -220.1 | 106 | 0.19 | -1.23 at -40 C, 1000 nA/um |
+| tt | mtk | 2.035 | -0.230 | 769.4 | -435.0 | 6.85 | 1.17 | -1.21 at 125 C, 100 nA/um |
+| tt | mtn | 1.463 | -0.055 | 549.0 | -220.2 | 106 | 0.19 | -1.24 at -40 C, 1000 nA/um |
 | tt | bias_n | 2.128 | -0.326 | 771.6 | -419.4 | 15.2 | 0.49 | +2.37 at -25 C, 1000 nA/um |
 | tt | bias_nb | 2.094 | -0.275 | 814.4 | -418.5 | 14.9 | 0.46 | +2.10 at 20 C, 1000 nA/um |
 | tt | bias_p | 1.579 | -0.478 | 1197.5 | -341.0 | 1.21e+03 | 7.13 | -12.11 at 125 C, 10 nA/um |
-| ss_cold | mtk | 2.027 | -0.226 | 786.4 | -434.3 | 6.77 | 1.10 | -1.15 at 125 C, 100 nA/um |
-| ss_cold | mtn | 1.463 | -0.055 | 563.7 | -220.2 | 105 | 0.19 | -1.25 at -40 C, 1000 nA/um |
+| ss_cold | mtk | 2.037 | -0.227 | 788.3 | -435.0 | 6.77 | 1.19 | -1.23 at 125 C, 100 nA/um |
+| ss_cold | mtn | 1.463 | -0.054 | 563.9 | -219.8 | 105 | 0.19 | -1.26 at -40 C, 1000 nA/um |
 | ss_cold | bias_n | 2.128 | -0.315 | 794.0 | -419.7 | 14.9 | 0.48 | +2.29 at 5 C, 1000 nA/um |
 | ss_cold | bias_nb | 2.093 | -0.273 | 836.8 | -418.4 | 14.6 | 0.46 | +2.04 at -25 C, 1000 nA/um |
 | ss_cold | bias_p | 1.580 | -0.481 | 1235.3 | -342.6 | 1.17e+03 | 6.96 | -11.69 at 125 C, 10 nA/um |
-| ff_hot | mtk | 2.025 | -0.218 | 749.1 | -434.4 | 6.92 | 1.09 | -1.14 at 125 C, 100 nA/um |
-| ff_hot | mtn | 1.463 | -0.055 | 534.2 | -219.9 | 106 | 0.19 | -1.21 at -40 C, 1000 nA/um |
+| ff_hot | mtk | 2.034 | -0.231 | 750.4 | -435.0 | 6.94 | 1.15 | -1.20 at 125 C, 100 nA/um |
+| ff_hot | mtn | 1.463 | -0.055 | 534.3 | -219.9 | 106 | 0.19 | -1.21 at -40 C, 1000 nA/um |
 | ff_hot | bias_n | 2.128 | -0.328 | 749.3 | -419.5 | 15.5 | 0.49 | +2.36 at 20 C, 1000 nA/um |
 | ff_hot | bias_nb | 2.094 | -0.275 | 792.0 | -418.6 | 15.2 | 0.47 | +2.21 at -10 C, 1000 nA/um |
 | ff_hot | bias_p | 1.577 | -0.475 | 1159.6 | -339.4 | 1.26e+03 | 7.30 | -12.54 at 125 C, 10 nA/um |
-| sf_cold | mtk | 2.024 | -0.219 | 725.7 | -434.6 | 6.9 | 1.08 | -1.12 at 125 C, 100 nA/um |
+| sf_cold | mtk | 2.033 | -0.232 | 727.0 | -435.2 | 6.92 | 1.16 | -1.21 at 125 C, 100 nA/um |
 | sf_cold | mtn | 1.463 | -0.056 | 522.2 | -219.1 | 106 | 0.18 | -1.13 at -40 C, 1000 nA/um |
 | sf_cold | bias_n | 2.128 | -0.326 | 721.7 | -419.5 | 15.2 | 0.49 | +2.44 at -25 C, 1000 nA/um |
 | sf_cold | bias_nb | 2.094 | -0.276 | 764.5 | -418.6 | 15 | 0.47 | +2.15 at 20 C, 1000 nA/um |
 | sf_cold | bias_p | 1.583 | -0.474 | 1274.8 | -341.0 | 1.17e+03 | 6.96 | -11.72 at 125 C, 10 nA/um |
-| fs_hot | mtk | 2.028 | -0.227 | 809.7 | -434.1 | 6.77 | 1.11 | -1.14 at 125 C, 100 nA/um |
-| fs_hot | mtn | 1.463 | -0.053 | 575.5 | -220.9 | 105 | 0.19 | -1.34 at -40 C, 1000 nA/um |
+| fs_hot | mtk | 2.037 | -0.243 | 811.8 | -434.7 | 6.79 | 1.18 | -1.24 at 125 C, 100 nA/um |
+| fs_hot | mtn | 1.463 | -0.053 | 575.8 | -221.0 | 105 | 0.19 | -1.36 at -40 C, 1000 nA/um |
 | fs_hot | bias_n | 2.129 | -0.325 | 821.5 | -419.4 | 15.1 | 0.48 | +2.31 at 5 C, 1000 nA/um |
 | fs_hot | bias_nb | 2.094 | -0.275 | 864.3 | -418.5 | 14.9 | 0.46 | +2.04 at 20 C, 1000 nA/um |
 | fs_hot | bias_p | 1.575 | -0.481 | 1120.1 | -341.1 | 1.26e+03 | 7.32 | -12.54 at 125 C, 10 nA/um |

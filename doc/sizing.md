@@ -85,16 +85,16 @@ fit gives as I_s (n_w / n_s)^2, because the fit's strong-inversion branch is
 2 n_s U_T sqrt(I / I_s) and n is the weak-inversion slope factor n_w. The
 solver takes the highest coefficient over every corner, both laws and
 -40 to 125 C, and sets MTK's finger width on the 5 nm grid so that it is at
-most 0.3. The highest lies at ff_hot and 125 C, with 172 nA under the flat
-law and more under the drifting one. In weak inversion Delta V_GS moves by
-about (n_K - n_N) U_T for each factor e of the pair current, 17.4 mV at tt
-and 27 C against 39.7 mV for the earlier MTK of two 2/20 um fingers, so the
-bias's supply dependence, its prediction error and the resistor's drift all
-reach the output less than half as strongly.
+most 0.3. The highest lies at 125 C under the drifting law, 0.300 at
+sf_cold with 162.5 nA and 0.299 at ff_hot with 162.4 nA. In weak inversion
+Delta V_GS moves by about (n_K - n_N) U_T for each factor e of the pair
+current, 17.6 mV at tt and 27 C against 39.7 mV for the earlier MTK of two
+2/20 um fingers, so the bias's supply dependence, its prediction error and
+the resistor's drift all reach the output less than half as strongly.
 
 The ratio S_TN/S_TK is then found at every corner under both laws, where
 the slope of Delta V_GS = V_GS,K - V_GS,N vanishes at 42.5 C, by bisection
-in ln ratio. These ten optima span 98.6 to 133.3. For any ratio the solver
+in ln ratio. These ten optima span 94.5 to 130.2. For any ratio the solver
 predicts the box TC of Delta V_GS over -40 to 125 C, (max - min) over
 Delta V_GS at 27 C and 165 C, in each of the ten cases, and it draws the one
 ratio that minimises the worst of the ten, by a scan in ln ratio and a
@@ -144,36 +144,35 @@ rejected it for that reason.
 
 ## Solved sizing
 
-From `bin/lasvo solve` at commit 2aa1da7 on 2026-12-25. One round of
-characterisation moved MTN from 14.065 to 13.68 um, where a fresh
-characterisation gives the same sizing.
+From `bin/lasvo solve` at commit 598e5e8 on 2026-12-25. MTK and MTN were
+characterised at the widths below, and the solve needed no further round.
 
 | Quantity | Value |
 |---|---|
-| MTK | 4 fingers of 7.325/20 um |
-| MTN | 48 fingers of 13.68/4 um |
-| S_TN/S_TK drawn | 112.05 |
-| Worst predicted box TC, flat law | 40.1 ppm/C (ss_cold) |
-| Worst predicted box TC, drifting law | 40.1 ppm/C (ff_hot) |
-| C1 | 28 units (964 fF) |
-| C2 | 13 units and 1 trim unit (457 fF) |
-| Trim step | 0.959 % of C1 |
-| Output at tt, 27 C, code 8 | 1.0019 V |
+| MTK | 4 fingers of 6.04/20 um |
+| MTN | 48 fingers of 10.93/4 um |
+| S_TN/S_TK drawn | 108.58 |
+| Worst predicted box TC, flat law | 42.3 ppm/C (ss_cold) |
+| Worst predicted box TC, drifting law | 42.1 ppm/C (ff_hot) |
+| C1 | 29 units (999 fF) |
+| C2 | 13 units and 3 trim units (476 fF) |
+| Trim step | 0.926 % of C1 |
+| Output at tt, 27 C, code 8 | 0.9981 V |
 | K, R | 4, 2.21 MOhm in 3 segments of `res_xhigh_po` 0.35/100 um |
 | M1, M2 | 5 and 20 fingers of `nfet_g5v0d10v5` 2/8 um |
-| Core current at tt, 27 C, mirror | 26.08 nA, 4 |
+| Core current at tt, 27 C, mirror | 24.65 nA, 4 |
 
-| Corner | Zero-TC ratio, flat | Zero-TC ratio, drifting | Box TC at 112.05, flat (ppm/C) | Box TC at 112.05, drifting (ppm/C) | I_pair at the corner (nA) | Delta V_GS (mV) | Change for a factor e of I_pair (mV) | Highest inversion coefficient of MTK | Trim code needed | Recharge margin |
+| Corner | Zero-TC ratio, flat | Zero-TC ratio, drifting | Box TC at 108.58, flat (ppm/C) | Box TC at 108.58, drifting (ppm/C) | I_pair at the corner (nA) | Delta V_GS (mV) | Change for a factor e of I_pair (mV) | Highest inversion coefficient of MTK | Trim code needed | Recharge margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 127.64 | 103.78 | 30.1 | 27.1 | 109.4 | 441.0 | 17.43 | 0.234 | 7.79 | 3.81 |
-| ss_cold | 133.32 | 107.74 | 40.1 | 21.0 | 68.1 | 442.5 | 13.70 | 0.189 | 7.39 | 2.36 |
-| ff_hot | 120.44 | 98.63 | 15.9 | 40.1 | 172.1 | 440.9 | 21.89 | 0.298 | 7.79 | 5.99 |
-| sf_cold | 123.53 | 100.01 | 22.7 | 37.8 | 91.4 | 426.9 | 13.61 | 0.255 | 11.47 | 3.29 |
-| fs_hot | 130.89 | 107.21 | 34.8 | 20.2 | 128.5 | 455.5 | 20.63 | 0.227 | 4.21 | 4.33 |
+| tt | 124.47 | 100.24 | 31.8 | 27.2 | 98.6 | 442.4 | 17.63 | 0.256 | 8.22 | 3.33 |
+| ss_cold | 130.18 | 104.59 | 42.3 | 17.3 | 68.5 | 445.8 | 13.74 | 0.223 | 7.33 | 2.30 |
+| ff_hot | 117.47 | 94.54 | 18.0 | 42.1 | 142.6 | 440.0 | 21.99 | 0.299 | 8.84 | 4.85 |
+| sf_cold | 119.41 | 95.95 | 22.5 | 38.7 | 92.1 | 429.8 | 13.78 | 0.300 | 11.64 | 3.20 |
+| fs_hot | 128.48 | 103.28 | 38.1 | 20.4 | 104.3 | 454.6 | 20.69 | 0.222 | 5.09 | 3.43 |
 
 I_pair, Delta V_GS and its change are at the corner's own temperature and
-supply. The drifting law moves each optimum to about 0.81 times the flat
-one. The spread of the flat optima over the corners, 120 to 133, comes from
+supply. The drifting law moves each optimum to about 0.80 times the flat
+one. The spread of the flat optima over the corners, 117 to 130, comes from
 the bias, whose temperature law bends with the supply.
 
 ## Zero-TC placement
@@ -200,32 +199,35 @@ distance from 42.5 C as `error_c` (flat law, the specification's row
 `zero_tc_placement_drift`), and the box TC at the drawn ratio as `tc_ppm`
 and `tc_drift_ppm` (own rows `pair_tc` and `pair_tc_drift`).
 
-From `signoff run signoff/sc_vref.toml` on 2026-12-25 on the sizing of
-commit 2aa1da7, on the extracted pair:
+From `signoff run signoff/sc_vref.toml` at commit 598e5e8 on 2026-12-25,
+on the extracted pair:
 
 | Corner | error_drift_c (C) | error_c (C) | tc_ppm, simulated (predicted) | tc_drift_ppm, simulated (predicted) |
 |---|---|---|---|---|
-| tt | 5.8 | 999 | 30.2 (30.1) | 26.9 (27.1) |
-| ss_cold | 1.2 | 1.8 | 40.1 (40.1) | 20.8 (21.0) |
-| ff_hot | 5.6 | 999 | 16.1 (15.9) | 39.9 (40.1) |
-| sf_cold | 1.6 | 999 | 22.7 (22.7) | 37.7 (37.8) |
-| fs_hot | 2.0 | 999 | 34.9 (34.8) | 20.1 (20.2) |
+| tt | 1.2 | 999 | 31.9 (31.8) | 27.1 (27.2) |
+| ss_cold | 2.4 | 999 | 42.4 (42.3) | 17.2 (17.3) |
+| ff_hot | 6.2 | 999 | 18.1 (18.0) | 41.9 (42.1) |
+| sf_cold | 0.1 | 999 | 22.6 (22.5) | 38.6 (38.7) |
+| fs_hot | 2.4 | 999 | 38.2 (38.1) | 20.2 (20.4) |
 
-The predicted box TC agrees with the extracted pair within 0.3 ppm/C in all
-ten cases, and the drifting law's zero slope lands within 6 C of 42.5 C.
-The flat law's row `zero_tc_placement` is missed and stands in
-`signoff/pending`. Under the flat resistor the weak-inversion pair's
-Delta V_GS has almost no curvature from -40 to 80 C. At tt and the
-predicted ratio its slope stays within 1.7 uV/K of zero over that range and
-rises to 47 uV/K at 125 C, where the drains' junction leakage takes a
-growing share of the current. The curvature near 42.5 C is about
--0.01 uV/K2, against about +0.08 uV/K2 under the drifting law, so a slope
-error of 0.2 uV/K moves the zero-slope temperature by tens of degrees. At
-the predicted ratio the curves of tt, ff_hot, sf_cold and fs_hot change
-slope sign more than once and bend less than they scatter, so the finder
-gives 999 there. The same curve at tt has a box TC of 30 ppm/C. The zero-slope temperature under the drifting law moves
-about 5.7 C for 1 % of ratio at tt (48.3 C at 103.78 against 107.8 C at
-93.40 in the run above).
+The predicted box TC agrees with the extracted pair within 0.21 ppm/C in all
+ten cases, and the drifting law's zero slope lands within 6.2 C of 42.5 C.
+The flat law's row `zero_tc_placement` is missed at all five corners and
+stands in `signoff/pending`. Under the flat resistor the weak-inversion
+pair's Delta V_GS bends little from -40 to 80 C. At tt and the predicted
+ratio its slope stays within 3.1 uV/K of zero over that range and rises to
+40 uV/K at 125 C, where the drains' junction leakage takes a growing share
+of the current. Near 42.5 C its curvature lies between -0.09 and
+0.00 uV/K2 over the corners (-0.035 uV/K2 at tt), against +0.03 to +0.10
+uV/K2 under the drifting law. At the predicted ratio the curve of
+every corner changes slope sign twice, first between 33 and 44 C and again
+between 54 and 98 C, and its parabola over the whole sweep bends less than
+the points scatter about it, so the finder gives 999 at all five corners.
+The earlier sizing of commit 2aa1da7 had its flat-law zero slope placed at
+ss_cold alone, 1.8 C from the target. At the drawn ratio the flat law's
+curve at tt has a box TC of 31.9 ppm/C. The zero-slope temperature under
+the drifting law moves about 6.4 C for 1 % of ratio at tt (43.7 C at
+100.24 against 111.1 C at 90.21 in the run above).
 
 ## Offset of the zero-TC prediction
 
@@ -241,12 +243,13 @@ at the predicted ratio, showed the following.
 | Extracted pair against one characterised finger of each device | Delta V_GS within 0.03 mV from -40 to 125 C. The layout is not the cause. |
 | Prediction against one characterised finger of each device | V_GS,K of the fitted model is 0.18 mV low at -15 C and 0.30 mV high at 125 C at the operating density, a residual of the fit that drifts by about 3 uV/K. Against the curvature of -0.4 uV/K2 that is about 8 C. This is the cause. |
 | The sweep's residual against the model tabled at 10 densities a decade from the window's bottom (or the floor) to the top, linear in ln density and cubic in temperature, and added to V_GS | The prediction then matches the characterised fingers within 0.012 mV from -40 to 70 C and 0.06 mV at 120 C. |
-| Junction leakage in the wide pair of this sizing | The extracted pair's Delta V_GS rose 0.7 mV from 85 to 125 C more than the characterised fingers without junctions, so MTK and MTN are now characterised with the drain and source junctions of a drawn finger. |
+| Junction leakage in the wide pair of the earlier weak-inversion sizing (MTN 48 fingers of about 14/4 um) | The extracted pair's Delta V_GS rose 0.7 mV from 85 to 125 C more than the characterised fingers without junctions, so MTK and MTN are now characterised with the drain and source junctions of a drawn finger. |
 
-The same sizing was solved for a second target of 70 C in a scratch copy
-outside CI (the drawn ratio, set by the box TC, stays 112.05), and the
-zerotc bench was run with `signoff sim signoff/sc_vref.toml zerotc --corner
-C` on that copy's extracted pair. The error no longer grows with the target.
+The sizing of commit 2aa1da7 was solved for a second target of 70 C in a
+scratch copy outside CI (the drawn ratio, set by the box TC, stayed
+112.05), and the zerotc bench was run with `signoff sim
+signoff/sc_vref.toml zerotc --corner C` on that copy's extracted pair. The
+error no longer grows with the target.
 
 | Corner | error_drift_c at 42.5 C | error_drift_c at 70 C | error_c at 70 C |
 |---|---|---|---|

@@ -28,13 +28,14 @@ layout, each after checking the dict.
 
 | Device | Type | Finger W/L (um) | Fingers | S = W/L |
 |---|---|---|---|---|
-| MTK | `nfet_g5v0d10v5` | 7.325 / 20 | 4 | 1.465 |
-| MTN | `nfet_01v8` | 13.68 / 4 | 48 | 164.16 |
-| Dummy | `nfet_01v8` | 13.68 / 4 | 1 at each end | |
+| MTK | `nfet_g5v0d10v5` | 6.04 / 20 | 4 | 1.208 |
+| MTN | `nfet_01v8` | 10.93 / 4 | 48 | 131.16 |
+| Dummy | `nfet_01v8` | 10.93 / 4 | 1 at each end | |
 
-S_TN/S_TK is 112.05. The cell is 306.6 um by 22.2 um, a long row, because
-MTN needs 657 um of width at L = 4 um to sit near 0.2 nA/um beside an MTK
-in weak inversion. The starting sizes of `design/start_sizes.tcl` (MTN 20
+These are the sizes from `lasvo solve` at commit 598e5e8. S_TN/S_TK is
+108.58. The cell is 306.6 um by 19.4 um, a long row, because MTN needs
+525 um of width at L = 4 um to sit near 0.2 nA/um beside an MTK in weak
+inversion. The starting sizes of `design/start_sizes.tcl` (MTN 20
 fingers of 2/4 um, a ratio of 50) remain for the tests and the review decks.
 That ratio was far from zero TC: with 100 nA at 27 C following a PTAT law,
 Delta V_GS at tt spans 447.3 to 459.3 mV from -40 to 125 C, a box TC of
@@ -92,8 +93,9 @@ thick-oxide region above and passed through
 `range_*` sizes span the accepted range. The `wide_mtk_*` sizes lie near the
 solver's sizes with MTK in weak inversion, and the `wide_mtn_*` sizes take
 MTN fingers past the earlier limit of 10 um up to 20 um, because the solver
-now asks for about 48 fingers of 14 um at L = 4 um. Each size was written
-into the `vgs_pair` dict of `design/solved.tcl` in a scratch copy of the
+asked at the time for about 48 fingers of 14 um at L = 4 um (10.93 um since
+commit 598e5e8). Each size was written into the `vgs_pair` dict of
+`design/solved.tcl` in a scratch copy of the
 repository, its netlist and layout were made with `lasvo netlist` and
 `lasvo layout`, and the sign-off's cells were narrowed to `vgs_pair`. These
 were runs outside CI on scratch copies at commit 1cf4349 with uncommitted
@@ -127,9 +129,8 @@ generator.
 | Layout | `layout/vgs_pair.tcl` |
 | DRC | clean in Magic and KLayout through signoff; thick oxide over each MTK group checked by `tests/layout.test` |
 | LVS | 54 devices and 7 ports match |
-| Extraction | 419.0 fF of wiring |
-| Simulation | `zerotc` bench: box TC of Delta V_GS 16.1 to 40.1 ppm/C under the flat resistor and 20.1 to 39.9 ppm/C under the drifting one, and the drifting law's zero slope within 1.2 to 5.8 C of 42.5 C. The flat law's zero slope is placed only at ss_cold (see [sizing.md](sizing.md)) |
+| Extraction | 392.0 fF of wiring |
+| Simulation | `zerotc` bench: box TC of Delta V_GS 18.1 to 42.4 ppm/C under the flat resistor and 17.2 to 41.9 ppm/C under the drifting one, and the drifting law's zero slope within 0.1 to 6.2 C of 42.5 C. The flat law's zero slope is placed at no corner (see [sizing.md](sizing.md)) |
 
 The LVS, extraction and simulation figures are from `signoff run
-signoff/sc_vref.toml` (signoff 1.6c) on 2026-12-25 on the sizing of commit
-2aa1da7, with the zerotc bench's placement fix that followed it.
+signoff/sc_vref.toml` (signoff 1.6c) at commit 598e5e8 on 2026-12-25.
