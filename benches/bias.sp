@@ -26,6 +26,7 @@ meas tran idd_a avg i(VDD) from=900u to=1m
 meas tran vdd_v avg v(vdd) from=900u to=1m
 meas tran ik_v avg v(ik) from=900u to=1m
 meas tran in_v avg v(in) from=900u to=1m
+meas tran ia_v avg v(ia) from=900u to=1m
 meas tran vp_v avg v(xbias.vp) from=900u to=1m
 meas tran vpc_v avg v(xbias.vpc) from=900u to=1m
 meas tran vn_v avg v(xbias.vn) from=900u to=1m

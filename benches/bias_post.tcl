@@ -23,7 +23,7 @@ if {[catch {lasvo::spice::signoff_log} text]} {
 if {[catch {lasvo::spice::values $text run.log} values]} {
     fail $values
 }
-set names {ik_a vdd_v ik_v in_v vp_v vpc_v vn_v vnc_v vr_v b1_v b2_v a3_v a4_v ak_v an_v aa_v}
+set names {ik_a vdd_v ik_v in_v ia_v vp_v vpc_v vn_v vnc_v vr_v b1_v b2_v a3_v a4_v ak_v an_v aa_v}
 foreach name $names {
     if {![dict exists $values $name]} {
         fail "run.log holds no $name"
@@ -74,7 +74,7 @@ set across [dict create \
     m1 $b1_v m1c [expr {$vn_v - $b1_v}] m2 [expr {$b2_v - $vr_v}] m2c [expr {$vpc_v - $b2_v}] \
     m3 [expr {$vdd_v - $a3_v}] m3c [expr {$a3_v - $vp_v}] m4 [expr {$vdd_v - $a4_v}] m4c [expr {$a4_v - $vnc_v}] \
     k [expr {$vdd_v - $ak_v}] kc [expr {$ak_v - $ik_v}] n [expr {$vdd_v - $an_v}] nc [expr {$an_v - $in_v}] \
-    a [expr {$vdd_v - $aa_v}] ac [expr {$aa_v - 1.2}]]
+    a [expr {$vdd_v - $aa_v}] ac [expr {$aa_v - $ia_v}]]
 dict for {device volts} $across {
     puts [format "vds_%s_v = %.4f" $device $volts]
 }

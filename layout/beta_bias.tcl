@@ -457,14 +457,20 @@ proc beta_bias::resistor_plan {sizes} {
     return [list $rows $segments]
 }
 
-# Size of the resistor band's segments, without its ring
-proc beta_bias::resistor_size {sizes} {
+# Width and drawn length of one resistor segment, heads included
+proc beta_bias::segment_size {sizes} {
     variable head
     variable body_trim
-    variable segment_gap
-    variable column_gap
     set width [nm [dict get $sizes resistor w] "resistor W"]
     set length [expr {2 * $head + [nm [dict get $sizes resistor l] "resistor L"] - $body_trim}]
+    return [list $width $length]
+}
+
+# Size of the resistor band's segments, without its ring
+proc beta_bias::resistor_size {sizes} {
+    variable segment_gap
+    variable column_gap
+    lassign [segment_size $sizes] width length
     set rows [lindex [resistor_plan $sizes] 0]
     return [list [expr {3 * $length + 2 * $column_gap}] \
         [expr {$rows * $width + ($rows - 1) * $segment_gap}]]
@@ -478,13 +484,11 @@ proc beta_bias::resistor_size {sizes} {
 # other end gets a via stack up to metal 3. Returns them as {net x y}.
 proc beta_bias::draw_resistors {sizes x y ring_middle} {
     variable head
-    variable body_trim
     variable segment_gap
     variable column_gap
     variable stack_inset
     variable stack_step
-    set width [nm [dict get $sizes resistor w] "resistor W"]
-    set length [expr {2 * $head + [nm [dict get $sizes resistor l] "resistor L"] - $body_trim}]
+    lassign [segment_size $sizes] width length
     set pitch [expr {$width + $segment_gap}]
     lassign [resistor_plan $sizes] rows segments
 

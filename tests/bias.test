@@ -41,7 +41,7 @@ set fingers [dict get $solved beta_bias outputs ik]
 # ss_cold and 2.0 V
 proc log {amps args} {
     set lines [list "ik_a                =  $amps from=  9.000000e-04 to=  1.000000e-03"]
-    foreach {name volts} {vdd_v 2.0 ik_v 0.859 in_v 0.413 vp_v 0.794 vpc_v 0.535 vn_v 0.811
+    foreach {name volts} {vdd_v 2.0 ik_v 0.859 in_v 0.413 ia_v 1.2 vp_v 0.794 vpc_v 0.535 vn_v 0.811
             vnc_v 0.926 vr_v 0.043 b1_v 0.075 b2_v 0.117 a3_v 1.802 a4_v 1.803 ak_v 1.801
             an_v 1.800 aa_v 1.804} {
         lappend lines "$name                =  $volts from=  9.000000e-04 to=  1.000000e-03"

@@ -74,20 +74,18 @@ test cascode-2.3 {a drop under one segment still takes two} -body {
 set bias {k 4 m1 5 segments 3 mirror 4 cascode {n 8 p 18}}
 set fits {bias_n {w 2.0 type n} bias_p {w 2.0 type p}}
 proc headroom_with {source_gate load} {
-    stub ::lasvo::solve::core_current {fits bias celsius} {expr {10e-9}}
     stub ::lasvo::solve::resistance {fits bias celsius} {expr {3e6}}
     stub ::lasvo::fit::vgs {fitted density celsius} {
         expr {[dict get $fitted type] eq "p" ? $::pmos : 0.8}
     }
     try {
         set ::pmos $source_gate
-        lassign [lasvo::solve::headroom $::fits $::bias 27 2.0 $load] volts device
+        lassign [lasvo::solve::headroom $::fits $::bias 10e-9 27 2.0 $load] volts device
         return [list [format %.3f $volts] $device]
     } finally {
         unset -nocomplain ::pmos
         unstub ::lasvo::fit::vgs
         unstub ::lasvo::solve::resistance
-        unstub ::lasvo::solve::core_current
     }
 }
 test cascode-3.1 {M2C holds the least, 0.51 V} -body {

@@ -136,10 +136,9 @@ proc lasvo::solve::segments_for {drop per_segment} {
 # its drain at VNC, V_GS of M1 plus I RB. An output cascode's source lies at
 # most I RP below VDD and its drain at the load. The bounds take the
 # mirror's and M1's source-drain voltages as the whole drop of their
-# resistors, which they are not quite, so the figure errs low. Returns
-# {volts name} of the least.
-proc lasvo::solve::headroom {fits bias celsius vdd load} {
-    set amps [core_current $fits $bias $celsius]
+# resistors, which they are not quite, so the figure errs low. amps is the
+# core current. Returns {volts name} of the least.
+proc lasvo::solve::headroom {fits bias amps celsius vdd load} {
     set unit [expr {[resistance $fits $bias $celsius] / [dict get $bias segments]}]
     set drop_r [expr {$amps * $unit * [dict get $bias segments]}]
     set drop_n [expr {$amps * $unit * [dict get $bias cascode n]}]
@@ -594,7 +593,8 @@ proc lasvo::solve::solve {targets fits corners laws} {
         set gate [lasvo::fit::vgs [dict get $corner_fits mtk] [expr {$current / $mtk_width}] $celsius]
         set headrooms {}
         foreach supply $supplies {
-            lassign [headroom $corner_fits $bias $celsius $supply $gate] volts device
+            lassign [headroom $corner_fits $bias [expr {$current / $mirror}] $celsius $supply $gate] \
+                volts device
             if {$volts < [dict get $cascode_targets headroom]} {
                 error [format "%s has %.3f V at %s and %s V, less than the cascodes' headroom of %s V" \
                     $device $volts $name $supply [dict get $cascode_targets headroom]]
