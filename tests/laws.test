@@ -550,7 +550,7 @@ test laws-10.3 {a widths file without the device is refused} -body {
 } -returnCodes error -match glob -result {fit tt mtn: * not the settings' 2.145 um; run lasvo characterise again}
 test laws-10.4 {a missing widths file is refused} -body {
     lasvo::fit::corner [sweeps_with missing ""] $settings
-} -returnCodes error -match glob -result {sweep widths file */missing/tt/widths.tcl cannot be read}
+} -returnCodes error -match glob -result {sweep widths file */missing/tt/widths.tcl is missing}
 test laws-10.5 {a garbled widths file is refused} -body {
     lasvo::fit::corner [sweeps_with garbled "set widths \{mtn"] $settings
 } -returnCodes error -match glob -result {sweep widths file */garbled/tt/widths.tcl is garbled: *}

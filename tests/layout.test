@@ -10,7 +10,7 @@ package require lasvo::gdscheck
 source layout/vgs_pair.tcl
 source tests/helpers.tcl
 
-set sizes [lasvo::sizes::load design/start_sizes.tcl vgs_pair]
+set sizes [lasvo::sizes::load tests/cases/sizes/start_sizes.tcl vgs_pair]
 
 # Run the command line and return its exit status and output
 proc lasvo {args} {
@@ -124,7 +124,7 @@ proc range_case {name {sizes ""}} {
         [expr {[lindex $result 1] == $groups}] {*}[lrange $result 2 end]]
 }
 test layout-4.1.1 {HVI covers each MTK group whole at the starting sizes} -body {
-    range_case start_sizes [file join $root design start_sizes.tcl]
+    range_case start_sizes [file join $root tests cases sizes start_sizes.tcl]
 } -result {1 1 {} {}}
 test layout-4.2 {HVI covers the MTK group of the smallest sizes} -body {
     range_case range_smallest
@@ -159,7 +159,7 @@ test layout-4.5.6 {HVI covers the narrowest MTK in a row of 20 um MTN} -body {
 test layout-4.6 {the HVI check catches the planted shrunk region at the starting sizes} -body {
     puts "layout: planting tests/faults/vgs_pair_hvi_shrunk.patch in $copy"
     plant $copy vgs_pair_hvi_shrunk.patch
-    lassign [lasvo_in $copy layout vgs_pair --sizes [file join $root design start_sizes.tcl]] status output
+    lassign [lasvo_in $copy layout vgs_pair --sizes [file join $root tests cases sizes start_sizes.tcl]] status output
     if {$status} {
         error "the planted copy was not drawn:\n$output"
     }

@@ -19,7 +19,7 @@ proc check {sizes} {
 }
 
 test sizes-1.1 {starting sizes load} -body {
-    lasvo::sizes::load design/start_sizes.tcl vgs_pair
+    lasvo::sizes::load tests/cases/sizes/start_sizes.tcl vgs_pair
 } -result {groups 2 dummies 1 mtk {w 2.0 l 20.0 nf 2} mtn {w 2.0 l 4.0 nf 20}}
 
 # Finger width at and just past each end
@@ -99,7 +99,7 @@ test sizes-5.6 {misspelt top key} -body {
 # Sizes files
 test sizes-6.1 {missing file} -body {
     lasvo::sizes::load tests/cases/sizes/absent.tcl vgs_pair
-} -returnCodes error -result {sizes file tests/cases/sizes/absent.tcl cannot be read}
+} -returnCodes error -result {sizes file tests/cases/sizes/absent.tcl is missing}
 test sizes-6.2 {garbled file} -body {
     lasvo::sizes::load tests/cases/sizes/garbled.tcl vgs_pair
 } -returnCodes error -match glob -result {sizes file tests/cases/sizes/garbled.tcl is garbled: *}

@@ -1,5 +1,6 @@
 # Device characterisation
 package provide lasvo::characterise 0.1
+package require lasvo::files
 package require lasvo::spice
 package require lasvo::corners
 package require lasvo::sizes
@@ -15,7 +16,7 @@ proc lasvo::characterise::settings {path} {
     variable device_keys
     variable resistor_keys
     variable capacitor_keys
-    set result [lasvo::sizes::read_vars $path \
+    set result [lasvo::files::read_vars $path \
         {devices step temperatures resistor capacitors fit} settings]
 
     # Take a finger width of `solved` from the solved sizing beside it
@@ -266,13 +267,13 @@ proc lasvo::characterise::run {corners settings output jobs} {
                 }
                 incr index
             }
-            lasvo::sizes::write_file [file join $output $name $sweep.csv] [join $csv \n]\n
+            lasvo::files::write_text [file join $output $name $sweep.csv] [join $csv \n]\n
         }
         # Record the drawn widths, which the fit checks against its settings
         set record [lmap {device entry} [dict get $settings devices] {
             list $device [dict get $entry w]
         }]
-        lasvo::sizes::write_file [file join $output $name widths.tcl] \
+        lasvo::files::write_text [file join $output $name widths.tcl] \
             "# Finger widths of the sweeps, written by `lasvo characterise`\nset widths [list [concat {*}$record]]\n"
         set csv [list "temp_c,r_ohm"]
         set index 0
@@ -284,7 +285,7 @@ proc lasvo::characterise::run {corners settings output jobs} {
             lappend csv "$temperature,[dict get $values $key]"
             incr index
         }
-        lasvo::sizes::write_file [file join $output $name resistor.csv] [join $csv \n]\n
+        lasvo::files::write_text [file join $output $name resistor.csv] [join $csv \n]\n
         set csv [list "name,w_um,l_um,c_f"]
         dict for {capacitor entry} [dict get $settings capacitors] {
             set key "c_f $capacitor"
@@ -293,7 +294,7 @@ proc lasvo::characterise::run {corners settings output jobs} {
             }
             lappend csv "$capacitor,[dict get $entry w],[dict get $entry l],[dict get $values $key]"
         }
-        lasvo::sizes::write_file [file join $output $name capacitors.csv] [join $csv \n]\n
+        lasvo::files::write_text [file join $output $name capacitors.csv] [join $csv \n]\n
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     puts [format "characterise: %d corners in %.1f s, written to %s" $total $seconds $output]

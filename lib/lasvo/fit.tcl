@@ -1,5 +1,6 @@
 # Device and resistor fits
 package provide lasvo::fit 0.1
+package require lasvo::files
 package require lasvo::sizes
 package require math::linearalgebra
 
@@ -520,7 +521,7 @@ proc lasvo::fit::corner {folder settings} {
     set name [file tail $folder]
     set law [dict get $settings fit law]
     set result {}
-    set widths [dict get [lasvo::sizes::read_vars [file join $folder widths.tcl] widths \
+    set widths [dict get [lasvo::files::read_vars [file join $folder widths.tcl] widths \
         "sweep widths"] widths]
     dict for {device entry} [dict get $settings devices] {
         set where "fit $name $device"
@@ -634,7 +635,7 @@ proc lasvo::fit::write {path corner fits source} {
         lappend lines "    \}"
     }
     lappend lines "\}"
-    lasvo::sizes::write_file $path [join $lines \n]\n
+    lasvo::files::write_text $path [join $lines \n]\n
 }
 
 proc lasvo::fit::format_dict {values} {
@@ -651,7 +652,7 @@ proc lasvo::fit::format_dict {values} {
 
 # Read a written fit file
 proc lasvo::fit::load {path} {
-    return [dict get [lasvo::sizes::read_vars $path fit fit] fit]
+    return [dict get [lasvo::files::read_vars $path fit fit] fit]
 }
 
 # Fit every corner and write the fit files and the report

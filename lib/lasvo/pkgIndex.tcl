@@ -1,4 +1,6 @@
 # Package index of Lasvo
+package ifneeded lasvo::files 0.1 [list source [file join $dir files.tcl]]
+package ifneeded lasvo::kit 0.1 [list source [file join $dir kit.tcl]]
 package ifneeded lasvo::sizes 0.1 [list source [file join $dir sizes.tcl]]
 package ifneeded lasvo::draw 0.1 [list source [file join $dir draw.tcl]]
 package ifneeded lasvo::layout 0.1 [list source [file join $dir layout.tcl]]

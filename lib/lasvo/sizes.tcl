@@ -1,5 +1,6 @@
 # Sizes of the sensing pair
 package provide lasvo::sizes 0.1
+package require lasvo::files
 
 namespace eval lasvo::sizes {
     # Accepted ranges, in um and fingers
@@ -11,48 +12,9 @@ namespace eval lasvo::sizes {
     variable dummies_range {1 2}
 }
 
-# Read variables of a Tcl file in a safe interpreter
-#
-# Returns a dict of each name and its value. kind names the file in the
-# errors (sizes, settings, targets).
-proc lasvo::sizes::read_vars {path names kind} {
-    if {![file readable $path]} {
-        error "$kind file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set sandbox [interp create -safe]
-    try {
-        if {[catch {$sandbox eval $text} message]} {
-            error "$kind file $path is garbled: $message"
-        }
-        set result {}
-        foreach name $names {
-            if {![$sandbox eval [list info exists $name]]} {
-                error "$kind file $path sets no '$name'"
-            }
-            dict set result $name [$sandbox eval [list set $name]]
-        }
-    } finally {
-        interp delete $sandbox
-    }
-    return $result
-}
-
-# Write a text file through a temporary name, so that a failure leaves the
-# old one in place
-proc lasvo::sizes::write_file {path text} {
-    set partial $path.part
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $path
-}
-
 # Read a sizes file and return the named dict, checked
 proc lasvo::sizes::load {path name} {
-    set sizes [dict get [read_vars $path [list $name] sizes] $name]
+    set sizes [dict get [lasvo::files::read_vars $path [list $name] sizes] $name]
     return [check $sizes "$path ($name)"]
 }
 
@@ -150,7 +112,7 @@ proc lasvo::sizes::integer {entry key range where} {
 
 # Read the beta_bias dict of a solved file and check it
 proc lasvo::sizes::load_bias {path} {
-    set sizes [dict get [read_vars $path beta_bias sizes] beta_bias]
+    set sizes [dict get [lasvo::files::read_vars $path beta_bias sizes] beta_bias]
     return [check_bias $sizes "$path (beta_bias)"]
 }
 

@@ -1,5 +1,6 @@
 # Sizing of the reference from the fits
 package provide lasvo::solve 0.1
+package require lasvo::files
 package require lasvo::fit
 package require lasvo::characterise
 package require lasvo::sizes
@@ -27,7 +28,7 @@ namespace eval lasvo::solve {
 
 # Read the targets in a safe interpreter
 proc lasvo::solve::targets {path} {
-    set result [lasvo::sizes::read_vars $path {output zero_tc clock pair capacitors bias} targets]
+    set result [lasvo::files::read_vars $path {output zero_tc clock pair capacitors bias} targets]
     foreach key {output zero_tc clock} {
         if {![string is double -strict [dict get $result $key]]} {
             error "targets file $path: $key is not a number"
@@ -748,7 +749,7 @@ proc lasvo::solve::write {path solved} {
         lappend lines "    \}"
     }
     lappend lines "\}"
-    lasvo::sizes::write_file $path [join $lines \n]\n
+    lasvo::files::write_text $path [join $lines \n]\n
 }
 
 # Format a number to six figures, and leave anything else
@@ -764,7 +765,7 @@ proc lasvo::solve::number {value} {
 
 # Read a solved file in a safe interpreter
 proc lasvo::solve::load {path} {
-    return [lasvo::sizes::read_vars $path {vgs_pair ratio laws capacitors bias beta_bias corners} solved]
+    return [lasvo::files::read_vars $path {vgs_pair ratio laws capacitors bias beta_bias corners} solved]
 }
 
 # Solve from the fit files and write the solved file

@@ -35,8 +35,8 @@ layout, each after checking the dict.
 These are the sizes from `lasvo solve` at commit 598e5e8. S_TN/S_TK is
 108.58. The cell is 306.6 um by 19.4 um, a long row, because MTN needs
 525 um of width at L = 4 um to sit near 0.2 nA/um beside an MTK in weak
-inversion. The starting sizes of `design/start_sizes.tcl` (MTN 20
-fingers of 2/4 um, a ratio of 50) remain for the tests and the review decks.
+inversion. The starting sizes of `tests/cases/sizes/start_sizes.tcl` (MTN 20
+fingers of 2/4 um, a ratio of 50) remain for the layout and sizes tests.
 That ratio was far from zero TC: with 100 nA at 27 C following a PTAT law,
 Delta V_GS at tt spans 447.3 to 459.3 mV from -40 to 125 C, a box TC of
 161 ppm/C (the second review's case R2,
