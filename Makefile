@@ -56,9 +56,13 @@ rebuild:
 	$(MAKE) --no-print-directory all
 
 check:
+	@echo "check: step 1 of 4, test (3 to follow)"
 	@$(call timed,test)
+	@echo "check: step 2 of 4, rebuild (2 to follow)"
 	@$(call timed,rebuild)
+	@echo "check: step 3 of 4, signoff (1 to follow)"
 	@$(call timed,signoff)
+	@echo "check: step 4 of 4, pending"
 	@$(call timed,pending)
 
 clean:

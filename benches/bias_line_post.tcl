@@ -4,7 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib lasvo]
 package require lasvo::biasline
-package require lasvo::spice
+package require lasvo::ngspice
 
 proc fail {message} {
     puts stderr "bias_line_post: $message"
@@ -12,7 +12,7 @@ proc fail {message} {
 }
 
 # Read the run's log
-if {[catch {lasvo::spice::signoff_log} text]} {
+if {[catch {lasvo::ngspice::signoff_log} text]} {
     fail $text
 }
 

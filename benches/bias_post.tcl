@@ -4,7 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib lasvo]
 package require lasvo::solve
-package require lasvo::spice
+package require lasvo::ngspice
 
 proc fail {message} {
     puts stderr "bias_post: $message"
@@ -17,10 +17,10 @@ foreach name {SIGNOFF_CORNER SIGNOFF_TEMP} {
         fail "$name is not set; run this script through signoff"
     }
 }
-if {[catch {lasvo::spice::signoff_log} text]} {
+if {[catch {lasvo::ngspice::signoff_log} text]} {
     fail $text
 }
-if {[catch {lasvo::spice::values $text run.log} values]} {
+if {[catch {lasvo::ngspice::values $text run.log} values]} {
     fail $values
 }
 set names {ik_a vdd_v ik_v in_v ia_v vp_v vpc_v vn_v vnc_v vr_v b1_v b2_v a3_v a4_v ak_v an_v aa_v}

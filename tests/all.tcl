@@ -3,8 +3,8 @@
 package require Tcl 8.6
 package require tcltest 2.5
 
-set testsDirectory [file dirname [file normalize [info script]]]
-set rootDirectory [file dirname $testsDirectory]
+set tests_directory [file dirname [file normalize [info script]]]
+set root_directory [file dirname $tests_directory]
 set patterns {}
 
 proc usage {} {
@@ -20,8 +20,8 @@ while {[llength $argv] > 0} {
             if {[llength $argv] == 0} {
                 usage
             }
-            set argv [lassign $argv testsDirectory]
-            set testsDirectory [file normalize $testsDirectory]
+            set argv [lassign $argv tests_directory]
+            set tests_directory [file normalize $tests_directory]
         }
         -* {
             usage
@@ -35,10 +35,13 @@ if {[llength $patterns] == 0} {
     set patterns {*.test}
 }
 
-cd $rootDirectory
+cd $root_directory
+
+# Print the progress of the tests as it comes, also into a pipe
+fconfigure stdout -buffering line
 
 # Read the known misses
-proc readMisses {path} {
+proc read_misses {path} {
     set misses [dict create]
     if {![file exists $path]} {
         return $misses
@@ -57,26 +60,26 @@ proc readMisses {path} {
     return $misses
 }
 
-set misses [readMisses [file join $testsDirectory misses]]
+set misses [read_misses [file join $tests_directory misses]]
 
 # Collect the test files
-set testFiles {}
+set test_files {}
 foreach pattern $patterns {
-    set found [glob -nocomplain -type f -directory $testsDirectory -- $pattern]
+    set found [glob -nocomplain -type f -directory $tests_directory -- $pattern]
     if {[llength $found] == 0} {
-        puts "error: no test file matches $pattern in $testsDirectory"
+        puts "error: no test file matches $pattern in $tests_directory"
         puts "0 passed, 1 failed"
         exit 1
     }
-    lappend testFiles {*}$found
+    lappend test_files {*}$found
 }
-set testFiles [lsort -unique $testFiles]
+set test_files [lsort -unique $test_files]
 
 set passed 0
 set failed 0
 set seen [dict create]
 
-proc missLine {name} {
+proc miss_line {name} {
     set reason [dict get $::misses $name]
     if {$reason eq ""} {
         return "miss: $name"
@@ -85,9 +88,9 @@ proc missLine {name} {
 }
 
 # Tally one test result from a child interpreter
-proc recordResult {fileName name outcome} {
+proc record_result {file_name name outcome} {
     global passed failed misses seen
-    upvar #0 fileCounts counts
+    upvar #0 file_counts counts
     dict set seen $name 1
     set listed [dict exists $misses $name]
     switch -- $outcome {
@@ -101,7 +104,7 @@ proc recordResult {fileName name outcome} {
         fail - skip {
             if {$listed} {
                 dict incr counts missed
-                puts [missLine $name]
+                puts [miss_line $name]
             } else {
                 incr failed
                 dict incr counts failed
@@ -114,13 +117,13 @@ proc recordResult {fileName name outcome} {
 }
 
 # Keep a test file from ending the whole run
-proc refuseExit {args} {
+proc refuse_exit {args} {
     return -code error "test file called exit $args"
 }
 
 # Wrap tcltest's test command to learn each outcome. The wrapper calls the
 # original one level up, so that test bodies still run in the caller's frame.
-set childSetup {
+set child_setup {
     package require tcltest 2.5
     # Define the parent hook, which stops cleanupTests printing its own
     # summary for each file.
@@ -131,50 +134,50 @@ set childSetup {
     proc ::tcltest::test {name args} {
         variable numTests
         lassign [list $numTests(Passed) $numTests(Failed) $numTests(Skipped)] \
-            passedBefore failedBefore bypassedBefore
+            passed_before failed_before bypassed_before
         set code [catch {
             uplevel 1 [list ::tcltest::RunnerTest $name {*}$args]
         } result options]
-        if {$numTests(Failed) > $failedBefore} {
-            ::recordResult $name fail
-        } elseif {$numTests(Skipped) > $bypassedBefore} {
-            ::recordResult $name skip
-        } elseif {$numTests(Passed) > $passedBefore} {
-            ::recordResult $name pass
+        if {$numTests(Failed) > $failed_before} {
+            ::record_result $name fail
+        } elseif {$numTests(Skipped) > $bypassed_before} {
+            ::record_result $name skip
+        } elseif {$numTests(Passed) > $passed_before} {
+            ::record_result $name pass
         } elseif {$code != 0} {
-            ::recordResult $name fail
+            ::record_result $name fail
         }
         return -options $options $result
     }
 }
 
 # Source each file in its own interpreter
-foreach path $testFiles {
-    set fileName [file tail $path]
-    set fileCounts [dict create passed 0 failed 0 missed 0]
-    puts "running $fileName"
+foreach path $test_files {
+    set file_name [file tail $path]
+    set file_counts [dict create passed 0 failed 0 missed 0]
+    puts "running $file_name"
     flush stdout
 
     set child [interp create]
-    interp alias $child ::recordResult {} recordResult $fileName
-    interp alias $child ::exit {} refuseExit
+    interp alias $child ::record_result {} record_result $file_name
+    interp alias $child ::exit {} refuse_exit
     set code [catch {
-        $child eval $childSetup
-        $child eval [list ::tcltest::configure -testdir $testsDirectory \
+        $child eval $child_setup
+        $child eval [list ::tcltest::configure -testdir $tests_directory \
             -verbose {body error skip}]
         $child eval [list source $path]
     } message options]
     catch {interp delete $child}
-    cd $rootDirectory
+    cd $root_directory
 
     if {$code != 0} {
         incr failed
-        dict incr fileCounts failed
-        puts "error: $fileName did not source: $message"
+        dict incr file_counts failed
+        puts "error: $file_name did not source: $message"
         puts [dict get $options -errorinfo]
     }
-    puts "$fileName: [dict get $fileCounts passed] pass,\
-        [dict get $fileCounts failed] fail, [dict get $fileCounts missed] miss"
+    puts "$file_name: [dict get $file_counts passed] pass,\
+        [dict get $file_counts failed] fail, [dict get $file_counts missed] miss"
     flush stdout
 }
 

@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [pwd] lib lasvo]
 package require lasvo::solve
-package require lasvo::spice
+package require lasvo::ngspice
 source tests/helpers.tcl
 
 set scratch [scratch_folder bias]
@@ -64,7 +64,7 @@ test bias-4.3 {a missing log fails} -body {
 } -match glob -result {1 {bias_post: */run.log is missing}}
 test bias-4.4 {a log with a garbled current fails} -body {
     post [log nan]
-} -result {1 {bias_post: run.log gives ik_a as nan}}
+} -match glob -result {1 {bias_post: run.log: cannot read the value of 'ik_a' in: ik_a*=  nan *}}
 test bias-4.5 {a log without a node voltage fails} -body {
     post [log 1e-7 vpc_v xx_v]
 } -result {1 {bias_post: run.log holds no vpc_v}}
@@ -98,7 +98,7 @@ proc start_time {final} {
         "I1 0 ik PWL(0 0 1u 100n 2u 0 10u 0 20u $final 3m $final)" "VK ik 0 0" \
         $control ".end"] \n]
     close $channel
-    dict get [lasvo::spice::run_deck $deck [file join $folder run]] t90_us
+    dict get [lasvo::ngspice::run_deck $deck [file join $folder run]] t90_us
 }
 test bias-5.1 {a spike before the loop runs does not count} -body {
     format %.1f [start_time 100n]

@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [pwd] lib lasvo]
 package require lasvo::biasline
-package require lasvo::spice
+package require lasvo::ngspice
 package require lasvo::corners
 package require lasvo::solve
 source tests/helpers.tcl
@@ -81,7 +81,7 @@ test biasline-3.3 {currents that flow the wrong way fail} -body {
 } -returnCodes error -result {run.log: ik_2v0 is -1.000000e-07 A, not a current into the load}
 test biasline-3.4 {garbled values fail} -body {
     lasvo::biasline::currents [log {=  1.000000e-07} {=  nan}] run.log
-} -returnCodes error -result {run.log: ik_2v0 is nan A, not a current into the load}
+} -returnCodes error -match glob -result {run.log: cannot read the value of 'ik_2v0' in: ik_2v0*=  nan *}
 test biasline-3.5 {a failed measure fails} -body {
     lasvo::biasline::currents "[log]\nError: measure ik_5v0 failed" run.log
 } -returnCodes error -match glob -result {run.log: *failed*}
@@ -116,7 +116,7 @@ test biasline-4.3 {a log with a missing current fails} -body {
 # points of the same schematic, with the figures taken here by hand
 proc operating_point {supply} {
     set tt [lindex [lasvo::corners::read signoff/sc_vref.limits.toml] 0]
-    set lines [list "* Bias at $supply V" {*}[lasvo::spice::models $tt] \
+    set lines [list "* Bias at $supply V" {*}[lasvo::corners::models $tt] \
         ".include beta_bias.spice" ".include vgs_pair.spice" \
         "VDD vdd 0 $supply" "XB vdd 0 ik in ia beta_bias" "XP dk dk 0 dn dn 0 0 vgs_pair" \
         "VK ik dk 0" "VN in dn 0" "VA ia la 0" "VLA la 0 1.2" \
@@ -131,7 +131,7 @@ proc operating_point {supply} {
     set channel [open $deck w]
     puts $channel [join $lines \n]
     close $channel
-    return [lasvo::spice::run_deck $deck [file join $folder run[string map {. v} $supply]]]
+    return [lasvo::ngspice::run_deck $deck [file join $folder run[string map {. v} $supply]]]
 }
 test biasline-5.1 {the bench at tt against three operating points, within 0.02 %/V and 0.01 %} -body {
     puts "biasline: running the bias_line bench at tt on the schematic through signoff"

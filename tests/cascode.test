@@ -41,16 +41,16 @@ test cascode-1.1 {the committed targets give both drops and the headroom} -body 
 } -result {5.5 12.5 0.3}
 test cascode-1.2 {a missing drop names the file and the key} -body {
     lasvo::solve::targets [targets_with $line [string map {{drop 12.5} {}} $line]]
-} -returnCodes error -match glob -result {targets file *targets.tcl: bias has no cascode p.drop}
+} -returnCodes error -match glob -result {targets file *targets.tcl: bias.cascode.p has no 'drop'}
 test cascode-1.3 {a drop of zero is refused} -body {
     lasvo::solve::targets [targets_with $line [string map {{drop 5.5} {drop 0}} $line]]
-} -returnCodes error -match glob -result {targets file *targets.tcl: bias cascode n.drop is '0', not a positive number}
+} -returnCodes error -match glob -result {targets file *targets.tcl: bias.cascode.n.drop is '0', not a positive number}
 test cascode-1.4 {a garbled headroom is refused} -body {
     lasvo::solve::targets [targets_with $line [string map {{headroom 0.3} {headroom 0.3V}} $line]]
-} -returnCodes error -match glob -result {targets file *targets.tcl: bias cascode headroom is '0.3V', not a positive number}
+} -returnCodes error -match glob -result {targets file *targets.tcl: bias.cascode.headroom is '0.3V', not a positive number}
 test cascode-1.5 {a fractional count of M1C fingers is refused} -body {
     lasvo::solve::targets [targets_with $line [string map {{m1 1} {m1 1.5}} $line]]
-} -returnCodes error -match glob -result {targets file *targets.tcl: bias cascode n.m1 is '1.5', not a whole count}
+} -returnCodes error -match glob -result {targets file *targets.tcl: bias.cascode.n.m1 is '1.5', not a whole count of at least 1}
 
 # Gate resistor segments
 test cascode-2.1 {a drop of exactly eight segments takes eight} -body {

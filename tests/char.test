@@ -45,13 +45,13 @@ test char-1.7 {an unknown corner name} -body {
 
 # Model sections
 test char-2.1 {ss_cold loads the ss section with the high resistor and capacitor} -body {
-    set lines [lasvo::spice::models {name ss_cold process ss res high cap high}]
+    set lines [lasvo::corners::models {name ss_cold process ss res high cap high}]
     lmap line $lines {
         if {[string match .include* $line]} {file tail [lindex $line 1]} else continue
     }
 } -result {parameters_fet_ss.spice parameters_res_high.spice parameters_cap_high.spice models_global.spice models_fet.spice models_bjt.spice models_diodes.spice models_resistors.spice models_capacitors.spice ss.spice specialized_cells.spice res_high__cap_high.spice res_high__cap_high__lin.spice}
 test char-2.2 {a corner with an unknown resistor level} -body {
-    lasvo::spice::models {name x process tt res medium}
+    lasvo::corners::models {name x process tt res medium}
 } -returnCodes error -result {corner x: res is 'medium' (expected high, low or nom)}
 
 # Settings

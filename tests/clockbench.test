@@ -13,7 +13,7 @@ file mkdir $scratch
 
 # Compare numbers to a millionth of their size, words exactly, and lists
 # element by element
-proc approxMatch {expected actual} {
+proc approx_match {expected actual} {
     if {[string is double -strict $expected]} {
         return [expr {[string is double -strict $actual]
             && abs($actual - $expected) <= 1e-6 * abs($expected) + 1e-12}]
@@ -25,13 +25,13 @@ proc approxMatch {expected actual} {
         return [expr {$expected eq $actual}]
     }
     foreach want $expected got $actual {
-        if {![approxMatch $want $got]} {
+        if {![approx_match $want $got]} {
             return 0
         }
     }
     return 1
 }
-customMatch approx approxMatch
+customMatch approx approx_match
 
 # Synthetic clock
 #
@@ -96,26 +96,26 @@ proc level {pulses time vdd} {
 
 # Supply current in nA, linear between breakpoints
 proc current {points time} {
-    lassign [lindex $points 0] previousTime previousCurrent
-    if {$time <= $previousTime} {
-        return $previousCurrent
+    lassign [lindex $points 0] previous_time previous_current
+    if {$time <= $previous_time} {
+        return $previous_current
     }
     foreach point [lrange $points 1 end] {
-        lassign $point pointTime pointCurrent
-        if {$time <= $pointTime} {
-            return [expr {$previousCurrent + double($pointCurrent - $previousCurrent)
-                * ($time - $previousTime) / ($pointTime - $previousTime)}]
+        lassign $point point_time point_current
+        if {$time <= $point_time} {
+            return [expr {$previous_current + double($point_current - $previous_current)
+                * ($time - $previous_time) / ($point_time - $previous_time)}]
         }
-        lassign $point previousTime previousCurrent
+        lassign $point previous_time previous_current
     }
-    return $previousCurrent
+    return $previous_current
 }
 
 # Write a synthetic clock in the format of wrdata
 #
 # The samples fall on every corner of every signal, so that linear
 # interpolation between them is exact.
-proc writeClock {clock {name clock_wave.txt}} {
+proc write_clock {clock {name clock_wave.txt}} {
     set end [dict get $clock end]
     set vdd [dict get $clock vdd]
     set times [list 0 $end]
@@ -164,7 +164,7 @@ proc writeClock {clock {name clock_wave.txt}} {
 
 # Write a clock and return the named figures with their names
 proc measure {clock names} {
-    set figures [lasvo::clockbench::figures [writeClock $clock]]
+    set figures [lasvo::clockbench::figures [write_clock $clock]]
     return [concat {*}[lmap name $names {list $name [dict get $figures $name]}]]
 }
 
@@ -181,7 +181,7 @@ proc post {args} {
     return [list $status $output $message]
 }
 
-proc figureLines {text} {
+proc figure_lines {text} {
     return [lsearch -all -inline -regexp [split $text \n] {=}]
 }
 
@@ -221,7 +221,7 @@ test clockbench-1.1 {figures of the nominal clock} -body {
 } -match approx -result {gap_ns 92 phase_min_us 99.908 phase_max_us 99.908
     sample_start_us 50 sample_us 49.808 s6_margin_ns 92 idd_na 100}
 test clockbench-1.2 {figures come in print order} -body {
-    dict keys [lasvo::clockbench::figures [writeClock [nominal]]]
+    dict keys [lasvo::clockbench::figures [write_clock [nominal]]]
 } -result {gap_ns phase_min_us phase_max_us sample_start_us sample_us s6_margin_ns idd_na}
 test clockbench-1.3 {columns found by name in any case and order} -body {
     set clock [nominal]
@@ -402,7 +402,7 @@ test clockbench-5.1 {average supply current by hand} -body {
 # Unreadable input
 test clockbench-6.1 {missing file} -body {
     lasvo::clockbench::figures [file join $scratch absent.txt]
-} -returnCodes error -match glob -result {*absent.txt: no such file}
+} -returnCodes error -match glob -result {waveform *absent.txt is missing}
 test clockbench-6.2 {garbled value} -body {
     lasvo::clockbench::figures [file join $cases garbled.txt]
 } -returnCodes error -match glob -result {*garbled.txt line 3: v(p2) '3.3x0000000000e+00' is not a number}
@@ -439,26 +439,26 @@ test clockbench-6.10 {header without samples} -setup {
 
 # Post script
 test clockbench-7.1 {reads clock_wave.txt in SIGNOFF_DIR} -setup {
-    writeClock [nominal]
+    write_clock [nominal]
     set ::env(SIGNOFF_DIR) $scratch
 } -body {
     lassign [post] status output message
-    list $status [figureLines $output] $message
+    list $status [figure_lines $output] $message
 } -cleanup {
     unset ::env(SIGNOFF_DIR)
 } -result {0 {{gap_ns = 92} {phase_min_us = 99.908} {phase_max_us = 99.908} {sample_start_us = 50} {sample_us = 49.808} {s6_margin_ns = 92} {idd_na = 100}} {}}
 test clockbench-7.2 {prints enough digits} -body {
-    set path [writeClock [pulse [nominal] p1 2 {400000 500004.3}] long.txt]
+    set path [write_clock [pulse [nominal] p1 2 {400000 500004.3}] long.txt]
     lassign [post $path] status output
     list $status [lsearch -inline [split $output \n] phase_max_us*]
 } -result {0 {phase_max_us = 100.0123}}
 test clockbench-7.3 {missing file fails on stderr} -body {
     lassign [post [file join $scratch absent.txt]] status output message
-    list $status [figureLines $output] $message
-} -match glob -result {1 {} {clock_post: */absent.txt: no such file}}
+    list $status [figure_lines $output] $message
+} -match glob -result {1 {} {clock_post: waveform */absent.txt is missing}}
 test clockbench-7.4 {garbled file fails on stderr} -body {
     lassign [post [file join $cases garbled.txt]] status output message
-    list $status [figureLines $output] $message
+    list $status [figure_lines $output] $message
 } -match glob -result {1 {} {clock_post: *garbled.txt line 3: *is not a number}}
 test clockbench-7.5 {no file to read} -setup {
     unset -nocomplain ::env(SIGNOFF_DIR)

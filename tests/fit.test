@@ -104,6 +104,7 @@ test fit-2.1 {a sweep made from the model gives its parameters back} -body {
 set settings [lasvo::characterise::settings design/char.tcl]
 dict set settings devices [dict create mtn [dict get $settings devices mtn]]
 dict set settings devices mtn w 2.145
+puts "fit.test: fitting the tt sweeps of MTN"
 set reached [lasvo::fit::corner $cases $settings]
 set figures [list \
     {devices mtn residual} [expr {1000 * [dict get $reached mtn errors residual]}] \
@@ -115,6 +116,7 @@ set figures [list \
 set number 0
 foreach {path figure} $figures {
     incr number
+    puts "fit.test: fitting MTN with the bound [join $path .] 1 % either side of the figure reached"
     test fit-3.$number "bound [lindex $path end] 1 % below the figure reached is refused" -body {
         set tight $settings
         dict set tight {*}$path [expr {0.99 * $figure}]
@@ -187,7 +189,7 @@ test fit-5.7 {a garbled fit file} -body {
 set temperatures {-40 -25 -10 5 20 35 50 65 80 95 110 125}
 set law_xs [lmap celsius $temperatures {expr {($celsius + 273.15) / 300.15 - 1.0}}]
 test fit-6.1 {a temperature law gives back a known parabola} -body {
-    lassign [lasvo::fit::quadratic $law_xs [lmap x $law_xs {expr {1.5 - 0.3 * $x + 0.05 * $x * $x}}]] \
+    lassign [lasvo::fit::quadratic $law_xs [lmap x $law_xs {expr {1.5 - 0.3 * $x + 0.05 * $x * $x}}] n_w] \
         a b c rms
     list [expr {abs($a - 1.5) < 1e-9}] [expr {abs($b + 0.3) < 1e-9}] \
         [expr {abs($c - 0.05) < 1e-9}] [expr {$rms < 1e-9}]
@@ -205,17 +207,17 @@ test fit-6.2 {the resistor law gives back a known parabola} -body {
         [expr {[dict get $fitted errors r] < 1e-9}]
 } -result {1 1 1 1}
 test fit-6.3 {a temperature law with every x equal is refused, naming the law} -body {
-    catch {lasvo::fit::quadratic {0.1 0.1 0.1 0.1} {1.0 2.0 3.0 4.0}} message
+    catch {lasvo::fit::quadratic {0.1 0.1 0.1 0.1} {1.0 2.0 3.0 4.0} V_TH} message
     list $message [string match *resistor* $message]
-} -result {{the temperature law's parabola is singular} 0}
+} -result {{the V_TH law's parabola is singular} 0}
 test fit-6.4 {a resistor law through two temperatures is refused} -body {
     lasvo::fit::resistor {-40 737375.0 27 737381.0}
 } -returnCodes error -result {the resistor law's parabola is singular}
 test fit-6.5 {a temperature law through three temperatures is refused} -body {
-    lasvo::fit::quadratic {-0.2 0.0 0.3} {1.0 2.0 3.0}
-} -returnCodes error -result {a temperature law needs at least four temperatures}
+    lasvo::fit::quadratic {-0.2 0.0 0.3} {1.0 2.0 3.0} n_s
+} -returnCodes error -result {the n_s law needs at least four temperatures}
 test fit-6.6 {a temperature law through four temperatures passes} -body {
-    lassign [lasvo::fit::quadratic {-0.2 0.0 0.1 0.3} {1.04 1.0 1.01 1.09}] a b c
+    lassign [lasvo::fit::quadratic {-0.2 0.0 0.1 0.3} {1.04 1.0 1.01 1.09} I_spec] a b c
     list [format %.4f $a] [expr {abs($b) < 1e-9}] [format %.4f $c]
 } -result {1.0000 1 1.0000}
 

@@ -129,7 +129,7 @@ test laws-1.13 {an unknown subcircuit gives no lines} -body {
 } -result {}
 test laws-1.14 {a missing model file is refused} -body {
     lasvo::modelcard::subcircuit [list [file join $scratch absent.spice]] sky130_test__called
-} -returnCodes error -match glob -result {model file */absent.spice cannot be read}
+} -returnCodes error -match glob -result {model file */absent.spice is missing}
 
 # Cards followed through their calls, with PDK_ROOT on the test kit
 #
@@ -170,7 +170,7 @@ test laws-1.20 {a library whose include is missing is refused} -setup {
     lasvo::modelcard::resistor_law sky130_fd_pr__res_xhigh_po
 } -cleanup {
     kit_back
-} -returnCodes error -match glob -result {model file */absent.spice cannot be read}
+} -returnCodes error -match glob -result {model file */absent.spice is missing}
 
 # Bounds of the specification's rows
 set limits signoff/sc_vref.limits.toml
@@ -194,7 +194,7 @@ test laws-2.6 {a key that is not a number is refused} -body {
 } -returnCodes error -result {limits file signoff/sc_vref.limits.toml: row tc gives no numeric unit}
 test laws-2.7 {a missing limits file is refused} -body {
     lasvo::corners::limit [file join $scratch absent.toml] tc max
-} -returnCodes error -match glob -result {limits file */absent.toml cannot be read}
+} -returnCodes error -match glob -result {limits file */absent.toml is missing}
 set rows [scratch_file rows.toml [join {
     {[[spec]]} {name = "first"} {max = 1} {} {[[spec]]} {name = "garbled"} {max = 1O0} {}
     {[[spec]]} {name = "last"} {max = 7 # at the end of the file}

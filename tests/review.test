@@ -3,7 +3,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [pwd] lib lasvo]
-package require lasvo::spice
+package require lasvo::ngspice
 source tests/helpers.tcl
 
 set scratch [scratch_folder review]
@@ -11,7 +11,7 @@ set cases [file join $root tests cases spice]
 
 # Run a deck of tests/cases/spice in its own run folder
 proc run_case {name} {
-    lasvo::spice::run_deck [file join $::cases $name.sp] [file join $::scratch $name]
+    lasvo::ngspice::run_deck [file join $::cases $name.sp] [file join $::scratch $name]
 }
 
 # Run with a changed PDK_ROOT, or none, and restore it after
@@ -31,21 +31,21 @@ proc with_kit {value script} {
 
 # Paths of a deck
 test review-1.1 {the kit comes from PDK_ROOT and a relative include from the deck's folder} -body {
-    set text [lasvo::spice::localise [file join $cases divider.sp]]
+    set text [lasvo::ngspice::localise [file join $cases divider.sp]]
     list [expr {[string first ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" $text] >= 0}] \
         [expr {[string first ".include [file join $cases divider_cell.spice]" $text] >= 0}]
 } -result {1 1}
 test review-1.2 {a deck that names the kit by an absolute path is refused} -body {
-    lasvo::spice::localise [file join $cases absolute_kit.sp]
+    lasvo::ngspice::localise [file join $cases absolute_kit.sp]
 } -returnCodes error -result {absolute_kit.sp:5: /nokit/libs.tech/combined/sky130.lib.spice is an absolute path; name the kit as $PDK_ROOT}
 test review-1.3 {PDK_ROOT unset} -body {
-    with_kit "" {lasvo::spice::localise [file join $cases divider.sp]}
+    with_kit "" {lasvo::ngspice::localise [file join $cases divider.sp]}
 } -returnCodes error -result {PDK_ROOT is not set: set it to the folder that holds sky130A}
 test review-1.4 {PDK_ROOT without the kit} -body {
-    with_kit [file join $scratch nokit] {lasvo::spice::localise [file join $cases divider.sp]}
+    with_kit [file join $scratch nokit] {lasvo::ngspice::localise [file join $cases divider.sp]}
 } -returnCodes error -match glob -result {PDK_ROOT (*nokit) holds no sky130A}
 test review-1.5 {missing deck} -body {
-    lasvo::spice::localise [file join $cases absent.sp]
+    lasvo::ngspice::localise [file join $cases absent.sp]
 } -returnCodes error -match glob -result {deck *absent.sp is missing}
 
 # Runs
@@ -64,6 +64,12 @@ test review-2.4 {a run with no value is an error} -body {
 test review-2.5 {a value that is not a number is an error} -body {
     run_case garbled_value
 } -returnCodes error -match glob -result {garbled_value.sp (log *): cannot read the value of 'current' in: current = high}
+test review-2.6 {a value of nan is an error} -body {
+    run_case nan_value
+} -returnCodes error -match glob -result {nan_value.sp (log *): cannot read the value of 'current' in: current = nan}
+test review-2.7 {finite numbers pass and nan and inf fail, in either case} -body {
+    lmap value {1.5e-9 -0.25 nan NaN inf -Inf} {lasvo::ngspice::finite $value}
+} -result {1 1 0 0 0 0}
 
 # The review decks from a clone in another folder
 set copy [file join $scratch clone]

@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 set runner [file join [file dirname [file normalize [info script]]] all.tcl]
 
 # Run the runner on a scratch folder of test files
-proc runScratch {files {missList ""}} {
+proc run_scratch {files {miss_list ""}} {
     set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         lasvo-runner-[pid]-[clock clicks]]
     file mkdir $scratch
@@ -15,9 +15,9 @@ proc runScratch {files {missList ""}} {
         puts $channel "package require tcltest 2.5\nnamespace import ::tcltest::*\n$text"
         close $channel
     }
-    if {$missList ne ""} {
+    if {$miss_list ne ""} {
         set channel [open [file join $scratch misses] w]
-        puts $channel $missList
+        puts $channel $miss_list
         close $channel
     }
     set pipe [open |[list [info nameofexecutable] $::runner -dir $scratch 2>@1]]
@@ -32,28 +32,28 @@ test runner-1.1 {arithmetic} -body {
 } -result 42
 
 test runner-2.1 {a passing file exits 0} -body {
-    runScratch {a.test {test a-1 {} -body {expr 1} -result 1}}
+    run_scratch {a.test {test a-1 {} -body {expr 1} -result 1}}
 } -result {0 {1 passed, 0 failed}}
 
 test runner-2.2 {an unlisted failure exits 1} -body {
-    runScratch {a.test {test a-1 {} -body {expr 1} -result 2}}
+    run_scratch {a.test {test a-1 {} -body {expr 1} -result 2}}
 } -result {1 {0 passed, 1 failed}}
 
 test runner-2.3 {a listed failure is a miss} -body {
-    runScratch {a.test {test a-1 {} -body {expr 1} -result 2}} "# header\na-1 not built"
+    run_scratch {a.test {test a-1 {} -body {expr 1} -result 2}} "# header\na-1 not built"
 } -result {0 {0 passed, 0 failed}}
 
 test runner-2.4 {a test kept out by a constraint counts as failed} -body {
-    runScratch {a.test {test a-1 {} -constraints absent -body {expr 1} -result 1}}
+    run_scratch {a.test {test a-1 {} -constraints absent -body {expr 1} -result 1}}
 } -result {1 {0 passed, 1 failed}}
 
 test runner-2.5 {a file that errors counts as failed} -body {
-    runScratch {a.test {test a-1 {} -body {expr 1} -result 1
+    run_scratch {a.test {test a-1 {} -body {expr 1} -result 1
         error broken}}
 } -result {1 {1 passed, 1 failed}}
 
 test runner-2.6 {a test file cannot exit the run} -body {
-    runScratch {a.test {exit 0} b.test {test b-1 {} -body {expr 1} -result 1}}
+    run_scratch {a.test {exit 0} b.test {test b-1 {} -body {expr 1} -result 1}}
 } -result {1 {1 passed, 1 failed}}
 
 cleanupTests

@@ -1,6 +1,6 @@
 # Supply dependence of the bias outputs
 package provide lasvo::biasline 0.1
-package require lasvo::spice
+package require lasvo::ngspice
 
 namespace eval lasvo::biasline {
     variable supplies {2.0 3.3 5.0}
@@ -16,7 +16,7 @@ proc lasvo::biasline::name {output supply} {
 proc lasvo::biasline::currents {text where} {
     variable supplies
     variable outputs
-    set values [lasvo::spice::values $text $where]
+    set values [lasvo::ngspice::values $text $where]
     set result {}
     foreach supply $supplies {
         foreach output $outputs {

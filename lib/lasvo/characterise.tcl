@@ -1,7 +1,7 @@
 # Device characterisation
 package provide lasvo::characterise 0.1
 package require lasvo::files
-package require lasvo::spice
+package require lasvo::ngspice
 package require lasvo::corners
 package require lasvo::sizes
 
@@ -41,10 +41,7 @@ proc lasvo::characterise::settings {path} {
         if {![regexp {^[a-z][a-z0-9_]*$} $device]} {
             error "$where: device name '$device' is not a lower-case word"
         }
-        set given [lsort [dict keys [dict remove $entry vsb floor junction]]]
-        if {[catch {dict size $entry}] || $given ne [lsort $device_keys]} {
-            error "$where: device $device must give exactly [join $device_keys {, }], and may give vsb, floor and junction"
-        }
+        keys $entry $device_keys "$where: device $device" {vsb floor junction}
         if {[dict exists $entry junction]} {
             positive [dict get $entry junction] "$where: device $device has junction"
         }
@@ -80,36 +77,26 @@ proc lasvo::characterise::settings {path} {
 
     # Check the fit bounds
     set fit [dict get $result fit]
-    if {[catch {dict size $fit}] || [lsort [dict keys $fit]] ne {law levels}} {
-        error "$where: fit must give exactly levels and law"
-    }
+    keys $fit {levels law} "$where: fit"
     foreach level [dict get $fit levels] {
         positive $level "$where: fit has level"
     }
     set law [dict get $fit law]
-    if {[catch {dict size $law}] || [lsort [dict keys $law]] ne {ispec n r vth}} {
-        error "$where: fit law must give exactly vth, n, ispec and r"
-    }
+    keys $law {vth n ispec r} "$where: fit law"
     dict for {key value} $law {
         positive $value "$where: fit law has $key"
     }
     set resistor [dict get $result resistor]
-    if {[catch {dict size $resistor}] || [lsort [dict keys $resistor]] ne [lsort $resistor_keys]} {
-        error "$where: resistor must give exactly [join $resistor_keys {, }]"
-    }
+    keys $resistor $resistor_keys "$where: resistor"
     dict for {capacitor entry} [dict get $result capacitors] {
-        if {[catch {dict size $entry}] || [lsort [dict keys $entry]] ne [lsort $capacitor_keys]} {
-            error "$where: capacitor $capacitor must give exactly [join $capacitor_keys {, }]"
-        }
+        keys $entry $capacitor_keys "$where: capacitor $capacitor"
         positive [dict get $entry w] "$where: capacitor $capacitor has w"
         positive [dict get $entry l] "$where: capacitor $capacitor has l"
     }
 
     # Expand the temperatures
     set range [dict get $result temperatures]
-    if {[catch {dict size $range}] || [lsort [dict keys $range]] ne {start step stop}} {
-        error "$where: temperatures must give start, stop and step"
-    }
+    keys $range {start stop step} "$where: temperatures"
     dict with range {
         if {![string is integer -strict $start] || ![string is integer -strict $stop] \
                 || ![string is integer -strict $step] || $step <= 0 || $stop < $start} {
@@ -124,7 +111,30 @@ proc lasvo::characterise::settings {path} {
         }
     }
     dict set result temperatures $temperatures
+    dict set result file $path
     return $result
+}
+
+# Refuse an entry that is not a dict of exactly the keys, and optionally
+# others
+proc lasvo::characterise::keys {entry keys where {optional {}}} {
+    if {[llength $entry] % 2 || [catch {dict size $entry}]} {
+        error "$where is '$entry', not a dict of [join $keys {, }]"
+    }
+    foreach key [dict keys $entry] {
+        if {$key ni $keys && $key ni $optional} {
+            set expected [join $keys {, }]
+            if {[llength $optional]} {
+                append expected ", and optionally [join $optional {, }]"
+            }
+            error "$where has an unknown key '$key' (expected $expected)"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $entry $key]} {
+            error "$where has no '$key'"
+        }
+    }
 }
 
 # Refuse a value that is not a positive number
@@ -143,7 +153,7 @@ proc lasvo::characterise::points {settings device} {
 # Write the deck of one corner
 proc lasvo::characterise::deck {corner settings} {
     set lines [list "* Characterisation at [dict get $corner name]"]
-    lappend lines {*}[lasvo::spice::models $corner] ""
+    lappend lines {*}[lasvo::corners::models $corner] ""
 
     # Each device diode-connected, with a meter in its gate line
     dict for {device entry} [dict get $settings devices] {
@@ -209,12 +219,7 @@ proc lasvo::characterise::deck {corner settings} {
 
 # Read one wrdata sweep: a voltage and a current on each line
 proc lasvo::characterise::read_sweep {path rows} {
-    if {![file exists $path]} {
-        error "sweep $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [lasvo::files::read_text $path sweep]
     set result {}
     set number 0
     foreach line [split [string trim $text] \n] {
@@ -248,7 +253,7 @@ proc lasvo::characterise::run {corners settings output jobs} {
     set started [clock milliseconds]
     puts "characterise: [join [lmap corner $corners {dict get $corner name}] {, }],\
         [expr {min($jobs, $total)}] at once"
-    set results [lasvo::spice::run_decks $list $jobs [list apply {{corners total index name seconds done} {
+    set results [lasvo::ngspice::run_decks $list $jobs [list apply {{corners total index name seconds done} {
         puts [format "characterise: %s swept in %.1f s (%d of %d)" \
             [dict get [lindex $corners $index] name] $seconds $done $total]
     }} $corners $total]]

@@ -107,16 +107,16 @@ proc lasvo::clockbench::length {interval} {
 # Find the loose ON intervals and the on-level intervals of one gate
 proc lasvo::clockbench::switch_intervals {wave nmos pmos vdd} {
     set times [dict get $wave time]
-    set nmosValues [lasvo::wave::column $wave $nmos]
-    set pmosValues [lasvo::wave::column $wave $pmos]
+    set nmos_values [lasvo::wave::column $wave $nmos]
+    set pmos_values [lasvo::wave::column $wave $pmos]
     set low [expr {0.1 * $vdd}]
     set high [expr {0.9 * $vdd}]
     set on [lasvo::wave::union \
-        [lasvo::wave::intervals $times $nmosValues $low above] \
-        [lasvo::wave::intervals $times $pmosValues $high below]]
+        [lasvo::wave::intervals $times $nmos_values $low above] \
+        [lasvo::wave::intervals $times $pmos_values $high below]]
     set level [lasvo::wave::intersect \
-        [lasvo::wave::intervals $times $nmosValues $high above] \
-        [lasvo::wave::intervals $times $pmosValues $low below]]
+        [lasvo::wave::intervals $times $nmos_values $high above] \
+        [lasvo::wave::intervals $times $pmos_values $low below]]
     return [dict create on $on level $level]
 }
 
@@ -201,24 +201,24 @@ proc lasvo::clockbench::sample {path s5 s6} {
         }
 
         # Skip S6 intervals whose S5 interval is cut by the window
-        lassign $host hostStart hostEnd
-        if {$hostStart == -Inf || $hostEnd == Inf} {
+        lassign $host host_start host_end
+        if {$host_start == -Inf || $host_end == Inf} {
             continue
         }
-        lappend offsets [expr {$start - $hostStart}]
+        lappend offsets [expr {$start - $host_start}]
 
         # Find where S5 leaves its on level for the last time
-        set levelEnd ""
+        set level_end ""
         foreach level [dict get $s5 level] {
-            if {[lindex $level 0] >= $hostStart && [lindex $level 0] <= $hostEnd} {
-                set levelEnd [lindex $level 1]
+            if {[lindex $level 0] >= $host_start && [lindex $level 0] <= $host_end} {
+                set level_end [lindex $level 1]
             }
         }
-        if {$levelEnd eq ""} {
+        if {$level_end eq ""} {
             error "$path: S5 never reaches its on level while ON from\
-                [us $hostStart] to [us $hostEnd] us"
+                [us $host_start] to [us $host_end] us"
         }
-        lappend margins [expr {$levelEnd - $end}]
+        lappend margins [expr {$level_end - $end}]
     }
 
     set result [dict create inside [expr {!$outside}] \

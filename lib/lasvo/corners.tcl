@@ -1,5 +1,7 @@
 # Corners and limits of the specification
 package provide lasvo::corners 0.1
+package require lasvo::files
+package require lasvo::kit
 
 namespace eval lasvo::corners {
     variable keys {name process vdd temp res cap}
@@ -11,12 +13,7 @@ namespace eval lasvo::corners {
 # Returns one list for each table in file order, of {number line} with
 # comments and blank lines dropped.
 proc lasvo::corners::tables {path header} {
-    if {![file readable $path]} {
-        error "limits file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [lasvo::files::read_text $path "limits file"]
     set tables {}
     set number 0
     set inside 0
@@ -130,4 +127,62 @@ proc lasvo::corners::limit {path row key} {
         error "limits file $path: row $row gives no numeric $key"
     }
     return [dict get $found $key]
+}
+
+# Model lines of a corner
+#
+# The lines are the process section of the kit's combined library, with the
+# resistor and capacitor parameters and cells of the corner's res and cap
+# swapped in, as signoff loads them. Paths start with $PDK_ROOT, which the
+# deck runner resolves.
+proc lasvo::corners::models {corner} {
+    set library [lasvo::kit::file_of "combined library" libs.tech combined sky130.lib.spice]
+    set folder [file dirname $library]
+    set process [dict get $corner process]
+    set passive {}
+    foreach kind {res cap} {
+        set level nom
+        if {[dict exists $corner $kind]} {
+            set level [dict get $corner $kind]
+        }
+        if {$level ni {nom high low}} {
+            error "corner [dict get $corner name]: $kind is '$level' (expected high, low or nom)"
+        }
+        dict set passive $kind $level
+    }
+    set rescap [format "res_%s__cap_%s" \
+        [string map {nom typical} [dict get $passive res]] \
+        [string map {nom typical} [dict get $passive cap]]]
+
+    # Read the process section
+    set text [lasvo::files::read_text $library "combined library"]
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [split $text \n] {
+        set words [split [string trim $line]]
+        if {[string tolower [lindex $words 0]] eq ".lib" && [lindex $words 1] eq $process} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} continue
+        if {[string tolower [lindex $words 0]] eq ".endl"} break
+        if {[string tolower [lindex $words 0]] eq ".include"} {
+            set path [string trim [lindex $words 1] \"]
+            regsub {parameters_res_nom} $path "parameters_res_[dict get $passive res]" path
+            regsub {parameters_cap_nom} $path "parameters_cap_[dict get $passive cap]" path
+            regsub {res_typical__cap_typical} $path $rescap path
+            if {![file exists [file join $folder $path]]} {
+                error "corner [dict get $corner name]: the kit has no [file join $folder $path]"
+            }
+            lappend lines ".include \$PDK_ROOT/sky130A/libs.tech/combined/$path"
+        } elseif {[string tolower [lindex $words 0]] eq ".param"} {
+            lappend lines [string trim $line]
+        }
+    }
+    if {!$found} {
+        error "the kit's combined library has no section '$process'"
+    }
+    return $lines
 }

@@ -2,6 +2,7 @@
 package provide lasvo::fit 0.1
 package require lasvo::files
 package require lasvo::sizes
+package require lasvo::characterise
 package require math::linearalgebra
 
 namespace eval lasvo::fit {
@@ -16,6 +17,9 @@ namespace eval lasvo::fit {
 
     # Folder of the packages, for the fitting processes
     variable library [file dirname [file normalize [info script]]]
+
+    # Seconds without a printed line after which a temperature is printed
+    variable quiet_limit 5
     variable grid 81
 }
 
@@ -30,12 +34,7 @@ proc lasvo::fit::thermal {celsius} {
 # Returns a list of {number line fields}, each with the header's count of
 # fields. kind names the file when it is missing.
 proc lasvo::fit::csv_lines {path kind header} {
-    if {![file exists $path]} {
-        error "$kind $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [lasvo::files::read_text $path $kind]] \n]
     if {[lindex $lines 0] ne $header} {
         error "$path:1: expected the header $header"
     }
@@ -142,9 +141,9 @@ proc lasvo::fit::model_vgs {parameters amps celsius} {
 # Fit one temperature's sweep
 #
 # The fit runs from the bottom of the window, above the junction leakage, to
-# top, both in nA per um. For each specific current V_TH, n_w and n_s are
-# linear in V_GS, so the specific current is found by a scan and a
-# golden-section search. The window must hold a rising subthreshold slope.
+# top, both in nA per um. For each specific current V_GS is linear in V_TH,
+# n_w and n_s, so only the specific current needs a search, a scan and a
+# golden section. The window must hold a rising subthreshold slope.
 # Returns a dict of nw, ns, vth, ispec in A per um and rms, the RMS error of
 # V_GS in V over the fitted points.
 proc lasvo::fit::temperature {points width celsius window top} {
@@ -260,8 +259,8 @@ proc lasvo::fit::least_squares {rows values what} {
 # Each law is a least-squares parabola, n_w = n0 + n_t x + n_t2 x^2 with
 # x = T/T0 - 1 and T0 at 27 C, and n_s and V_TH likewise. ln I_spec is a
 # parabola in ln(T/T0). Each law's RMS residual over the temperatures is its
-# fit error.
-proc lasvo::fit::device {sweep width window top} {
+# fit error. progress, if given, is called with each temperature fitted.
+proc lasvo::fit::device {sweep width window top {progress ""}} {
     variable t0
     set temperatures [lsort -real [dict keys $sweep]]
     if {[llength $temperatures] < 4} {
@@ -271,6 +270,9 @@ proc lasvo::fit::device {sweep width window top} {
     set worst {0.0 {}}
     foreach celsius $temperatures {
         set result [temperature [dict get $sweep $celsius] $width $celsius $window $top]
+        if {$progress ne ""} {
+            {*}$progress $celsius
+        }
         dict set each $celsius $result
         if {[dict get $result rms] > [lindex $worst 0]} {
             set worst [list [dict get $result rms] $celsius]
@@ -283,10 +285,10 @@ proc lasvo::fit::device {sweep width window top} {
     foreach key {nw ns vth ispec} {
         set column($key) [lmap celsius $temperatures {dict get $each $celsius $key}]
     }
-    lassign [quadratic $xs $column(nw)] n0 n_t n_t2 n_error
-    lassign [quadratic $xs $column(ns)] ns0 ns_t ns_t2 ns_error
-    lassign [quadratic $xs $column(vth)] vth0 k_t k_t2 vth_error
-    lassign [quadratic $logs [lmap value $column(ispec) {expr {log($value)}}]] \
+    lassign [quadratic $xs $column(nw) n_w] n0 n_t n_t2 n_error
+    lassign [quadratic $xs $column(ns) n_s] ns0 ns_t ns_t2 ns_error
+    lassign [quadratic $xs $column(vth) V_TH] vth0 k_t k_t2 vth_error
+    lassign [quadratic $logs [lmap value $column(ispec) {expr {log($value)}}] I_spec] \
         log_ispec exponent exponent2 ispec_error
     return [dict create \
         n0 $n0 n_t $n_t n_t2 $n_t2 ns0 $ns0 ns_t $ns_t ns_t2 $ns_t2 \
@@ -298,13 +300,13 @@ proc lasvo::fit::device {sweep width window top} {
         each $each]
 }
 
-# Least-squares parabola y = a + b x + c x^2: {a b c rms}
-proc lasvo::fit::quadratic {xs ys} {
+# Least-squares parabola y = a + b x + c x^2 of a named law: {a b c rms}
+proc lasvo::fit::quadratic {xs ys name} {
     if {[llength $xs] < 4 || [llength $xs] != [llength $ys]} {
-        error "a temperature law needs at least four temperatures"
+        error "the $name law needs at least four temperatures"
     }
     set rows [lmap x $xs {list 1.0 $x [expr {$x * $x}]}]
-    lassign [least_squares $rows $ys "the temperature law's parabola"] solution cost
+    lassign [least_squares $rows $ys "the $name law's parabola"] solution cost
     lassign $solution a b c
     return [list $a $b $c [expr {sqrt($cost / [llength $xs])}]]
 }
@@ -517,8 +519,12 @@ proc lasvo::fit::resistor {ohms} {
 # Returns a dict with each device's laws, errors and worst reproduction
 # error {mV celsius level}, and the resistor's law. A bound that is
 # exceeded is an error that names the corner, the device and the figure.
-proc lasvo::fit::corner {folder settings} {
+# progress, if given, is called with step and a line of text after each
+# device, and with detail and a line after each temperature.
+proc lasvo::fit::corner {folder settings {progress ""}} {
     set name [file tail $folder]
+    set count [dict size [dict get $settings devices]]
+    set done 0
     set law [dict get $settings fit law]
     set result {}
     set widths [dict get [lasvo::files::read_vars [file join $folder widths.tcl] widths \
@@ -530,8 +536,14 @@ proc lasvo::fit::corner {folder settings} {
             error "$where: the sweeps in $folder were made at $made, not the settings' [dict get $entry w] um; run lasvo characterise again"
         }
         set sweep [read_sweep [file join $folder $device.csv]]
+        set detail ""
+        if {$progress ne ""} {
+            set detail [list apply {{progress device celsius} {
+                {*}$progress detail "$device fitted at $celsius C"
+            }} $progress $device]
+        }
         if {[catch {device $sweep [dict get $entry w] [dict get $entry window] \
-                [dict get $entry top]} fitted]} {
+                [dict get $entry top] $detail} fitted]} {
             error "$where: $fitted"
         }
         set errors [dict get $fitted errors]
@@ -567,6 +579,9 @@ proc lasvo::fit::corner {folder settings} {
             dict set size vsb [dict get $entry vsb]
         }
         dict set result $device [dict merge $size $fitted]
+        if {$progress ne ""} {
+            {*}$progress step "$device fitted ([incr done] of $count devices)"
+        }
     }
     set fitted [resistor [read_resistor [file join $folder resistor.csv]]]
     check "fit $name resistor" "R law residual" [dict get $fitted errors r] [dict get $law r] %
@@ -655,6 +670,42 @@ proc lasvo::fit::load {path} {
     return [dict get [lasvo::files::read_vars $path fit fit] fit]
 }
 
+# Refuse a corner's sweeps unless they hold every point that the settings
+# ask for
+#
+# Each device needs every temperature of the settings, each with one point
+# for each step from 0 V to its stop, and the resistor every temperature.
+proc lasvo::fit::complete {folder settings} {
+    set name [file tail $folder]
+    set asked "the settings"
+    if {[dict exists $settings file]} {
+        set asked [dict get $settings file]
+    }
+    set temperatures [dict get $settings temperatures]
+    dict for {device entry} [dict get $settings devices] {
+        set path [file join $folder $device.csv]
+        set sweep [read_sweep $path]
+        set points [lasvo::characterise::points $settings $device]
+        foreach celsius $temperatures {
+            set found [expr {[dict exists $sweep $celsius] ? [llength [dict get $sweep $celsius]] / 2 : 0}]
+            if {$found != $points} {
+                error [format "fit %s %s: %s holds %d points at %s C, where %s asks for %d (0 to %s V in steps of %s V); run lasvo characterise again" \
+                    $name $device $path $found $celsius $asked $points [dict get $entry stop] [dict get $settings step]]
+            }
+        }
+        foreach celsius [dict keys $sweep] {
+            if {$celsius ni $temperatures} {
+                error "fit $name $device: $path holds points at $celsius C, which $asked does not ask for; run lasvo characterise again"
+            }
+        }
+    }
+    set path [file join $folder resistor.csv]
+    set measured [lsort -real [dict keys [read_resistor $path]]]
+    if {$measured ne [lsort -real $temperatures]} {
+        error "fit $name resistor: $path holds the temperatures [join $measured {, }] C, where $asked asks for [join $temperatures {, }] C; run lasvo characterise again"
+    }
+}
+
 # Fit every corner and write the fit files and the report
 proc lasvo::fit::run {corners settings input output {jobs 1}} {
     set started [clock milliseconds]
@@ -664,45 +715,47 @@ proc lasvo::fit::run {corners settings input output {jobs 1}} {
         if {![file isdirectory $folder]} {
             error "fit $name: $folder is missing; run lasvo characterise first"
         }
+        complete $folder $settings
     }
 
     # Fit each corner in a child tclsh, at most jobs at once
+    variable state
+    array unset state
+    array set state {running 0 done 0 failures {} all {}}
+    set state(printed) [clock milliseconds]
     set names [lmap corner $corners {dict get $corner name}]
-    set all {}
-    set failures {}
-    for {set first 0} {$first < [llength $names]} {incr first $jobs} {
-        set running {}
-        foreach name [lrange $names $first [expr {$first + $jobs - 1}]] {
+    set next 0
+    while {$state(done) < [llength $names]} {
+        while {$state(running) < $jobs && $next < [llength $names] && ![llength $state(failures)]} {
+            set name [lindex $names $next]
+            incr next
             puts "fit: fitting $name"
             flush stdout
             set script [list apply {{library folder settings} {
                 lappend ::auto_path $library
                 package require lasvo::fit
-                if {[catch {lasvo::fit::corner $folder $settings} result]} {
+                set progress [list apply {{kind text} {
+                    puts [list $kind $text]
+                    flush stdout
+                }}]
+                if {[catch {lasvo::fit::corner $folder $settings $progress} result]} {
                     puts [list error $result]
                 } else {
                     puts [list fits $result]
                 }
             }} $lasvo::fit::library [file normalize [file join $input $name]] $settings]
             set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
-            dict set running $name $channel
+            fconfigure $channel -blocking 0
+            set state(text,$name) ""
+            fileevent $channel readable [list lasvo::fit::child $channel $name]
+            incr state(running)
         }
-        dict for {name channel} $running {
-            set text [read $channel]
-            if {[catch {close $channel} message]} {
-                lappend failures "fit $name: the fitting process failed: $message"
-                continue
-            }
-            if {[catch {lassign $text kind result}] || $kind ni {fits error}} {
-                lappend failures "fit $name: the fitting process printed '[string range $text 0 200]'"
-            } elseif {$kind eq "error"} {
-                lappend failures $result
-            } else {
-                dict set all $name $result
-                puts "fit: $name fitted"
-            }
-        }
+        if {[llength $state(failures)] && !$state(running)} break
+        vwait ::lasvo::fit::state(done)
     }
+    set failures $state(failures)
+    set all $state(all)
+    array unset state
     if {[llength $failures]} {
         error [join $failures \n]
     }
@@ -713,12 +766,53 @@ proc lasvo::fit::run {corners settings input output {jobs 1}} {
         write [file join $output $name.tcl] $name $fits "build/char/$name"
     }
     set report [report $all]
-    set channel [open [file join $output report.md] w]
-    puts $channel $report
-    close $channel
+    lasvo::files::write_text [file join $output report.md] $report\n
     puts $report
     puts [format "fit: %d corners in %.1f s, written to %s" [dict size $all] \
         [expr {([clock milliseconds] - $started) / 1000.0}] $output]
+}
+
+# Read the lines of one fitting process
+#
+# A device's line is printed as it comes, and a temperature's only after a
+# quiet spell. The last line holds the fits or the error, and anything else
+# is a failure of the process.
+proc lasvo::fit::child {channel name} {
+    variable state
+    variable quiet_limit
+    while {[gets $channel line] >= 0} {
+        if {[catch {lindex $line 0} kind]} {
+            set kind ""
+        }
+        if {$kind in {step detail} && [llength $line] == 2} {
+            # Print a temperature only when nothing was printed for a while
+            set now [clock milliseconds]
+            if {$kind eq "step" || $now - $state(printed) >= 1000 * $quiet_limit} {
+                puts "fit: $name [lindex $line 1]"
+                flush stdout
+                set state(printed) $now
+            }
+        } else {
+            append state(text,$name) $line \n
+        }
+    }
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set text $state(text,$name)
+    unset state(text,$name)
+    if {[catch {close $channel} message]} {
+        lappend state(failures) "fit $name: the fitting process failed: $message"
+    } elseif {[catch {lassign $text kind result}] || [llength $text] != 2 || $kind ni {fits error}} {
+        lappend state(failures) "fit $name: the fitting process printed '[string range $text 0 200]'"
+    } elseif {$kind eq "error"} {
+        lappend state(failures) $result
+    } else {
+        dict set state(all) $name $result
+        puts "fit: $name fitted"
+        flush stdout
+    }
+    incr state(running) -1
+    incr state(done)
 }
 
 # Table of the fitted laws and their worst errors

@@ -1,6 +1,7 @@
 # Temperature coefficients from the kit's model cards
 package provide lasvo::modelcard 0.1
-package require lasvo::spice
+package require lasvo::files
+package require lasvo::kit
 
 namespace eval lasvo::modelcard {
     # Library that holds the resistor cards, under the kit
@@ -12,12 +13,7 @@ namespace eval lasvo::modelcard {
 
 # Logical lines of a SPICE file: continuations joined, comments dropped
 proc lasvo::modelcard::logical_lines {path} {
-    if {![file readable $path]} {
-        error "model file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [lasvo::files::read_text $path "model file"]
     set lines {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -75,7 +71,7 @@ proc lasvo::modelcard::subcircuit {files name} {
 proc lasvo::modelcard::resistor_law {model} {
     variable library
     variable body
-    set path [file join [lasvo::spice::kit_root] {*}$library]
+    set path [file join [lasvo::kit::root] {*}$library]
     set files [linsert [includes $path] 0 $path]
     set name $model
     for {set depth 0} {$depth < 4} {incr depth} {

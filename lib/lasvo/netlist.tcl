@@ -3,7 +3,13 @@ package provide lasvo::netlist 0.1
 package require lasvo::files
 package require lasvo::sizes
 
-namespace eval lasvo::netlist {}
+namespace eval lasvo::netlist {
+    # Cells with a template, and the entry of the sizes file that fills it
+    variable cells {vgs_pair vgs_pair beta_bias beta_bias}
+
+    # Cells whose netlist is written by hand
+    variable hand {clock_gen}
+}
 
 # Values that a template may name, from a checked sizes dict
 proc lasvo::netlist::values {sizes} {
@@ -78,18 +84,23 @@ proc lasvo::netlist::flatten {entry prefix name} {
 
 # Write netlist/CELL.spice from cells/CELL.spice.in and a sizes file
 proc lasvo::netlist::write {root cell sizes_path} {
-    set template [file join $root cells $cell.spice.in]
-    if {![file exists $template]} {
-        error "no template cells/$cell.spice.in"
+    variable cells
+    variable hand
+    if {$cell in $hand} {
+        error "$cell has no netlist generator: netlist/$cell.spice is written by hand"
     }
+    if {![dict exists $cells $cell]} {
+        error "no netlist generator for cell '$cell' (known: [join [dict keys $cells] {, }])"
+    }
+    set template [file join $root cells $cell.spice.in]
+
+    # Check the sizes before the template is read
     if {$cell eq "beta_bias"} {
         set values [bias_values [lasvo::sizes::load_bias $sizes_path]]
     } else {
-        set values [values [lasvo::sizes::load $sizes_path $cell]]
+        set values [values [lasvo::sizes::load $sizes_path [dict get $cells $cell]]]
     }
-    set channel [open $template r]
-    set text [read $channel]
-    close $channel
+    set text [lasvo::files::read_text $template template]
     set filled [fill $text $values cells/$cell.spice.in]
 
     # Mark the output as generated under its title

@@ -1,5 +1,6 @@
 # Layout pictures
 package provide lasvo::render 0.1
+package require lasvo::kit
 
 namespace eval lasvo::render {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -12,13 +13,7 @@ proc lasvo::render::png {cell {width 1600}} {
     if {![file exists $gds]} {
         error "$gds is missing; run lasvo layout $cell first"
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set lyp [file join $::env(PDK_ROOT) sky130A libs.tech klayout tech sky130A.lyp]
-    if {![file readable $lyp]} {
-        error "the kit's KLayout layer file $lyp is missing"
-    }
+    set lyp [lasvo::kit::file_of "KLayout layer file" libs.tech klayout tech sky130A.lyp]
     if {[auto_execok klayout] eq ""} {
         error "klayout is not on PATH"
     }

@@ -24,31 +24,166 @@ namespace eval lasvo::solve {
 
     # Leave out the progress lines, for the tests
     variable quiet 0
+
+    # Supplies of the specification's range, in V
+    variable supplies {2.0 2.5 3.3 4.2 5.0}
+
+    # Entries of a targets file
+    variable schema {
+        output positive
+        zero_tc number
+        clock positive
+        pair {
+            current positive
+            mtk {l positive nf count inversion part}
+            mtn {l positive nf count}
+            groups count
+            dummies count
+        }
+        capacitors {
+            unit name trim name bits count code whole step range c2_trim whole
+            parasitic positive recharge positive
+        }
+        bias {
+            core positive k counts inversion part amplifier positive
+            resistor {w positive l positive}
+            model name
+            cascode {
+                n {w positive l positive m1 count drop positive}
+                p {w positive l positive drop positive}
+                headroom positive
+            }
+            startup {cap {w positive l positive} sense {nf count} inject {w positive l positive}}
+            dummies count
+        }
+    }
 }
 
-# Read the targets in a safe interpreter
+# Read the targets in a safe interpreter and check every entry
+#
+# Every error names the file, the entry and its value, so that a targets
+# file is refused before anything is characterised, fitted or written.
 proc lasvo::solve::targets {path} {
-    set result [lasvo::files::read_vars $path {output zero_tc clock pair capacitors bias} targets]
-    foreach key {output zero_tc clock} {
-        if {![string is double -strict [dict get $result $key]]} {
-            error "targets file $path: $key is not a number"
-        }
+    variable range
+    variable schema
+    variable supplies
+    set names {output zero_tc clock pair capacitors bias}
+    set result [lasvo::files::read_vars $path $names targets]
+    set where "targets file $path"
+    foreach name $names {
+        check_entry $where $name [dict get $result $name] [dict get $schema $name]
     }
 
-    # Cascodes of the bias
-    foreach key {n.w n.l n.m1 n.drop p.w p.l p.drop headroom} {
-        set keys [concat bias cascode [split $key .]]
-        if {[catch {dict get $result {*}$keys} value]} {
-            error "targets file $path: bias has no cascode $key"
-        }
-        if {![string is double -strict $value] || $value <= 0} {
-            error "targets file $path: bias cascode $key is '$value', not a positive number"
-        }
+    # Entries that depend on each other or on the specification
+    set output [dict get $result output]
+    if {$output >= [lindex $supplies 0]} {
+        error "$where: output is $output V, not below the least supply of [lindex $supplies 0] V"
     }
-    if {![string is integer -strict [dict get $result bias cascode n m1]]} {
-        error "targets file $path: bias cascode n.m1 is '[dict get $result bias cascode n m1]', not a whole count"
+    lassign $range low high
+    set zero_tc [dict get $result zero_tc]
+    if {$zero_tc < $low || $zero_tc > $high} {
+        error "$where: zero_tc is $zero_tc C, outside the specification's $low to $high C"
+    }
+    finger_counts [dict get $result pair] $where
+    set caps [dict get $result capacitors]
+    set codes [expr {(1 << [dict get $caps bits]) - 1}]
+    if {[dict get $caps code] > $codes} {
+        error "$where: capacitors.code is [dict get $caps code], beyond the $codes of [dict get $caps bits] trim bits"
+    }
+    lassign [dict get $caps step] step_low step_high
+    if {$step_low >= $step_high} {
+        error "$where: capacitors.step is '[dict get $caps step]', which does not rise"
+    }
+    foreach k [dict get $result bias k] {
+        if {$k < 2} {
+            error "$where: bias.k holds $k, and the beta multiplier needs a K of at least 2"
+        }
     }
     return $result
+}
+
+# Check one entry of the targets against its schema
+#
+# A schema is a kind or a dict of keys and schemas. The kinds are number,
+# positive (above 0), part (above 0 and at most 1), count (a whole number of
+# at least 1), whole (at least 0), name (one word), counts (a list of
+# counts) and range (two positive numbers).
+proc lasvo::solve::check_entry {where path value schema} {
+    if {[llength $schema] > 1} {
+        if {[llength $value] % 2 || [catch {dict size $value}]} {
+            error "$where: $path is '$value', not a dict of [join [dict keys $schema] {, }]"
+        }
+        foreach key [dict keys $value] {
+            if {![dict exists $schema $key]} {
+                error "$where: $path has an unknown key '$key' (expected [join [dict keys $schema] {, }])"
+            }
+        }
+        dict for {key inner} $schema {
+            if {![dict exists $value $key]} {
+                error "$where: $path has no '$key'"
+            }
+            check_entry $where $path.$key [dict get $value $key] $inner
+        }
+        return
+    }
+    set numbers [expr {$schema in {counts range} ? $value : [list $value]}]
+    if {$schema in {counts range} && ![llength $value]} {
+        set numbers {{}}
+    }
+    foreach number $numbers {
+        switch -- $schema {
+            number {set good [string is double -strict $number]}
+            positive - range {set good [expr {[string is double -strict $number] && $number > 0}]}
+            part {set good [expr {[string is double -strict $number] && $number > 0 && $number <= 1}]}
+            count - counts {set good [expr {[string is integer -strict $number] && $number >= 1}]}
+            whole {set good [expr {[string is integer -strict $number] && $number >= 0}]}
+            name {set good [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $number]}
+        }
+        if {!$good} {
+            error "$where: $path is '$value', not [dict get {
+                number {a number} positive {a positive number} part {a number above 0 and at most 1}
+                count {a whole count of at least 1} whole {a whole number} name {a name}
+                counts {a list of whole counts of at least 1} range {two positive numbers}
+            } $schema]"
+        }
+    }
+    if {$schema eq "range" && [llength $value] != 2} {
+        error "$where: $path is '$value', not two positive numbers"
+    }
+}
+
+# Refuse finger counts of the pair that its generator cannot draw
+proc lasvo::solve::finger_counts {pair {where ""}} {
+    set prefix [expr {$where eq "" ? "" : "$where: "}]
+    foreach device {mtk mtn} {
+        lassign [dict get $lasvo::sizes::limits $device nf] least most
+        set fingers [dict get $pair $device nf]
+        if {![string is integer -strict $fingers] || $fingers < $least || $fingers > $most} {
+            error "$prefix[string toupper $device] has $fingers fingers, outside the drawn range of $least to $most"
+        }
+    }
+}
+
+# Refuse targets that name devices or capacitors other than those of the
+# characterisation settings
+proc lasvo::solve::agree {targets targets_path settings} {
+    set asked [expr {[dict exists $settings file] ? [dict get $settings file] : "the settings"}]
+    foreach device {mtk mtn} {
+        if {![dict exists $settings devices $device]} {
+            error "$asked characterises no $device, which the pair of $targets_path needs"
+        }
+        set drawn [dict get $targets pair $device l]
+        set characterised [dict get $settings devices $device l]
+        if {abs($drawn - $characterised) > 1e-9} {
+            error "targets file $targets_path: pair.$device.l is $drawn um, but $asked characterises $device at $characterised um"
+        }
+    }
+    foreach role {unit trim} {
+        set name [dict get $targets capacitors $role]
+        if {![dict exists $settings capacitors $name]} {
+            error "targets file $targets_path: capacitors.$role is '$name', which $asked does not characterise (it has [join [dict keys [dict get $settings capacitors]] {, }])"
+        }
+    }
 }
 
 # Core current of the beta multiplier at a temperature
@@ -421,13 +556,7 @@ proc lasvo::solve::solve {targets fits corners laws} {
     }
 
     # Finger counts must be drawable
-    foreach device {mtk mtn} {
-        lassign [dict get $lasvo::sizes::limits $device nf] least most
-        set fingers [dict get $pair $device nf]
-        if {![string is integer -strict $fingers] || $fingers < $least || $fingers > $most} {
-            error "[string toupper $device] has $fingers fingers, outside the drawn range of $least to $most"
-        }
-    }
+    finger_counts $pair
 
     # Lengths must be those characterised
     foreach device {mtk mtn} {
@@ -578,7 +707,7 @@ proc lasvo::solve::solve {targets fits corners laws} {
     # cascode headroom. The cascodes keep the supply out of the modelled
     # current, so its supply table is flat from 2.0 to 5.0 V.
     set period [expr {1.0 / [dict get $targets clock]}]
-    set supplies {2.0 2.5 3.3 4.2 5.0}
+    variable supplies
     set predictions {}
     foreach corner $corners {
         set name [dict get $corner name]
@@ -775,6 +904,7 @@ proc lasvo::solve::load {path} {
 # rounds times. laws is passed to solve.
 proc lasvo::solve::run {targets_path corners laws settings char_folder fit_folder output jobs {rounds 6}} {
     set targets [targets $targets_path]
+    agree $targets $targets_path $settings
     if {[dict get [lindex $corners 0] name] ne "tt"} {
         error "the first corner must be tt"
     }

@@ -1,5 +1,6 @@
 # Waveforms written by ngspice
 package provide lasvo::wave 0.1
+package require lasvo::files
 
 namespace eval lasvo::wave {
     variable number {[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -13,20 +14,13 @@ namespace eval lasvo::wave {
 # columns, each a list of numbers.
 proc lasvo::wave::load {path names} {
     variable number
-    if {![file exists $path]} {
-        error "$path: no such file"
-    }
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot be read: $channel"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [lasvo::files::read_text $path waveform] \n]
 
     # Find the header
-    set lineNumber 0
+    set line_number 0
     set header {}
     foreach line $lines {
-        incr lineNumber
+        incr line_number
         if {[string trim $line] ne ""} {
             set header [string tolower [regexp -all -inline {\S+} $line]]
             break
@@ -36,7 +30,7 @@ proc lasvo::wave::load {path names} {
         error "$path: empty file"
     }
     if {[lindex $header 0] ne "time"} {
-        error "$path line $lineNumber: no header of vector names starting with 'time'\
+        error "$path line $line_number: no header of vector names starting with 'time'\
             (set wr_vecnames and wr_singlescale before wrdata)"
     }
 
@@ -62,32 +56,32 @@ proc lasvo::wave::load {path names} {
 
     # Read the samples
     set width [llength $header]
-    set linePattern "^\\s*(?:$number\\s+)*$number\\s*\$"
+    set line_pattern "^\\s*(?:$number\\s+)*$number\\s*\$"
     set times {}
     set columns [dict create]
     foreach key [dict keys $indices] {
         dict set columns $key {}
     }
-    foreach line [lrange $lines $lineNumber end] {
-        incr lineNumber
+    foreach line [lrange $lines $line_number end] {
+        incr line_number
         if {[string trim $line] eq ""} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != $width} {
-            error "$path line $lineNumber: [llength $fields] fields where the header\
+            error "$path line $line_number: [llength $fields] fields where the header\
                 has $width"
         }
-        if {![regexp $linePattern $line]} {
+        if {![regexp $line_pattern $line]} {
             foreach field $fields name $header {
                 if {![regexp "^$number\$" $field]} {
-                    error "$path line $lineNumber: $name '$field' is not a number"
+                    error "$path line $line_number: $name '$field' is not a number"
                 }
             }
         }
         set time [lindex $fields 0]
         if {[llength $times] > 0 && !($time > [lindex $times end])} {
-            error "$path line $lineNumber: time $time is not after\
+            error "$path line $line_number: time $time is not after\
                 [lindex $times end]"
         }
         lappend times $time
@@ -142,26 +136,26 @@ proc lasvo::wave::intervals {times values level side} {
     }
     set result {}
     set start ""
-    set previousTime ""
+    set previous_time ""
     foreach time $times value $values {
         if {$side eq "above"} {
             set inside [expr {$value > $level}]
         } else {
             set inside [expr {$value < $level}]
         }
-        if {$previousTime eq ""} {
+        if {$previous_time eq ""} {
             if {$inside} {
                 set start -Inf
             }
         } elseif {$inside && $start eq ""} {
-            set start [crossing $previousTime $previousValue $time $value $level]
+            set start [crossing $previous_time $previous_value $time $value $level]
         } elseif {!$inside && $start ne ""} {
             lappend result [list $start \
-                [crossing $previousTime $previousValue $time $value $level]]
+                [crossing $previous_time $previous_value $time $value $level]]
             set start ""
         }
-        set previousTime $time
-        set previousValue $value
+        set previous_time $time
+        set previous_value $value
     }
     if {$start ne ""} {
         lappend result [list $start Inf]
@@ -189,14 +183,14 @@ proc lasvo::wave::intersect {first second} {
     set i 0
     set j 0
     while {$i < [llength $first] && $j < [llength $second]} {
-        lassign [lindex $first $i] firstStart firstEnd
-        lassign [lindex $second $j] secondStart secondEnd
-        set start [expr {max($firstStart, $secondStart)}]
-        set end [expr {min($firstEnd, $secondEnd)}]
+        lassign [lindex $first $i] first_start first_end
+        lassign [lindex $second $j] second_start second_end
+        set start [expr {max($first_start, $second_start)}]
+        set end [expr {min($first_end, $second_end)}]
         if {$start < $end} {
             lappend result [list $start $end]
         }
-        if {$firstEnd < $secondEnd} {
+        if {$first_end < $second_end} {
             incr i
         } else {
             incr j
@@ -225,18 +219,18 @@ proc lasvo::wave::average {times values from to} {
         error "average from $from to $to s reaches outside the samples"
     }
     set area 0.0
-    set previousTime ""
+    set previous_time ""
     foreach time $times value $values {
-        if {$previousTime ne "" && $time > $from && $previousTime < $to} {
-            set start [expr {max($previousTime, $from)}]
+        if {$previous_time ne "" && $time > $from && $previous_time < $to} {
+            set start [expr {max($previous_time, $from)}]
             set end [expr {min($time, $to)}]
-            set slope [expr {double($value - $previousValue) / ($time - $previousTime)}]
-            set startValue [expr {$previousValue + $slope * ($start - $previousTime)}]
-            set endValue [expr {$previousValue + $slope * ($end - $previousTime)}]
-            set area [expr {$area + 0.5 * ($startValue + $endValue) * ($end - $start)}]
+            set slope [expr {double($value - $previous_value) / ($time - $previous_time)}]
+            set start_value [expr {$previous_value + $slope * ($start - $previous_time)}]
+            set end_value [expr {$previous_value + $slope * ($end - $previous_time)}]
+            set area [expr {$area + 0.5 * ($start_value + $end_value) * ($end - $start)}]
         }
-        set previousTime $time
-        set previousValue $value
+        set previous_time $time
+        set previous_value $value
     }
     return [expr {$area / ($to - $from)}]
 }

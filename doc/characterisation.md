@@ -81,7 +81,7 @@ I_D = W I_spec exp((V_GS - V_TH) / (n_w U_T)). In strong inversion g tends to
 devices need both, because their subthreshold slope (n_w near 2.0) is far
 steeper in V_GS than their body factor in strong inversion (n_s near 1.1).
 
-At each temperature V_TH, n_w and n_s are linear in V_GS for a given I_spec,
+At each temperature V_GS is linear in V_TH, n_w and n_s for a given I_spec,
 so the fit solves them by least squares over the points from the bottom of
 the window to the fit's top, and searches I_spec by a scan and a
 golden-section search. `build/fit/CORNER.tcl` keeps these parameters for
