@@ -376,3 +376,22 @@ they concern.
        specification's row ``zero_tc_placement`` is missed (999 at all five
        corners with the sizing of the cascoded bias) and stands in
        ``signoff/pending`` with that reason.
+   * - A10
+     - Bad input reached the sizing
+     - A sweep cut to 3000 of 7213 lines was fitted without a message and
+       changed ``design/solved.tcl``. A negative pair current overwrote
+       ``build/char`` and ``build/fit`` before it was refused. An output of
+       0 V and a zero-TC temperature of 500 C stopped with raw Tcl errors,
+       and a misspelt key stopped without naming its file.
+     - medium
+     - Built. ``lasvo fit`` counts every sweep's points and temperatures
+       against ``design/char.tcl`` before it fits, and ``lasvo solve``
+       checks every entry of ``design/targets.tcl`` against a schema, with
+       the file, the entry and the value named, before anything is
+       characterised or written. The settings name an unknown or missing
+       key with the file. ``tests/input.test`` runs each bad input of the
+       failing case through the command line in a copy of the repository and checks
+       that ``design/solved.tcl``, ``build/char`` and ``build/fit`` keep
+       their checksums (``input-1.*`` the sweeps, ``input-2.*`` the
+       targets and settings), and holds each limit of the targets just
+       inside and just past (``input-3.*``).

@@ -116,14 +116,15 @@ that prints no value stops it with the deck's name and log.
 | Command | What it does |
 |---|---|
 | `bin/lasvo characterise [--jobs N] [--corners A,B]` | Sweeps each device of `design/char.tcl` and the bias resistor over temperature at each corner of `signoff/sc_vref.limits.toml`, one ngspice for each corner, and writes `build/char/CORNER/DEVICE.csv`. Needs `PDK_ROOT`. |
-| `bin/lasvo fit [--corners A,B]` | Fits the sweeps, one tclsh for each corner, and writes `build/fit/CORNER.tcl` and `build/fit/report.md`. A fit beyond a bound of `design/char.tcl` stops it, and no fit file is written. Sweeps made at other widths than the settings are refused. |
-| `bin/lasvo solve` | Sizes the reference from `build/fit` and `design/targets.tcl` into `design/solved.tcl`, under the characterised bias resistor and the kit's model card, and characterises MTK and MTN again where the sizing moves their widths. Needs `PDK_ROOT`. See [doc/sizing.md](doc/sizing.md). |
-| `bin/lasvo netlist CELL` | Writes `netlist/CELL.spice` from `cells/CELL.spice.in` and `design/solved.tcl`, for `vgs_pair` and `beta_bias`. |
+| `bin/lasvo fit [--corners A,B]` | Fits the sweeps, one tclsh for each corner, and writes `build/fit/CORNER.tcl` and `build/fit/report.md`. A fit beyond a bound of `design/char.tcl` stops it, and no fit file is written. Sweeps made at other widths than the settings, or missing a temperature or a point that the settings ask for, are refused before any fit. |
+| `bin/lasvo solve` | Sizes the reference from `build/fit` and `design/targets.tcl` into `design/solved.tcl`, under the characterised bias resistor and the kit's model card, and characterises MTK and MTN again where the sizing moves their widths. Every entry of the targets is checked, with the file and the value named, before anything is characterised or written. Needs `PDK_ROOT`. See [doc/sizing.md](doc/sizing.md). |
+| `bin/lasvo netlist CELL` | Writes `netlist/CELL.spice` from `cells/CELL.spice.in` and `design/solved.tcl`, for `vgs_pair` and `beta_bias`. `clock_gen`'s netlist is written by hand. |
 | `bin/lasvo layout CELL [--sizes FILE]` | Checks the sizes, draws CELL with Magic and writes `build/gds/CELL.gds`. A failed run leaves the previous GDS in place. `clock_gen` takes its sizes from `netlist/clock_gen.spice` and no `--sizes`. |
 | `bin/lasvo render CELL` | Renders `build/gds/CELL.gds` to `doc/CELL.png` with KLayout. |
 | `bin/lasvo review [DECK ...]` | Runs the review decks of `tests/cases/review/` with ngspice, each in `build/review/DECK/`, and prints their values. Needs `PDK_ROOT`. |
 | `make test` | Runs the Tcl tests. The last line is `N passed, N failed`. |
 | `make signoff` | Runs `signoff run signoff/sc_vref.toml`. |
+| `make check` | Runs the tests, the rebuild, signoff and the pending list, naming each step and how many follow, with the wall time of each. |
 
 Tests that fail but are known misses are listed in `tests/misses` with their
 reason. They are printed as misses and do not fail the run.
@@ -133,12 +134,12 @@ reason. They are printed as misses and do not fail the run.
 | Folder | Contents |
 |---|---|
 | `bin/` | the `lasvo` command |
-| `lib/lasvo/` | Tcl packages: sizes, corners and limits, model-card coefficients of the kit, netlist reader and deck runner, characterisation and fit, solver, netlist templates, zero-slope finder, drawing primitives, layout runner, thick-oxide check of a GDS, rendering, waveform reading and the clock figures |
-| `design/` | the hand-written targets, characterisation settings and starting sizes, and the generated `solved.tcl` |
+| `lib/lasvo/` | Tcl packages: the kit's location, text files, sizes, corners with their model lines and limits, model-card coefficients of the kit, netlist reader, ngspice deck runner, characterisation and fit, solver, netlist templates, zero-slope finder, drawing primitives, layout runner, rendering, waveform reading, the clock figures and the bias line figures |
+| `design/` | the hand-written targets and characterisation settings, and the generated `solved.tcl` |
 | `cells/` | SPICE templates of the generated netlists |
 | `netlist/` | netlists of the cells, written apart from the layout |
 | `layout/` | Magic Tcl generators |
 | `benches/` | signoff benches, their post scripts and the zerotc command |
 | `signoff/` | `sc_vref.toml`, the locked `sc_vref.limits.toml` and `pending` |
-| `tests/` | Tcl tests, `cases/` written by the project, `fixtures/` taken from elsewhere, `faults/` planted test bugs |
+| `tests/` | Tcl tests and their helpers (the thick-oxide check of a GDS among them), `cases/` written by the project, `faults/` planted test bugs. No test input is taken from elsewhere, so there is no `fixtures/` folder. |
 | `doc/` | cell notes, pictures and `design_review.rst` |
