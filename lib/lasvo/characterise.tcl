@@ -1,4 +1,4 @@
-# Device characterisation
+# Device characterisation and its settings
 package provide lasvo::characterise 0.1
 package require lasvo::files
 package require lasvo::ngspice

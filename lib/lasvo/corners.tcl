@@ -1,4 +1,4 @@
-# Corners and limits of the specification
+# Corners of the specification, their model lines and the limits
 package provide lasvo::corners 0.1
 package require lasvo::files
 package require lasvo::kit

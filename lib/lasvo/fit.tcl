@@ -625,19 +625,13 @@ proc lasvo::fit::write {path corner fits source} {
     dict for {device fitted} $fits {
         lappend lines "    $device \{"
         dict for {key value} $fitted {
-            if {$key eq "residuals"} {
-                lappend lines "        residuals \{"
+            if {$key in {residuals table}} {
+                # Residuals hold density and volts, the table names and values
+                set pattern [dict get {residuals {%.5g %.4g} table {%s %.8g}} $key]
+                lappend lines "        $key \{"
                 dict for {celsius row} $value {
-                    lappend lines "            $celsius \{[join [lmap {density volts} $row {
-                        format "%.5g %.4g" $density $volts
-                    }] { }]\}"
-                }
-                lappend lines "        \}"
-            } elseif {$key eq "table"} {
-                lappend lines "        table \{"
-                dict for {celsius parameters} $value {
-                    lappend lines "            $celsius \{[join [lmap {name number} $parameters {
-                        format "%s %.8g" $name $number
+                    lappend lines "            $celsius \{[join [lmap {first second} $row {
+                        format $pattern $first $second
                     }] { }]\}"
                 }
                 lappend lines "        \}"

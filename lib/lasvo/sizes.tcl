@@ -1,4 +1,4 @@
-# Sizes of the sensing pair
+# Sizes of the sensing pair and the bias, checked
 package provide lasvo::sizes 0.1
 package require lasvo::files
 
