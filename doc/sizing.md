@@ -225,9 +225,105 @@ between 54 and 98 C, and its parabola over the whole sweep bends less than
 the points scatter about it, so the finder gives 999 at all five corners.
 The earlier sizing of commit 2aa1da7 had its flat-law zero slope placed at
 ss_cold alone, 1.8 C from the target. At the drawn ratio the flat law's
-curve at tt has a box TC of 31.9 ppm/C. The zero-slope temperature under
-the drifting law moves about 6.4 C for 1 % of ratio at tt (43.7 C at
-100.24 against 111.1 C at 90.21 in the run above).
+curve at tt has a box TC of 31.9 ppm/C. Under the drifting law the zero
+slope at tt moves about 21 C for 1 % of ratio about the predicted ratio
+(see "Sensitivities" below).
+
+## Sensitivities
+
+The review deck "Zero-slope temperature of Delta V_GS against S_TN/S_TK at
+tt" (`tests/cases/review/ratio_sensitivity.sp`) feeds the schematic pair
+from the pair current table of tt under each law and takes a fresh
+operating point every 5 C from -40 to 125 C, as the zerotc bench does.
+MTN's current is scaled by the drawn ratio over the ratio that a case
+stands for, at 0.99, 1.00 and 1.01 times the drawn ratio (108.58) and
+times the law's predicted ratio (124.47 flat, 100.24 drifting). The deck
+finds each zero slope by the rules of `lib/lasvo/zerotc.tcl` and prints
+the shift for a step of 1 % down and up from the 1.00 case, and their
+mean per % of ratio. It also prints the count of slope sign changes of
+each case with the first and the last. The script
+`tests/cases/review/ratio_sensitivity.tcl` writes the deck from
+`design/solved.tcl`, `design/char.tcl` and `netlist/vgs_pair.spice`, so
+run it again whenever the sizing changes. The model's figures come from
+the solver's `dvgs` on the fits of `tests/cases/solve`, fed from the same
+tables and sampled every 5 C for the same finder.
+
+`netlist/vgs_pair.spice` gives its fingers no drain or source junctions,
+so the deck adds those that the characterisation gives each finger (0.145
+um of diffusion on either side, from `design/char.tcl`). The bare
+schematic pair runs beside it at 1.00 times each ratio.
+
+From `lasvo review ratio_sensitivity` on 2026-12-25, with the deck as
+committed beside this section and the sizing of commit c6a0bcf (30 s on
+one core), with the model's figure in parentheses:
+
+| Law and ratio | Zero slope at 0.99 times (C) | At 1.00 times (C) | At 1.01 times (C) | Change for +1 % of ratio (C) |
+|---|---|---|---|---|
+| Drifting, predicted 100.24 | 65.6 (67.1) | 43.7 (42.5) | 24.4 (22.5) | -20.6 (-22.3) |
+| Drifting, drawn 108.58 | -40.2 (-40.1) | -50.8 (-50.7) | -61.2 (-61.0) | -10.5 (-10.5) |
+| Flat, drawn 108.58 | 114.1 (113.2) | 113.2 (112.1) | 112.3 (111.0) | -0.93 (-1.10) |
+| Flat, predicted 124.47 | none (none) | none (none) | -33.8 (-33.8) | none |
+
+Under the drifting law the zero slope at tt moves 20.6 C for 1 % of ratio
+about the predicted ratio, +21.9 C for the step down and -19.3 C for the
+step up (+24.6 and -20.1 C in the model). A secant over 10 % of ratio
+gives far less, 6.7 C per % between 43.7 C at 100.24 and 111.1 C at 90.21
+in the zerotc run above, because the zero-slope temperature levels off as
+it nears 125 C. At the drawn ratio the drifting law's slope keeps one sign
+from -40 to 125 C, and the figures are the vertex of the parabola through
+the sweep, which the finder extends below -40 C.
+
+Under the flat law at the drawn ratio the slope changes sign once, near
+113 C, where the drains' junction leakage turns the curve up. That zero
+moves 0.9 C for 1 % of ratio (1.1 C in the model). At the flat law's
+predicted ratio the slope changes sign twice, at 40.7 and 81.9 C, and at
+0.99 times at 13.8 and 88.8 C. The two turns close in as the ratio rises
+and are gone at 1.01 times, where the slope keeps one sign and the finder
+takes the parabola's vertex at -33.8 C, below the sweep. With two turns
+the parabola bends less than the points scatter about it, so no zero slope
+is defined at 0.99 and 1.00 times, and no change per % is given about the
+flat law's predicted ratio. The lower turn, the one that would sit at
+42.5 C, moves 26.9 C from 0.99 to 1.00 times.
+
+The same run confirms at tt the box TCs and the slopes that "Zero-TC
+placement" gives for the extracted pair.
+
+| Figure at tt | Simulated | Model |
+|---|---|---|
+| Change of Delta V_GS for a factor e of I_pair at 27 C | 17.61 mV | 17.63 mV |
+| Box TC at the drawn ratio, flat law | 31.9 ppm/C | 31.8 ppm/C |
+| Box TC at the drawn ratio, drifting law | 27.1 ppm/C | 27.2 ppm/C |
+| Largest slope from -40 to 80 C at the flat law's predicted ratio | 3.08 uV/K | 3.47 uV/K |
+| Slope from 120 to 125 C at the flat law's predicted ratio | 39.8 uV/K | 37.5 uV/K |
+
+The deck was also written for the other four corners with
+`tclsh tests/cases/review/ratio_sensitivity.tcl CORNER`, which writes
+`ratio_sensitivity_CORNER.sp` beside it, and run with
+`lasvo review ratio_sensitivity_CORNER` in a scratch clone with the same
+sizing on the same day. The change per factor e is taken at the corner's
+own temperature and pair current, as in the table of the solved sizing.
+
+| Corner | Change for a factor e of I_pair (mV) | Drifting law about its predicted ratio (C per +1 %) | Flat law about the drawn ratio (C per +1 %) |
+|---|---|---|---|
+| tt | 17.61 (17.63) | -20.6 (-22.3) | -0.93 (-1.10) |
+| ss_cold | 13.73 (13.74) | -17.9 (-19.2) | -0.81 (-0.95) |
+| ff_hot | 21.99 (21.99) | -30.5 (-16.2) | -1.33 (-1.40) |
+| sf_cold | 13.77 (13.78) | -36.7 (-36.0) | -1.21 (-1.28) |
+| fs_hot | 20.69 (20.69) | -16.0 (-14.3) | -1.01 (-0.91) |
+
+The model's change per factor e agrees with the schematic pair within
+0.1 % at every corner, and its change per % of ratio within 16 %, except
+under the drifting law at ff_hot, where it gives about half the simulated
+shift. `tests/ratio.test` holds the figures of tt to the model.
+
+Without junctions the schematic pair departs from the fits and from the
+extracted pair at the hot end. In the same run at tt the bare pair's
+slope from 120 to 125 C at the flat law's predicted ratio is -5.6 uV/K
+against 39.8 uV/K, its box TC at the drawn ratio is 39.0 and 19.3 ppm/C
+under the flat and the drifting law against 31.9 and 27.1 ppm/C, and the
+drifting law's curve at its predicted ratio turns at 44.4 and 112.1 C, so
+that the finder places its zero slope at 62.2 C against 43.7 C. A
+simulation of the schematic pair over temperature must add the junctions.
 
 ## Offset of the zero-TC prediction
 
@@ -302,7 +398,12 @@ several slope sign changes and on short or garbled sweeps.
 `tests/sensitivity.test` draws and extracts the pair and compares the
 predicted change of Delta V_GS for a factor e of the pair current at tt and
 27 C with a simulation of the extracted pair at two currents.
-`tests/bias.test` checks the output-conductance table against sweeps made
-with a known conductance, its interpolation, and the bias bench's post
-script on currents 10 % either side of the prediction and on a missing or
-garbled log.
+`tests/ratio.test` runs the ratio_sensitivity deck in a scratch folder and
+holds its change per factor e of pair current within 1 %, its changes per
+% of ratio within 30 %, its zero-slope temperatures within 3 C and its box
+TCs within 0.5 ppm/C of the model's at tt, and it refuses a figure that
+is garbled, missing or without a zero slope.
+`tests/bias.test` checks the interpolation of the pair current table, the
+bias bench's post script on currents 10 % either side of the prediction,
+on the voltages across the devices and on a missing or garbled log, and
+the start-up time on a made-up current.
