@@ -3,7 +3,8 @@ package require lasvo::draw
 
 namespace eval beta_bias {
     namespace import ::lasvo::draw::rect ::lasvo::draw::pin ::lasvo::draw::um \
-        ::lasvo::draw::floor5
+        ::lasvo::draw::nm ::lasvo::draw::floor5 ::lasvo::draw::tap_bar \
+        ::lasvo::draw::net_label
 
     variable ports {VDD VSS IK IN IA}
 
@@ -26,7 +27,7 @@ namespace eval beta_bias {
 
     # Rings and wells. A ring keeps ring_low below a row, or ring_feet where
     # gates are contacted below it, and ring_high above its bar.
-    variable bar 410
+    variable bar $::lasvo::draw::ring_bar
     variable ring_gap 800
     variable ring_low 500
     variable ring_feet 1000
@@ -74,15 +75,15 @@ namespace eval beta_bias {
     variable wires {}
 }
 
-# Convert a size in um to nm, naming the cell and the size if it is off the grid
-proc beta_bias::nm {um where} {
-    return [::lasvo::draw::nm $um "beta_bias: $where $um um"]
-}
-
 # Paint metal on a net and keep it for the short check
 proc beta_bias::wire {layer net x1 y1 x2 y2} {
-    variable wires
     rect $layer $x1 $y1 $x2 $y2
+    record $layer $net $x1 $y1 $x2 $y2
+}
+
+# Keep metal of a net for the short check
+proc beta_bias::record {layer net x1 y1 x2 y2} {
+    variable wires
     lappend wires [list $layer $net $x1 $y1 $x2 $y2]
 }
 
@@ -385,22 +386,6 @@ proc beta_bias::bar_contact {x bar} {
     return [list [expr {$y1 + 20}] [expr {$y2 - 20}]]
 }
 
-# Paint a tap bar, contacted along its length, with metal 1 if given a net
-proc beta_bias::tap_bar {tap x1 y1 x2 y2 {net ""}} {
-    if {$tap eq "p"} {
-        lassign {mvpsd mvpsc} diffusion contact
-    } else {
-        lassign {mvnsd mvnsc} diffusion contact
-    }
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 120}] [expr {$y1 + 120}] [expr {$x2 - 120}] [expr {$y2 - 120}]
-    rect li [expr {$x1 + 40}] [expr {$y1 + 40}] [expr {$x2 - 40}] [expr {$y2 - 40}]
-    if {$net ne ""} {
-        rect mcon [expr {$x1 + 120}] [expr {$y1 + 120}] [expr {$x2 - 120}] [expr {$y2 - 120}]
-        wire m1 $net [expr {$x1 + 60}] [expr {$y1 + 60}] [expr {$x2 - 60}] [expr {$y2 - 60}]
-    }
-}
-
 # Paint a closed tap ring, with metal 1 on the sides named in metal
 proc beta_bias::ring {tap x1 y1 x2 y2 {net ""} {metal {}}} {
     variable bar
@@ -410,7 +395,10 @@ proc beta_bias::ring {tap x1 y1 x2 y2 {net ""} {metal {}}} {
         left [list $x1 $y1 [expr {$x1 + $bar}] $y2] \
         right [list [expr {$x2 - $bar}] $y1 $x2 $y2]]
     dict for {side box} $sides {
-        tap_bar $tap {*}$box [expr {$side in $metal ? $net : ""}]
+        set covered [tap_bar mv${tap}sd {*}$box [expr {$side in $metal}]]
+        if {[llength $covered]} {
+            record m1 $net {*}$covered
+        }
     }
 }
 
@@ -461,8 +449,8 @@ proc beta_bias::resistor_plan {sizes} {
 proc beta_bias::segment_size {sizes} {
     variable head
     variable body_trim
-    set width [nm [dict get $sizes resistor w] "resistor W"]
-    set length [expr {2 * $head + [nm [dict get $sizes resistor l] "resistor L"] - $body_trim}]
+    set width [nm [dict get $sizes resistor w] "beta_bias: resistor W"]
+    set length [expr {2 * $head + [nm [dict get $sizes resistor l] "beta_bias: resistor L"] - $body_trim}]
     return [list $width $length]
 }
 
@@ -572,8 +560,8 @@ proc beta_bias::draw_capacitor {sizes x y plate_right} {
     variable plate_margin
     variable top_inset
     variable contact_margin
-    set w [nm [dict get $sizes startup cap w] "capacitor W"]
-    set l [nm [dict get $sizes startup cap l] "capacitor L"]
+    set w [nm [dict get $sizes startup cap w] "beta_bias: capacitor W"]
+    set l [nm [dict get $sizes startup cap l] "beta_bias: capacitor L"]
     set x2 [expr {$x + $w}]
     set y2 [expr {$y + $l}]
     wire m3 VDD [expr {$x - $plate_margin}] [expr {$y - $plate_margin}] \
@@ -625,8 +613,8 @@ proc beta_bias::check_shorts {} {
 # the two rows line up column by column.
 proc beta_bias::devices {sizes} {
     foreach {kind path} {n n p p nc {cascode n} pc {cascode p} si {startup inject}} {
-        set w($kind) [nm [dict get $sizes {*}$path w] "[join $path .] W"]
-        set l($kind) [nm [dict get $sizes {*}$path l] "[join $path .] L"]
+        set w($kind) [nm [dict get $sizes {*}$path w] "beta_bias: [join $path .] W"]
+        set l($kind) [nm [dict get $sizes {*}$path l] "beta_bias: [join $path .] L"]
         set slot($kind) $l($kind)
     }
     set slot(p) [expr {max($l(p), $l(pc))}]
@@ -770,8 +758,8 @@ proc beta_bias::draw {sizes} {
     lassign [resistor_size $sizes] resistor_w resistor_h
     set resistor_ring_w [expr {$resistor_w + 2 * ($bar + $resistor_gap)}]
     set resistor_ring_h [expr {$resistor_h + 2 * ($bar + $resistor_gap)}]
-    set cap_w [nm [dict get $sizes startup cap w] "capacitor W"]
-    set cap_l [nm [dict get $sizes startup cap l] "capacitor L"]
+    set cap_w [nm [dict get $sizes startup cap w] "beta_bias: capacitor W"]
+    set cap_l [nm [dict get $sizes startup cap l] "beta_bias: capacitor L"]
     set plate_w [expr {$cap_w + 2 * $plate_margin}]
     set plate_h [expr {$cap_l + 2 * $plate_margin}]
     set band_low [expr {[llength $low_buses] * ($bus_width + $bus_gap) + $bus_gap}]
@@ -1061,13 +1049,7 @@ proc beta_bias::draw {sizes} {
         [expr {$well_right - 60}] [expr {$tap_high - 60}]]
     dict set labels VSS [list m1 60 60 [expr {$bar - 60}] [expr {$height - 60}]]
     dict for {net place} $labels {
-        lassign $place layer x1 y1 x2 y2
-        if {$net in $ports} {
-            pin $net $layer $x1 $y1 $x2 $y2 [expr {[lsearch $ports $net] + 1}]
-        } else {
-            box [um $x1] [um $y1] [um $x2] [um $y2]
-            label $net c $layer
-        }
+        net_label $net $ports {*}$place
     }
 
     # Cover the whole cell with thick oxide. Magic grows HVI from MV

@@ -3,7 +3,8 @@ package require lasvo::draw
 
 namespace eval clock_gen {
     namespace import ::lasvo::draw::rect ::lasvo::draw::pin ::lasvo::draw::um \
-        ::lasvo::draw::nm ::lasvo::draw::floor5
+        ::lasvo::draw::nm ::lasvo::draw::floor5 ::lasvo::draw::tap_bar \
+        ::lasvo::draw::net_label ::lasvo::draw::progress
 
     # Kit devices that are drawn, and the kind of each
     variable kinds {
@@ -25,7 +26,7 @@ namespace eval clock_gen {
     variable smallest_l 500
 
     # Taps, wells and the row
-    variable bar 410
+    variable bar $::lasvo::draw::ring_bar
     variable tap_gap 400
     variable well_tap_gap 760
     variable well_edge 330
@@ -61,8 +62,9 @@ namespace eval clock_gen {
     variable merge_bonus 1500
     variable window 8
 
-    # Annealing of the placement
+    # Annealing of the placement, and the steps between its progress lines
     variable anneal_steps 40000
+    variable anneal_report 5000
     variable anneal_hot 4000
     variable anneal_cold 50
     variable anneal_seed 4
@@ -110,8 +112,8 @@ proc clock_gen::devices {flat} {
                 error "$name: [string toupper $key] is missing"
             }
         }
-        set w [nm [dict get $params w] "$name: W=[dict get $params w]"]
-        set l [nm [dict get $params l] "$name: L=[dict get $params l]"]
+        set w [nm [dict get $params w] "$name: W"]
+        set l [nm [dict get $params l] "$name: L"]
         set counts [dict create m 1 nf 1]
         foreach key {m nf} {
             if {[dict exists $params $key]} {
@@ -851,6 +853,7 @@ proc clock_gen::order_cost {items supplies uses chains order} {
 # Worse moves are taken with a chance that falls as the temperature cools
 # from hot to cold, and the best arrangement seen is kept.
 proc clock_gen::anneal {arrangement flips cost_command steps hot cold seed} {
+    variable anneal_report
     expr {srand($seed)}
     set cost [{*}$cost_command $arrangement]
     set best $arrangement
@@ -882,6 +885,9 @@ proc clock_gen::anneal {arrangement flips cost_command steps hot cold seed} {
             }
         }
         set temperature [expr {$temperature * $factor}]
+        if {($step + 1) % $anneal_report == 0} {
+            progress "annealing, step [expr {$step + 1}] of $steps, best cost $best_cost"
+        }
     }
     return [list $best $best_cost]
 }
@@ -1540,6 +1546,8 @@ proc clock_gen::plan {flat} {
         }
     }
     set groups [groups $devices $folded]
+    progress "planning [llength $devices] devices in [dict size $groups] groups\
+        and [llength $chains] folded chains"
     set weights {}
     foreach net $fast_nets {
         dict set weights $net $fast_weight
@@ -1552,6 +1560,7 @@ proc clock_gen::plan {flat} {
     set best ""
     foreach count $row_counts {
         if {$count > [dict size $arranged]} break
+        progress "placing the groups in $count rows"
         lassign [place_rows $infos $chains $weights $count] arrangement cost
         if {$best eq "" || $cost < $best_cost} {
             set best $arrangement
@@ -1562,7 +1571,9 @@ proc clock_gen::plan {flat} {
     # Anneal the best of them from a fixed seed, and settle it again
     set command [list clock_gen::rows_cost $infos $chains $weights]
     if {$anneal_steps > 0} {
+        progress "annealing the best placement, cost $best_cost, from seed $anneal_seed"
         lassign [anneal $best {1 2} $command $anneal_steps $anneal_hot $anneal_cold $anneal_seed] best
+        progress "settling the annealed placement"
         lassign [improve $best {1 2} $command $window] best
     }
     set entries {{}}
@@ -1613,6 +1624,7 @@ proc clock_gen::plan {flat} {
 
     # Route each row, adding a track at a time until every net has one, and
     # stack the rows
+    progress "routing [llength $rows] rows"
     set verticals [verticals $rows]
     set origin 0
     set well_top ""
@@ -1694,21 +1706,6 @@ proc clock_gen::plan {flat} {
     return [dict create devices $devices supplies $supplies ports [dict get $flat ports] \
         rows $rows verticals $verticals \
         width $width height $height area [expr {wide($width) * $height}]]
-}
-# Paint a tap bar with its contacts and local interconnect, and metal 1 if asked
-proc clock_gen::tap_bar {tap x1 y1 x2 y2 {metal 0}} {
-    if {$tap eq "ptap"} {
-        lassign {mvpsd mvpsc} diffusion contact
-    } else {
-        lassign {mvnsd mvnsc} diffusion contact
-    }
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 120}] [expr {$y1 + 120}] [expr {$x2 - 120}] [expr {$y2 - 120}]
-    rect li [expr {$x1 + 40}] [expr {$y1 + 40}] [expr {$x2 - 40}] [expr {$y2 - 40}]
-    if {$metal} {
-        rect mcon [expr {$x1 + 120}] [expr {$y1 + 120}] [expr {$x2 - 120}] [expr {$y2 - 120}]
-        rect m1 [expr {$x1 + 60}] [expr {$y1 + 60}] [expr {$x2 - 60}] [expr {$y2 - 60}]
-    }
 }
 
 # Paint a diffusion contact, and metal 1 over it unless it is tied
@@ -1970,6 +1967,7 @@ proc clock_gen::draw {flat} {
     variable hvi_margin
 
     set plan [plan $flat]
+    progress "painting the cell"
     set width [dict get $plan width]
     set height [dict get $plan height]
     set supplies [dict get $plan supplies]
@@ -1977,20 +1975,20 @@ proc clock_gen::draw {flat} {
     set rows [dict get $plan rows]
 
     # Paint the substrate ring, and each row's n-well with its taps
-    tap_bar ptap 0 0 $width $bar
-    tap_bar ptap 0 0 $bar $height 1
-    tap_bar ptap [expr {$width - $bar}] 0 $width $height
+    tap_bar mvpsd 0 0 $width $bar
+    tap_bar mvpsd 0 0 $bar $height 1
+    tap_bar mvpsd [expr {$width - $bar}] 0 $width $height
     set well_left [expr {$bar + $well_tap_gap}]
     foreach row $rows {
         set geometry [dict get $row geometry]
         set ring [dict get $geometry ring]
-        tap_bar ptap 0 $ring $width [expr {$ring + $bar}]
+        tap_bar mvpsd 0 $ring $width [expr {$ring + $bar}]
         set p_right [dict get $row p_right]
         lassign [dict get $geometry well] well_low well_high
         lassign [dict get $geometry ntap] ntap_low ntap_high
         rect nwell [expr {$well_left - $well_edge}] $well_low [expr {$p_right + $well_edge}] $well_high
-        tap_bar ntap $well_left $ntap_low $p_right $ntap_high
-        tap_bar ntap $well_left [expr {$well_low + $well_edge}] [expr {$well_left + $bar}] $ntap_high 1
+        tap_bar mvnsd $well_left $ntap_low $p_right $ntap_high
+        tap_bar mvnsd $well_left [expr {$well_low + $well_edge}] [expr {$well_left + $bar}] $ntap_high 1
     }
 
     # Join the n-well taps of all rows in metal 1
@@ -2022,13 +2020,7 @@ proc clock_gen::draw {flat} {
     # Label the ports and the top-level nets
     dict for {net place} $labels {
         if {$net in [dict values $supplies] || [string first / $net] >= 0} continue
-        lassign $place layer x1 y1 x2 y2
-        if {$net in $ports} {
-            pin $net $layer $x1 $y1 $x2 $y2 [expr {[lsearch $ports $net] + 1}]
-        } else {
-            box [um $x1] [um $y1] [um $x2] [um $y2]
-            label $net c $layer
-        }
+        net_label $net $ports {*}$place
     }
     set substrate [dict get $supplies n]
     set well [dict get $supplies p]
@@ -2053,7 +2045,7 @@ proc clock_gen::draw {flat} {
         incr tracks [llength [dict get $row geometry tracks]]
         incr blocks [llength [dict get $row blocks]]
     }
-    puts [format "clock_gen: %d devices in %d rows, %d chains folded, %d tracks, %d verticals, %.2f x %.2f um" \
+    progress [format "%d devices in %d rows, %d chains folded, %d tracks, %d verticals, %.2f x %.2f um" \
         [llength [dict get $plan devices]] [llength $rows] $blocks $tracks \
         [dict size [dict get $plan verticals]] [expr {$width / 1000.0}] [expr {$height / 1000.0}]]
     return $plan

@@ -3,7 +3,7 @@ package require lasvo::draw
 
 namespace eval vgs_pair {
     namespace import ::lasvo::draw::rect ::lasvo::draw::ptap_ring \
-        ::lasvo::draw::pin ::lasvo::draw::um
+        ::lasvo::draw::pin ::lasvo::draw::um ::lasvo::draw::nm
 
     # Source and drain columns, in nm
     variable column 290
@@ -61,15 +61,12 @@ proc vgs_pair::groups {sizes} {
 # Width of one group's diffusion with its dummies, in nm
 proc vgs_pair::group_width {group sizes} {
     variable column
-    set length [nm [dict get $sizes [dict get $group device] l]]
+    set device [dict get $group device]
+    set length [nm [dict get $sizes $device l] "vgs_pair: $device L"]
     set fingers [expr {[dict get $group fingers] \
         + [dict get $sizes dummies] * ([dict get $group dummy_left] \
         + [dict get $group dummy_right])}]
     return [expr {($fingers + 1) * $column + $fingers * $length}]
-}
-
-proc vgs_pair::nm {um} {
-    return [expr {round($um * 1000.0)}]
 }
 
 # Draw one group of fingers with its gate bar
@@ -82,8 +79,8 @@ proc vgs_pair::draw_group {group sizes x} {
     variable ring_gap
 
     set device [dict get $group device]
-    set width [nm [dict get $sizes $device w]]
-    set length [nm [dict get $sizes $device l]]
+    set width [nm [dict get $sizes $device w] "vgs_pair: $device W"]
+    set length [nm [dict get $sizes $device l] "vgs_pair: $device L"]
     if {$device eq "mtk"} {
         lassign {mvndiff mvndc K} diffusion contact suffix
     } else {
@@ -199,8 +196,8 @@ proc vgs_pair::draw {sizes} {
     set bar $::lasvo::draw::ring_bar
 
     # Row height follows the wider device
-    set width [nm [dict get $sizes mtk w]]
-    set mtn_width [nm [dict get $sizes mtn w]]
+    set width [nm [dict get $sizes mtk w] "vgs_pair: mtk W"]
+    set mtn_width [nm [dict get $sizes mtn w] "vgs_pair: mtn W"]
     if {$mtn_width > $width} {set width $mtn_width}
     set ring_low -1310
     set ring_high [expr {$width + 1310}]
@@ -266,21 +263,13 @@ proc vgs_pair::draw {sizes} {
     # Drop each source and drain column to its bus
     foreach tap $taps {
         lassign $tap cx net top
-        lassign [dict get $low_y $net] y1 y2
-        rect m1 [expr {$cx - 160}] $y1 [expr {$cx + 160}] $top
-        set mid [expr {($y1 + $y2) / 2}]
-        rect via1 [expr {$cx - 130}] [expr {$mid - 130}] \
-            [expr {$cx + 130}] [expr {$mid + 130}]
+        to_bus $cx $top [dict get $low_y $net]
     }
 
     # Raise each gate bar to its bus
     foreach riser $risers {
         lassign $riser cx net bottom
-        lassign [dict get $high_y $net] y1 y2
-        rect m1 [expr {$cx - 160}] $bottom [expr {$cx + 160}] $y2
-        set mid [expr {($y1 + $y2) / 2}]
-        rect via1 [expr {$cx - 130}] [expr {$mid - 130}] \
-            [expr {$cx + 130}] [expr {$mid + 130}]
+        to_bus $cx $bottom [dict get $high_y $net]
     }
 
     # Substrate port on the outer ring
@@ -296,6 +285,15 @@ proc vgs_pair::draw {sizes} {
     # MV diffusion alone, which leaves the gate bar and its contacts outside,
     # so the region is drawn as a mask hint.
     property MASKHINTS_HVI [join [lmap value $thick {um $value}]]
+}
+
+# Run metal 1 at x from y across a bus, with a via at the bus's middle
+proc vgs_pair::to_bus {x y bus} {
+    lassign $bus low high
+    rect m1 [expr {$x - 160}] [expr {min($y, $low)}] [expr {$x + 160}] [expr {max($y, $high)}]
+    set middle [expr {($low + $high) / 2}]
+    rect via1 [expr {$x - 130}] [expr {$middle - 130}] \
+        [expr {$x + 130}] [expr {$middle + 130}]
 }
 
 # Thick-oxide region of one group: the inside of its ring, inset

@@ -6,10 +6,14 @@ lappend auto_path [file join [pwd] lib lasvo]
 package require lasvo::sizes
 package require lasvo::draw
 package require lasvo::layout
-package require lasvo::gdscheck
 source layout/beta_bias.tcl
 source tests/helpers.tcl
+source tests/gdscheck.tcl
 set scratch [scratch_folder bias]
+
+# Every drawing goes into one copy of the repository
+set copy [file join $scratch repository]
+copy_repository $copy
 
 set sizes [lasvo::sizes::load_bias design/solved.tcl]
 set devices [beta_bias::devices $sizes]
@@ -227,7 +231,7 @@ test bias-2.5 {the NMOS cascodes keep their sources B1 and B2 apart} -body {
 test bias-3.1 {other sizes are drawn without two nets' metal meeting} -setup {
     stand_in
 } -body {
-    puts "bias_layout: planning beta_bias at other sizes"
+    progress "bias_layout: planning beta_bias at other sizes"
     set drawn {}
     foreach change {
         {m1 3 m2 13 dummies 2}
@@ -323,18 +327,18 @@ test bias-4.1 {a sizes file without beta_bias is refused before Magic starts} -b
     set channel [open $path w]
     puts $channel "set bias {k 4}"
     close $channel
-    lasvo_in $root layout beta_bias --sizes $path
+    lasvo_in $copy layout beta_bias --sizes $path
 } -match glob -result {1 {lasvo: sizes file */bare.tcl sets no 'beta_bias'}}
 
 # Written GDS
 test bias-5.1 {lasvo layout beta_bias draws the cell with Magic} -body {
-    puts "bias_layout: drawing beta_bias with Magic"
-    lassign [lasvo_in $root layout beta_bias] status output
+    progress "bias_layout: drawing beta_bias with Magic in $copy"
+    lassign [lasvo_in $copy layout beta_bias] status output
     list $status [lindex [split $output \n] end]
 } -match glob -result {0 {layout beta_bias: wrote */build/gds/beta_bias.gds}}
 test bias-5.2 {HVI covers every poly, diffusion, tap and contact shape whole} -body {
-    puts "bias_layout: reading build/gds/beta_bias.gds with KLayout"
-    set report [lasvo::gdscheck::thick_oxide [file join $root build gds beta_bias.gds]]
+    progress "bias_layout: reading the drawn beta_bias.gds with KLayout"
+    set report [gdscheck::thick_oxide [file join $copy build gds beta_bias.gds]]
     set counts [dict get $report counts]
     set inside [dict get $report inside]
     list [expr {[dict get $counts poly] > 0}] \

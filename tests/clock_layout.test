@@ -6,11 +6,15 @@ lappend auto_path [file join [pwd] lib lasvo]
 package require lasvo::spice
 package require lasvo::draw
 package require lasvo::layout
-package require lasvo::gdscheck
 source layout/clock_gen.tcl
 
 source tests/helpers.tcl
+source tests/gdscheck.tcl
 set scratch [scratch_folder clock]
+
+# Every drawing goes into one copy of the repository
+set repository [file join $scratch repository]
+copy_repository $repository
 
 # Write a netlist into the scratch folder and return its path
 proc netlist {name text} {
@@ -120,11 +124,11 @@ test clock-2.2 {the layout command names a garbled line} -setup {
     set lasvo::layout::root $saved
 } -returnCodes error -match glob -result {*/tree/netlist/clock_gen.spice:2: XN calls VSS, which is neither*}
 test clock-2.3 {clock_gen takes no sizes file} -body {
-    lasvo_in $root layout clock_gen --sizes tests/cases/sizes/wide_finger.tcl
+    lasvo_in $repository layout clock_gen --sizes tests/cases/sizes/wide_finger.tcl
 } -result {1 {lasvo: clock_gen is drawn from its netlist and takes no sizes file}}
 
 # Placement and routing plan, without Magic
-puts "clock_layout: planning clock_gen"
+progress "clock_layout: planning clock_gen"
 set flat [flatten netlist/clock_gen.spice clock_gen]
 set plan [clock_gen::plan $flat]
 set small_flat [flatten [netlist small.spice $small] top]
@@ -282,13 +286,13 @@ test clock-3.12 {metal 3 verticals keep their spacing where they share rows} -bo
 
 # Written GDS
 test clock-4.1 {lasvo layout clock_gen draws the cell with Magic} -body {
-    puts "clock_layout: drawing clock_gen with Magic"
-    lassign [lasvo_in $root layout clock_gen] status output
+    progress "clock_layout: drawing clock_gen with Magic in $repository"
+    lassign [lasvo_shown $repository layout clock_gen] status output
     list $status [lindex [split $output \n] end]
 } -match glob -result {0 {layout clock_gen: wrote */build/gds/clock_gen.gds}}
 test clock-4.2 {HVI covers every poly, diffusion, tap and contact shape whole} -body {
-    puts "clock_layout: reading build/gds/clock_gen.gds with KLayout"
-    set report [lasvo::gdscheck::thick_oxide [file join $root build gds clock_gen.gds]]
+    progress "clock_layout: reading the drawn clock_gen.gds with KLayout"
+    set report [gdscheck::thick_oxide [file join $repository build gds clock_gen.gds]]
     set counts [dict get $report counts]
 
     # Expect one poly region for each gate pin and each chain plate
@@ -313,15 +317,14 @@ test clock-4.3 {every port is labelled on metal, and so is Q} -body {
     set missing
 } -result {}
 test clock-4.4 {the HVI check catches the planted shrunk region} -body {
-    set copy [file join $scratch repository]
-    puts "clock_layout: planting tests/faults/clock_hvi_shrunk.patch in $copy"
-    copy_repository $copy
-    plant $copy clock_hvi_shrunk.patch
-    lassign [lasvo_in $copy layout clock_gen] status output
+    progress "clock_layout: planting tests/faults/clock_hvi_shrunk.patch in $repository,\
+        drawing it and reading it with KLayout"
+    plant $repository clock_hvi_shrunk.patch
+    lassign [lasvo_shown $repository layout clock_gen] status output
     if {$status} {
         error "the planted copy was not drawn:\n$output"
     }
-    set planted [lasvo::gdscheck::thick_oxide [file join $copy build gds clock_gen.gds]]
+    set planted [gdscheck::thick_oxide [file join $repository build gds clock_gen.gds]]
     set poly [lmap shape [dict get $planted outside] {
         if {[lindex $shape 0] eq "poly"} {set shape} else continue
     }]

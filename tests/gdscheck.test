@@ -2,9 +2,8 @@
 
 package require tcltest 2.5
 namespace import ::tcltest::*
-lappend auto_path [file join [pwd] lib lasvo]
-package require lasvo::gdscheck
 source tests/helpers.tcl
+source tests/gdscheck.tcl
 
 set scratch [scratch_folder gdscheck]
 
@@ -32,7 +31,8 @@ set hvi {75 20 0 0 2000 2000}
 set device [list {65 20 400 400 1600 1600} {66 20 800 200 1200 1800}]
 
 proc findings {rectangles} {
-    set report [lasvo::gdscheck::thick_oxide [write_gds case $rectangles]]
+    progress "gdscheck: writing [llength $rectangles] rectangles and reading them back with KLayout"
+    set report [gdscheck::thick_oxide [write_gds case $rectangles]]
     list [dict get $report inside poly] [dict get $report straddle] \
         [dict get $report near]
 }
@@ -58,14 +58,15 @@ test gdscheck-1.6 {a GDS with no HVI has nothing inside it} -body {
 
 # Bad input
 test gdscheck-2.1 {missing GDS} -body {
-    lasvo::gdscheck::thick_oxide [file join $scratch absent.gds]
+    gdscheck::thick_oxide [file join $scratch absent.gds]
 } -returnCodes error -match glob -result {*absent.gds is missing}
 test gdscheck-2.2 {garbled GDS} -body {
     set path [file join $scratch garbled.gds]
     set channel [open $path w]
     puts $channel "not a GDS stream"
     close $channel
-    lasvo::gdscheck::thick_oxide $path
+    progress "gdscheck: reading a garbled GDS with KLayout"
+    gdscheck::thick_oxide $path
 } -returnCodes error -match glob -result {KLayout failed on *garbled.gds:*}
 
 file delete -force $scratch

@@ -1,4 +1,4 @@
-# Shared helpers of the layout tests
+# Shared helpers of the tests
 #
 # Sourced by a .test file from the repository's root.
 
@@ -13,6 +13,12 @@ proc scratch_folder {name} {
     return $folder
 }
 
+# Print a progress line at once, so that it shows while the step runs
+proc progress {text} {
+    puts $text
+    flush stdout
+}
+
 # Run the command line in a repository and return its exit status and output
 proc lasvo_in {where args} {
     set here [pwd]
@@ -24,6 +30,25 @@ proc lasvo_in {where args} {
     }
     regsub {\nchild process exited abnormally$} $output {} output
     return [list $status $output]
+}
+
+# Run the command line in a repository like lasvo_in, and show each line
+# of its output as it comes
+proc lasvo_shown {where args} {
+    set here [pwd]
+    cd $where
+    try {
+        set output [open |[list [info nameofexecutable] bin/lasvo {*}$args 2>@1] r]
+    } finally {
+        cd $here
+    }
+    set lines {}
+    while {[gets $output line] >= 0} {
+        lappend lines $line
+        progress "  $line"
+    }
+    set status [catch {close $output}]
+    return [list $status [join $lines \n]]
 }
 
 # Copy the repository without its build output

@@ -6,15 +6,30 @@ lappend auto_path [file join [pwd] lib lasvo]
 package require lasvo::sizes
 package require lasvo::draw
 package require md5
-package require lasvo::gdscheck
 source layout/vgs_pair.tcl
 source tests/helpers.tcl
+source tests/gdscheck.tcl
 
 set sizes [lasvo::sizes::load tests/cases/sizes/start_sizes.tcl vgs_pair]
 
-# Run the command line and return its exit status and output
+# Every drawing goes into one copy of the repository
+set scratch [scratch_folder layout]
+set copy [file join $scratch repository]
+copy_repository $copy
+set solved_gds [file join $copy build gds vgs_pair.gds]
+
+# Run the command line in the copy and return its exit status and output
 proc lasvo {args} {
-    lasvo_in $::root {*}$args
+    lasvo_in $::copy {*}$args
+}
+
+# Draw the solved sizes in the copy once, for every case that reads them
+proc solved_drawing {} {
+    if {![info exists ::solved_drawn]} {
+        progress "layout: drawing vgs_pair at the solved sizes in $::copy"
+        set ::solved_drawn [lasvo layout vgs_pair]
+    }
+    return $::solved_drawn
 }
 
 proc digest {path} {
@@ -70,21 +85,22 @@ test layout-3.1 {unknown cell} -body {
     lasvo layout nocell
 } -match glob -result {1 {lasvo: no layout generator for cell 'nocell'*}}
 test layout-3.2 {bad sizes leave the previous GDS in place} -setup {
-    if {![file exists build/gds/vgs_pair.gds]} {
-        lasvo layout vgs_pair
+    lassign [solved_drawing] status output
+    if {$status} {
+        error "the solved sizes were not drawn:\n$output"
     }
-    set before [digest build/gds/vgs_pair.gds]
+    set before [digest $solved_gds]
 } -body {
     list {*}[lasvo layout vgs_pair --sizes tests/cases/sizes/wide_finger.tcl] \
-        [expr {[digest build/gds/vgs_pair.gds] eq $before}]
+        [expr {[digest $solved_gds] eq $before}]
 } -result {1 {lasvo: tests/cases/sizes/wide_finger.tcl (vgs_pair): mtn: w 20.005 um is outside 0.42 to 20.0 um} 1}
 test layout-3.3 {missing option value} -body {
     lasvo layout vgs_pair --sizes
 } -result {1 {lasvo: option --sizes needs a value}}
 test layout-3.4 {draws the solved sizes with Magic} -body {
-    lassign [lasvo layout vgs_pair] status output
+    lassign [solved_drawing] status output
     list $status [lindex [split $output \n] end] \
-        [expr {[file size build/gds/vgs_pair.gds] > 10000}]
+        [expr {[file size $solved_gds] > 10000}]
 } -match glob -result {0 {layout vgs_pair: wrote */build/gds/vgs_pair.gds} 1}
 
 # Thick oxide over each MTK group, read from the written GDS
@@ -94,26 +110,27 @@ test layout-3.4 {draws the solved sizes with Magic} -body {
 # 0.18 um. Each MTK group is one poly shape (fingers and gate bar) and one
 # diffusion.
 proc thick_oxide {gds} {
-    set report [lasvo::gdscheck::thick_oxide $gds]
+    set report [gdscheck::thick_oxide $gds]
     list [dict get $report inside poly] [dict get $report inside diffusion] \
         [dict get $report straddle] [dict get $report near]
 }
 
-test layout-4.1 {HVI covers each MTK group whole at the solved sizes} -body {
-    puts "layout: reading build/gds/vgs_pair.gds with KLayout"
-    thick_oxide build/gds/vgs_pair.gds
+test layout-4.1 {HVI covers each MTK group whole at the solved sizes} -setup {
+    lassign [solved_drawing] status output
+    if {$status} {
+        error "the solved sizes were not drawn:\n$output"
+    }
+} -body {
+    progress "layout: reading the solved vgs_pair.gds with KLayout"
+    thick_oxide $solved_gds
 } -result {2 2 {} {}}
-
-set scratch [scratch_folder layout]
-set copy [file join $scratch repository]
-copy_repository $copy
 
 # Draw a sizes file in the copy and read its thick oxide
 proc range_case {name {sizes ""}} {
     if {$sizes eq ""} {
         set sizes [file join $::root tests cases sizes $name.tcl]
     }
-    puts "layout: drawing $name in $::copy"
+    progress "layout: drawing $name in $::copy and reading it with KLayout"
     lassign [lasvo_in $::copy layout vgs_pair --sizes $sizes] status output
     if {$status} {
         error "$name was not drawn:\n$output"
@@ -157,14 +174,15 @@ test layout-4.5.6 {HVI covers the narrowest MTK in a row of 20 um MTN} -body {
     range_case wide_mtn_c
 } -result {1 1 {} {}}
 test layout-4.6 {the HVI check catches the planted shrunk region at the starting sizes} -body {
-    puts "layout: planting tests/faults/vgs_pair_hvi_shrunk.patch in $copy"
+    progress "layout: planting tests/faults/vgs_pair_hvi_shrunk.patch in $copy,\
+        drawing it and reading it with KLayout"
     plant $copy vgs_pair_hvi_shrunk.patch
     lassign [lasvo_in $copy layout vgs_pair --sizes [file join $root tests cases sizes start_sizes.tcl]] status output
     if {$status} {
         error "the planted copy was not drawn:\n$output"
     }
-    set report [lasvo::gdscheck::thick_oxide [file join $copy build gds vgs_pair.gds]]
-    llength [lasvo::gdscheck::on_layer [dict get $report straddle] poly]
+    set report [gdscheck::thick_oxide [file join $copy build gds vgs_pair.gds]]
+    llength [gdscheck::on_layer [dict get $report straddle] poly]
 } -result 2
 
 file delete -force $scratch

@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [pwd] lib lasvo]
 package require lasvo::solve
-package require lasvo::spice
+package require lasvo::ngspice
 package require lasvo::corners
 source tests/helpers.tcl
 
@@ -17,13 +17,15 @@ set scratch [scratch_folder sensitivity]
 # exp(-1/2) and exp(1/2). The extracted pair is simulated at the same two
 # currents, each a fresh operating point at 27 C.
 proc extracted_pair {} {
-    puts "sensitivity: drawing vgs_pair and extracting it with signoff"
-    lassign [lasvo_in $::root layout vgs_pair] status output
+    set copy [file join $::scratch repository]
+    copy_repository $copy
+    progress "sensitivity: drawing vgs_pair in $copy and extracting it with signoff"
+    lassign [lasvo_in $copy layout vgs_pair] status output
     if {$status} {
         error "layout failed: $output"
     }
     set here [pwd]
-    cd $::root
+    cd $copy
     try {
         if {[catch {exec signoff extract signoff/sc_vref.toml vgs_pair \
                 --out [file join $::scratch signoff] --to [file join $::scratch extracted] 2>@1} output]} {
@@ -31,6 +33,7 @@ proc extracted_pair {} {
         }
     } finally {
         cd $here
+        file delete -force $copy
     }
     set path [file join $::scratch extracted vgs_pair.spice]
     if {![file exists $path]} {
@@ -43,7 +46,7 @@ proc simulated_sensitivity {netlist amps} {
     set tt [lindex [lasvo::corners::read [file join $::root signoff sc_vref.limits.toml]] 0]
     # The deck runner takes paths relative to the deck's folder
     set relative [file join {*}[lrange [file split $netlist] [llength [file split $::scratch]] end]]
-    set lines [list "* Pair current sensitivity at tt" {*}[lasvo::spice::models $tt] \
+    set lines [list "* Pair current sensitivity at tt" {*}[lasvo::corners::models $tt] \
         ".include $relative" ""]
     foreach {name factor} {low -0.5 high 0.5} {
         set current [format %.6g [expr {$amps * exp($factor)}]]
@@ -57,8 +60,8 @@ proc simulated_sensitivity {netlist amps} {
     set channel [open $deck w]
     puts $channel [join $lines \n]
     close $channel
-    puts "sensitivity: simulating the extracted pair at two currents"
-    set values [lasvo::spice::run_deck $deck [file join $::scratch run]]
+    progress "sensitivity: simulating the extracted pair at two currents"
+    set values [lasvo::ngspice::run_deck $deck [file join $::scratch run]]
     return [expr {[dict get $values delta_high] - [dict get $values delta_low]}]
 }
 

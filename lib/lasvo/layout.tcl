@@ -1,4 +1,7 @@
 # Layout through Magic
+package require lasvo::draw
+package require lasvo::files
+package require lasvo::kit
 package require lasvo::sizes
 package require lasvo::spice
 package provide lasvo::layout 0.1
@@ -16,22 +19,12 @@ namespace eval lasvo::layout {
     }
 }
 
-# Find the Magic start-up file of the kit
-proc lasvo::layout::magicrc {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    if {![file readable $rc]} {
-        error "the kit's Magic start-up file $rc is missing"
-    }
-    return $rc
-}
-
 # Draw one cell and write build/gds/CELL.gds
 #
 # The GDS is written in the cell's own run folder and moved into place only
 # when Magic succeeds, so a failed run leaves the previous GDS untouched.
+# Magic's whole output goes to the run's log, and the generator's progress
+# lines are passed on as they come.
 proc lasvo::layout::build {cell sizes_file} {
     variable root
     variable cells
@@ -59,7 +52,7 @@ proc lasvo::layout::build {cell sizes_file} {
         lasvo::spice::flatten [lasvo::spice::read $input] $entry
         set reader "lasvo::spice::flatten \[lasvo::spice::read [list $input]\] [list $entry]"
     }
-    set rc [magicrc]
+    set rc [lasvo::kit::file_of "Magic start-up file" libs.tech magic sky130A.magicrc]
 
     # Prepare an empty run folder
     set run [file join $root build layout $cell]
@@ -96,19 +89,36 @@ if {[catch {
 quit -noprompt}]
     close $channel
 
-    # Run Magic in the run folder
+    # Start Magic in the run folder
     puts "layout $cell: drawing with Magic (log $log)"
+    flush stdout
     set here [pwd]
     cd $run
     try {
-        set status [catch {
-            exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >& $log
-        }]
+        set output [open |[list magic -dnull -noconsole -rcfile $rc $script \
+            < /dev/null 2>@1] r]
     } finally {
         cd $here
     }
+
+    # Log every line, and pass on the progress lines
+    set mark $lasvo::draw::progress_mark
+    set channel [open $log w]
+    try {
+        while {[gets $output line] >= 0} {
+            puts $channel $line
+            if {[string first $mark $line] == 0} {
+                puts "layout $cell: [string range $line [string length $mark] end]"
+                flush stdout
+            }
+        }
+    } finally {
+        close $channel
+        set status [catch {close $output}]
+    }
     if {$status} {
-        set tail [lrange [split [string trim [read_file $log]] \n] end-5 end]
+        set text [lasvo::files::read_text $log "Magic log"]
+        set tail [lrange [split [string trim $text] \n] end-5 end]
         error "Magic failed on $cell:\n[join $tail \n]"
     }
     if {![file exists $gds] || [file size $gds] == 0} {
@@ -121,12 +131,4 @@ quit -noprompt}]
     file rename -force $gds $target
     puts "layout $cell: wrote $target"
     return $target
-}
-
-proc lasvo::layout::read_file {path} {
-    if {![file exists $path]} {return ""}
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }

@@ -1,4 +1,4 @@
-# Thick-oxide report of a written GDS, run by KLayout from lib/lasvo/gdscheck.tcl
+# Thick-oxide report of a written GDS, run by KLayout from tests/gdscheck.tcl
 #
 # Prints one line for each finding and DONE at the end, so that a run that
 # stops early is never read as clean. Layers are the kit's GDS numbers.

@@ -1,7 +1,8 @@
-# Thick-oxide check of a written GDS
-package provide lasvo::gdscheck 0.1
+# Thick-oxide check of a written GDS, for the layout tests
+#
+# Sourced by a .test file, which then calls gdscheck::thick_oxide.
 
-namespace eval lasvo::gdscheck {
+namespace eval gdscheck {
     variable script [file join [file dirname [file normalize [info script]]] thick_oxide.py]
 
     # The kit's least space from HVI to thin-oxide diffusion or tap, in um
@@ -16,7 +17,7 @@ namespace eval lasvo::gdscheck {
 # where thin-oxide diffusion or tap lies closer to HVI than the kit allows,
 # and labels as {text layer datatype}. A missing file, a missing KLayout or a
 # run that does not reach its end is an error.
-proc lasvo::gdscheck::thick_oxide {gds} {
+proc gdscheck::thick_oxide {gds} {
     variable script
     variable spacing
     if {![file exists $gds]} {
@@ -50,11 +51,11 @@ proc lasvo::gdscheck::thick_oxide {gds} {
 }
 
 # Last lines of a tool's output, for an error message
-proc lasvo::gdscheck::tail {output {count 8}} {
+proc gdscheck::tail {output {count 8}} {
     return [join [lrange [split [string trimright $output] \n] end-[expr {$count - 1}] end] \n]
 }
 
 # Shapes of one layer in a list of {layer x1 y1 x2 y2}
-proc lasvo::gdscheck::on_layer {shapes layer} {
+proc gdscheck::on_layer {shapes layer} {
     return [lsearch -all -inline -index 0 $shapes $layer]
 }

@@ -73,7 +73,7 @@ diffusion, outside. The generator therefore draws the region as Magic's
 layer together with the grown region. Signoff's DRC passed the earlier
 layout, whose gate bar crossed the edge, so the project's own test guards
 the rule: `tests/layout.test` reads the written GDS with KLayout
-(`lib/lasvo/gdscheck.tcl`) and fails if any poly, diffusion, tap or contact
+(`tests/gdscheck.tcl`) and fails if any poly, diffusion, tap or contact
 shape crosses the HVI edge, if fewer poly or diffusion shapes than MTK
 groups lie wholly inside HVI, or if thin-oxide diffusion or tap comes within
 0.18 um of it. It checks the starting sizes and the four sizes below, and a
