@@ -42,8 +42,18 @@ render:
 test:
 	$(TCLSH) tests/all.tcl
 
+# signoff prints each group only when it ends, so name the run folder that
+# it last wrote every 10 s while it works
 signoff:
-	signoff run signoff/sc_vref.toml
+	@echo "signoff: running signoff run signoff/sc_vref.toml"
+	@signoff run signoff/sc_vref.toml & run=$$!; \
+	( while sleep 10 && kill -0 $$run 2>/dev/null; do \
+		latest=$$(ls -td build/signoff/sc_vref/*/ build/signoff/sc_vref/spec/*/*/ 2>/dev/null | head -1); \
+		echo "signoff: still running after $$SECONDS s, last wrote $${latest#build/signoff/sc_vref/}"; \
+	done ) & ticker=$$!; \
+	status=0; wait $$run || status=$$?; \
+	kill $$ticker 2>/dev/null || true; wait $$ticker 2>/dev/null || true; \
+	exit $$status
 
 pending:
 	@test -f signoff/pending || { echo "pending: signoff/pending is missing" >&2; exit 1; }

@@ -123,7 +123,7 @@ that prints no value stops it with the deck's name and log.
 | `bin/lasvo render CELL` | Renders `build/gds/CELL.gds` to `doc/CELL.png` with KLayout. |
 | `bin/lasvo review [DECK ...]` | Runs the review decks of `tests/cases/review/` with ngspice, each in `build/review/DECK/`, and prints their values. Needs `PDK_ROOT`. |
 | `make test` | Runs the Tcl tests. The last line is `N passed, N failed`. |
-| `make signoff` | Runs `signoff run signoff/sc_vref.toml`. |
+| `make signoff` | Runs `signoff run signoff/sc_vref.toml`. signoff prints each group only when the group ends, so every 10 s the target prints the run folder that signoff last wrote. |
 | `make check` | Runs the tests, the rebuild, signoff and the pending list, naming each step and how many follow, with the wall time of each. |
 
 Tests that fail but are known misses are listed in `tests/misses` with their
