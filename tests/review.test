@@ -4,6 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 lappend auto_path [file join [pwd] lib lasvo]
 package require lasvo::ngspice
+package require lasvo::kit
 source tests/helpers.tcl
 
 set scratch [scratch_folder review]
@@ -47,6 +48,14 @@ test review-1.4 {PDK_ROOT without the kit} -body {
 test review-1.5 {missing deck} -body {
     lasvo::ngspice::localise [file join $cases absent.sp]
 } -returnCodes error -match glob -result {deck *absent.sp is missing}
+
+test review-1.6 {a kit file that is missing is named with what it is} -body {
+    lasvo::kit::file_of "Magic start-up file" libs.tech magic absent.magicrc
+} -returnCodes error -match glob -result {the kit's Magic start-up file */sky130A/libs.tech/magic/absent.magicrc is missing}
+test review-1.7 {a kit file that is there is found below PDK_ROOT} -body {
+    expr {[lasvo::kit::file_of "combined library" libs.tech combined sky130.lib.spice] eq \
+        [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]}
+} -result 1
 
 # Runs
 test review-2.1 {a divider by four gives the hand value of 0.25 V} -body {
