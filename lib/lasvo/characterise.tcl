@@ -115,6 +115,14 @@ proc lasvo::characterise::settings {path} {
     return $result
 }
 
+# Name of the settings file, for errors
+proc lasvo::characterise::named {settings} {
+    if {[dict exists $settings file]} {
+        return [dict get $settings file]
+    }
+    return "the settings"
+}
+
 # Refuse an entry that is not a dict of exactly the keys, and optionally
 # others
 proc lasvo::characterise::keys {entry keys where {optional {}}} {

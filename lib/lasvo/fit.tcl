@@ -671,10 +671,7 @@ proc lasvo::fit::load {path} {
 # for each step from 0 V to its stop, and the resistor every temperature.
 proc lasvo::fit::complete {folder settings} {
     set name [file tail $folder]
-    set asked "the settings"
-    if {[dict exists $settings file]} {
-        set asked [dict get $settings file]
-    }
+    set asked [lasvo::characterise::named $settings]
     set temperatures [dict get $settings temperatures]
     dict for {device entry} [dict get $settings devices] {
         set path [file join $folder $device.csv]

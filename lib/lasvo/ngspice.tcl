@@ -90,9 +90,7 @@ proc lasvo::ngspice::run_decks {jobs limit {progress ""}} {
         }
         set text [localise_text [dict get $job text] $name $source]
         file mkdir $folder
-        set channel [open [file join $folder $name] w]
-        puts $channel $text
-        close $channel
+        lasvo::files::write_text [file join $folder $name] $text\n
         lappend prepared [list $name $folder]
     }
 
@@ -137,9 +135,7 @@ proc lasvo::ngspice::finished {token index channel name log started progress} {
     set output $state(output,$index)
     unset state(output,$index)
     try {
-        set file [open $log w]
-        puts -nonewline $file $output
-        close $file
+        lasvo::files::write_text $log $output
         if {$status} {
             error "$name: ngspice failed (log $log): [first_problem $output $message]"
         }

@@ -110,18 +110,8 @@ proc lasvo::solve::targets {path} {
 # counts) and range (two positive numbers).
 proc lasvo::solve::check_entry {where path value schema} {
     if {[llength $schema] > 1} {
-        if {[llength $value] % 2 || [catch {dict size $value}]} {
-            error "$where: $path is '$value', not a dict of [join [dict keys $schema] {, }]"
-        }
-        foreach key [dict keys $value] {
-            if {![dict exists $schema $key]} {
-                error "$where: $path has an unknown key '$key' (expected [join [dict keys $schema] {, }])"
-            }
-        }
+        lasvo::characterise::keys $value [dict keys $schema] "$where: $path"
         dict for {key inner} $schema {
-            if {![dict exists $value $key]} {
-                error "$where: $path has no '$key'"
-            }
             check_entry $where $path.$key [dict get $value $key] $inner
         }
         return
@@ -167,7 +157,7 @@ proc lasvo::solve::finger_counts {pair {where ""}} {
 # Refuse targets that name devices or capacitors other than those of the
 # characterisation settings
 proc lasvo::solve::agree {targets targets_path settings} {
-    set asked [expr {[dict exists $settings file] ? [dict get $settings file] : "the settings"}]
+    set asked [lasvo::characterise::named $settings]
     foreach device {mtk mtn} {
         if {![dict exists $settings devices $device]} {
             error "$asked characterises no $device, which the pair of $targets_path needs"
