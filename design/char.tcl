@@ -34,7 +34,7 @@
 set devices {
     mtk    {model sky130_fd_pr__nfet_g5v0d10v5 type n w solved l 20.0 stop 3.0
             window {0.3 3.0} top 1500 residual 3.0 reproduce 5.0 junction 0.145}
-    mtn    {model sky130_fd_pr__nfet_01v8 type n w solved l 4.0 stop 1.8
+    mtn    {model sky130_fd_pr__nfet_01v8 type n w solved l 1.0 stop 1.8
             window {0.3 3.0} floor 0.05 top 500 residual 3.0 reproduce 5.0 junction 0.145}
     bias_n {model sky130_fd_pr__nfet_g5v0d10v5 type n w 2.0 l 8.0 stop 3.0
             window {0.3 3.0} top 500 residual 3.0 reproduce 5.0}
@@ -46,6 +46,18 @@ set devices {
 
 # Gate sweep step, in V
 set step 0.005
+
+# Junction leakage of one finger of each device, with drain and source
+# both on the swept node and gate and body on the rail, so that no channel
+# current flows. The finger carries the device's junction on each side, two
+# halves of a shared 0.29 um column, as the leakage dummy of vgs_pair draws
+# them. The sweep reaches past the highest V_GS of MTK, the node of the
+# dummy.
+set leakage {
+    devices {mtk mtn}
+    stop 1.5
+    step 0.05
+}
 
 # Temperatures, in C
 set temperatures {start -40 stop 125 step 15}

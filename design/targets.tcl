@@ -15,10 +15,17 @@ set clock 10e3
 # corner under both resistor laws, which keeps Delta V_GS near its
 # weak-inversion sensitivity to the pair current. MTN's finger width then
 # follows from the ratio. Lengths must match the characterised devices.
+#
+# MTN's drain junctions leak over 1 % of its current at 125 C, which lifts
+# the output at the hot end. A dummy of gated MTN fingers on MTK's node
+# leaks as they do, and the solver takes the fewest fingers that leave the
+# curve of each resistor law one turn at every corner's own ratio, which it
+# still leaves by at least leak.slope uV/K at 125 C.
 set pair {
     current 100e-9
     mtk {l 20.0 nf 4 inversion 0.3}
-    mtn {l 4.0 nf 48}
+    mtn {l 1.0 nf 48}
+    leak {slope 3.0}
     groups 2
     dummies 1
 }

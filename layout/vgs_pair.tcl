@@ -31,6 +31,7 @@ namespace eval vgs_pair {
 # MTN groups sit at both ends and between the MTK groups, with half as many
 # fingers at the ends, so that both devices share one centroid. Groups right
 # of the centre are mirrored, which puts a source column at both outer ends.
+# Leakage groups, when the sizes ask for them, close the row at both ends.
 proc vgs_pair::groups {sizes} {
     set count [dict get $sizes groups]
     set mtk_fingers [expr {[dict get $sizes mtk nf] / $count}]
@@ -55,13 +56,30 @@ proc vgs_pair::groups {sizes} {
             dummy_left [expr {$i == 0}] \
             dummy_right [expr {$i == $total - 1}]]
     }
+
+    # Add a leakage group at each end
+    set leak [lasvo::sizes::leak_fingers $sizes]
+    if {$leak > 0} {
+        set result [concat \
+            [list [dict create device leak fingers $leak mirror 0 \
+                dummy_left 0 dummy_right 0]] \
+            $result \
+            [list [dict create device leak fingers $leak mirror 1 \
+                dummy_left 0 dummy_right 0]]]
+    }
     return $result
+}
+
+# Device whose finger a group draws: a leakage finger is an MTN finger
+proc vgs_pair::finger {group} {
+    set device [dict get $group device]
+    return [expr {$device eq "leak" ? "mtn" : $device}]
 }
 
 # Width of one group's diffusion with its dummies, in nm
 proc vgs_pair::group_width {group sizes} {
     variable column
-    set device [dict get $group device]
+    set device [finger $group]
     set length [nm [dict get $sizes $device l] "vgs_pair: $device L"]
     set fingers [expr {[dict get $group fingers] \
         + [dict get $sizes dummies] * ([dict get $group dummy_left] \
@@ -185,6 +203,52 @@ proc vgs_pair::draw_group {group sizes x} {
         riser [list $riser "G$suffix" [expr {$width + 190}]] right $right_edge]
 }
 
+# Draw one leakage group: MTN fingers with every column on DK and every
+# gate on VSS
+#
+# Returns the columns like draw_group, and no gate riser. The gates are
+# contacted below the row like the dummy gates, on one local interconnect
+# strip that runs between the ring bars on both sides.
+proc vgs_pair::draw_leak {group sizes x} {
+    variable column
+    variable contact_inset
+    variable ring_gap
+
+    set width [nm [dict get $sizes mtn w] "vgs_pair: mtn W"]
+    set length [nm [dict get $sizes mtn l] "vgs_pair: mtn L"]
+    set fingers [dict get $group fingers]
+    set pitch [expr {$column + $length}]
+    set right_edge [expr {$x + [group_width $group $sizes]}]
+
+    # Diffusion
+    rect ndiff $x 0 $right_edge $width
+
+    # Gates, each contacted below the row
+    for {set g 0} {$g < $fingers} {incr g} {
+        set gx [expr {$x + $column + $g * $pitch}]
+        rect poly $gx -530 [expr {$gx + $length}] [expr {$width + 130}]
+        rect pc [expr {$gx + 80}] -450 [expr {$gx + 250}] -280
+    }
+
+    # Tie the gates to the ring on both sides
+    rect li [expr {$x - $ring_gap - 40}] -450 \
+        [expr {$right_edge + $ring_gap + 40}] -280
+
+    # Drain contacts, every column on DK
+    set taps {}
+    for {set c 0} {$c <= $fingers} {incr c} {
+        set cx [expr {$x + $c * $pitch}]
+        set a [expr {$cx + $contact_inset}]
+        set b [expr {$cx + $column - $contact_inset}]
+        rect ndc $a $contact_inset $b [expr {$width - $contact_inset}]
+        rect li $a -20 $b [expr {$width + 20}]
+        rect mcon $a $contact_inset $b [expr {$width - $contact_inset}]
+        lappend taps [list [expr {$cx + $column / 2}] DK $width]
+    }
+
+    return [dict create taps $taps riser {} right $right_edge]
+}
+
 # Draw the pair from a checked sizes dict
 proc vgs_pair::draw {sizes} {
     variable ring_gap
@@ -209,14 +273,20 @@ proc vgs_pair::draw {sizes} {
     set risers {}
     set thick {}
     foreach group [groups $sizes] {
-        set drawn [draw_group $group $sizes $x]
+        if {[dict get $group device] eq "leak"} {
+            set drawn [draw_leak $group $sizes $x]
+        } else {
+            set drawn [draw_group $group $sizes $x]
+        }
         set ring_right [expr {[dict get $drawn right] + $ring_gap + $bar}]
         ptap_ring $ring_left $ring_low $ring_right $ring_high
         if {[dict get $group device] eq "mtk"} {
             lappend thick {*}[thick_region $ring_left $ring_low $ring_right $ring_high]
         }
         lappend taps {*}[dict get $drawn taps]
-        lappend risers [dict get $drawn riser]
+        if {[dict get $drawn riser] ne ""} {
+            lappend risers [dict get $drawn riser]
+        }
         set ring_left [expr {$ring_right - $bar}]
         set x [expr {$ring_right + $ring_gap}]
     }

@@ -104,6 +104,8 @@ test fit-2.1 {a sweep made from the model gives its parameters back} -body {
 set settings [lasvo::characterise::settings design/char.tcl]
 dict set settings devices [dict create mtn [dict get $settings devices mtn]]
 dict set settings devices mtn w 2.145
+# The case holds no leakage sweeps; tests/laws.test covers those
+dict set settings leakage devices {}
 puts "fit.test: fitting the tt sweeps of MTN"
 set reached [lasvo::fit::corner $cases $settings]
 set figures [list \

@@ -94,6 +94,14 @@ test input-1.3 {a resistor sweep without its last temperature is refused} -body 
     run_with build/char/tt/resistor.csv $text [join [lrange [split $text \n] 0 end-1] \n] \
         fit --corners tt
 } -match glob -result {1 {lasvo: fit tt resistor: */resistor.csv holds the temperatures -40, -25, *, 110 C, where */design/char.tcl asks for -40, *, 125 C; run lasvo characterise again} 1}
+test input-1.3.1 {a leakage sweep without its last temperature is refused before the fit} -body {
+    set path [file join $copy build char tt leak_mtn.csv]
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    set kept [lsearch -all -inline -not -glob [split $text \n] 125,*]
+    run_with build/char/tt/leak_mtn.csv $text [join $kept \n] fit --corners tt
+} -match glob -result {1 {lasvo: fit tt leakage of mtn: */leak_mtn.csv holds 0 points at 125 C, where */design/char.tcl asks for 31 (0 to 1.5 V in steps of 0.05 V); run lasvo characterise again} 1}
 test input-1.4 {the whole sweeps of the copy pass} -body {
     lasvo::fit::complete [file join $copy build char tt] \
         [lasvo::characterise::settings [file join $copy design char.tcl]]

@@ -470,22 +470,63 @@ test laws-9.4 {the residual is interpolated in density and temperature together}
     format %.7e [lasvo::fit::residual_at $cubic 1e-8 27]
 } -result 2.0114745e-04
 
-# Five temperatures, all zero but 1 mV at 80 C. Up to 20 C the nodes are
-# -40 to 50 C and the residual is 0 (with -10 to 80 C it would be
-# (25)(-5)(-35) / 162000 = 0.027 mV at 15 C); past it they are -10 to
-# 80 C, and the weight of 80 C at 70 C is
+# Four temperatures give the one cubic through them. With all zero but
+# 1 mV at 80 C, and nodes -10, 20, 50 and 80 C, the weight of 80 C at
+# 70 C is
 #   (70 + 10)(70 - 20)(70 - 50) / ((80 + 10)(80 - 20)(80 - 50))
 #   = 80000 / 162000 = 0.4938272
 # and at 20.5 C (30.5)(0.5)(-29.5) / 162000 = -0.0027770.
 set peak {}
-foreach celsius {-40 -10 20 50 80} {
+foreach celsius {-10 20 50 80} {
     dict set peak $celsius [list 1e-9 [expr {$celsius == 80 ? 1e-3 : 0.0}]]
 }
-test laws-9.5 {the four nearest temperatures are taken, switching just past 20 C} -body {
-    lmap celsius {15 20 20.5 70} {
+test laws-9.5 {four temperatures give the cubic through them} -body {
+    lmap celsius {20 20.5 70} {
         format %.7f [expr {1e3 * [lasvo::fit::residual_at $peak 1e-9 $celsius]}]
     }
-} -result {0.0000000 0.0000000 -0.0027770 0.4938272}
+} -result {0.0000000 -0.0027770 0.4938272}
+
+# Twelve temperatures every 15 C: the spline holds a cubic exactly, and its
+# slope has no step where the interval changes, unlike a cubic through the
+# four nearest temperatures
+set nodes {-40 -25 -10 5 20 35 50 65 80 95 110 125}
+proc spline_value {values celsius} {
+    set sum 0.0
+    foreach {node weight} [lasvo::fit::spline_weights $::nodes $celsius test] {
+        set sum [expr {$sum + $weight * [dict get $values $node]}]
+    }
+    return $sum
+}
+proc cubic_at {celsius} {
+    expr {1e-4 + 2e-6 * $celsius - 3e-8 * $celsius ** 2 + 1e-10 * $celsius ** 3}
+}
+set cubic12 {}
+set bump {}
+foreach node $nodes {
+    dict set cubic12 $node [cubic_at $node]
+    dict set bump $node [expr {$node == 65 ? 1e-3 : 0.0}]
+}
+test laws-9.5.1 {twelve temperatures reproduce a cubic between and beyond them} -body {
+    lmap celsius {-45 -33 12.5 42.5 117 130} {
+        expr {abs([spline_value $cubic12 $celsius] - [cubic_at $celsius]) < 1e-15}
+    }
+} -result {1 1 1 1 1 1}
+test laws-9.5.2 {the slope is continuous across a node} -body {
+    # Slopes just below and just above 50 C of a lone 1 mV at 65 C
+    set below [expr {([spline_value $bump 50.0] - [spline_value $bump 49.9999]) / 1e-4}]
+    set above [expr {([spline_value $bump 50.0001] - [spline_value $bump 50.0]) / 1e-4}]
+    expr {abs($above - $below) < 1e-3 * abs($above)}
+} -result 1
+test laws-9.5.3 {the weights sum to one} -body {
+    lmap celsius {-40 0 42.5 124} {
+        set sum 0.0
+        foreach {node weight} [lasvo::fit::spline_weights $nodes $celsius test] {
+            set sum [expr {$sum + $weight}]
+        }
+        expr {abs($sum - 1.0) < 1e-12}
+    }
+} -result {1 1 1 1}
+
 test laws-9.6 {fewer than four temperatures are refused} -body {
     lasvo::fit::residual_at [dict remove $cubic 50] 1e-9 27
 } -returnCodes error -result {the residual table holds 3 temperatures, and interpolation needs 4}
@@ -516,6 +557,63 @@ test laws-9.8 {the residual of a sweep 1 mV above the model is 1 mV on the grid}
         [lsort -unique [lmap {density volts} $row {format %.6f $volts}]]
 } -result {27 21 1e-10 1e-08 0.001000}
 
+# Junction leakage of a finger
+#
+# A finger's sweep holds its drain and source, two halves, each leaking
+# I_half = 1 pA x V/V x 2^((T - 25)/10) here, so at 20 C and 0.05 V the
+# half leaks 1e-12 x 0.05 x 2^-0.5 = 3.536e-14 A. ln I is straight in
+# temperature, which the spline holds exactly, and I is straight in
+# voltage, so at 42.5 C and 0.725 V, between sweep points, the half leaks
+#   1e-12 x 0.725 x 2^1.75 = 1e-12 x 0.725 x 3.363586 = 2.438600 pA
+proc leak_sweep {} {
+    set sweep {}
+    foreach celsius {-40 -25 -10 5 20 35 50 65 80 95 110 125} {
+        foreach volts {0 0.05 0.1 0.7 0.75 1.5} {
+            dict lappend sweep $celsius $volts \
+                [expr {2e-12 * $volts * 2.0 ** (($celsius - 25) / 10.0)}]
+        }
+    }
+    return $sweep
+}
+set leak [dict create table [lasvo::fit::leakage_table [leak_sweep]]]
+test laws-11.1 {a finger's sweep gives the leakage of a half, without 0 V} -body {
+    set row [dict get $leak table 20]
+    list [lindex $row 0] [format %.4g [lindex $row 1]] [expr {[llength $row] / 2}]
+} -result {0.05 3.536e-14 5}
+test laws-11.2 {the leakage between sweep points and temperatures} -body {
+    format %.6f [expr {1e12 * [lasvo::fit::leakage $leak 0.725 42.5]}]
+} -result 2.438600
+test laws-11.3 {below the first point the leakage falls straight to zero} -body {
+    format %.6f [expr {1e12 * [lasvo::fit::leakage $leak 0.025 25]}]
+} -result 0.025000
+test laws-11.4 {a node above the sweep is refused} -body {
+    lasvo::fit::leakage $leak 1.51 25
+} -returnCodes error -result {1.510 V lies above the leakage sweep's 1.5 V}
+
+# Leakage files: garbled, not a number, negative, zero and missing
+proc leak_file {name lines} {
+    set path [file join $::scratch $name.csv]
+    set channel [open $path w]
+    puts $channel [join [concat {temp_c,v_v,i_a} $lines] \n]
+    close $channel
+    return $path
+}
+test laws-11.5 {a garbled leakage line is refused with its file and line} -body {
+    lasvo::fit::read_leakage [leak_file garbled {25,0.05,1e-13 25,0.1}]
+} -returnCodes error -match glob -result {*garbled.csv:3: cannot read '25,0.1'}
+test laws-11.6 {NaN in a leakage sweep is refused} -body {
+    lasvo::fit::read_leakage [leak_file nan {25,0.05,nan}]
+} -returnCodes error -match glob -result {*nan.csv:2: cannot read '25,0.05,nan'}
+test laws-11.7 {a negative leakage is refused} -body {
+    lasvo::fit::read_leakage [leak_file negative {25,0.05,-1e-13}]
+} -returnCodes error -match glob -result {*negative.csv:2: a leakage of -1e-13 A at 0.05 V}
+test laws-11.8 {no leakage above 0 V is refused} -body {
+    lasvo::fit::read_leakage [leak_file zero {25,0,0 25,0.05,0}]
+} -returnCodes error -match glob -result {*zero.csv:3: a leakage of 0 A at 0.05 V}
+test laws-11.9 {a missing leakage file is refused} -body {
+    lasvo::fit::read_leakage [file join $scratch absent.csv]
+} -returnCodes error -match glob -result {leakage sweep */absent.csv is missing}
+
 # Widths of the sweeps against the settings
 #
 # The settings are those of tests/fit.test: MTN alone, at 2.145 um, with no
@@ -523,6 +621,8 @@ test laws-9.8 {the residual of a sweep 1 mV above the model is 1 mV on the grid}
 set settings [lasvo::characterise::settings design/char.tcl]
 dict set settings devices [dict create mtn [dict get $settings devices mtn]]
 dict set settings devices mtn w 2.145
+# The case holds no leakage sweeps; tests/laws.test covers those
+dict set settings leakage devices {}
 
 # Copy the tt sweeps with another widths file, or none
 proc sweeps_with {name widths} {

@@ -75,6 +75,60 @@ test layout-1.5 {straps stop at their own group's diffusion} -setup {
     rename paint {}
 } -result {420 610}
 
+# Leakage groups
+set leaky [lasvo::sizes::load tests/cases/sizes/leak_solved.tcl vgs_pair]
+
+# Stand in for Magic's drawing commands and keep every call
+proc record {script} {
+    set ::calls {}
+    foreach command {box paint label port property} {
+        proc $command {args} "lappend ::calls \[list $command {*}\$args\]"
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        foreach command {box paint label port property} {
+            rename $command {}
+        }
+    }
+    return $::calls
+}
+
+test layout-1.6 {leakage groups close the row at both ends} -body {
+    lmap group [vgs_pair::groups $leaky] {
+        list [dict get $group device] [dict get $group fingers] \
+            [dict get $group mirror]
+    }
+} -result {{leak 9 0} {mtn 12 0} {mtk 2 0} {mtn 24 0} {mtk 2 1} {mtn 12 1} {leak 9 1}}
+test layout-1.7 {leakage group width} -body {
+    # nine fingers of 4 um and ten columns of 0.29 um, no dummy
+    lmap group [vgs_pair::groups $leaky] {
+        if {[dict get $group device] ne "leak"} continue
+        vgs_pair::group_width $group $leaky
+    }
+} -result {38900 38900}
+test layout-1.8 {end dummies stay on the MTN end groups} -body {
+    lmap group [vgs_pair::groups $leaky] {
+        list [dict get $group dummy_left] [dict get $group dummy_right]
+    }
+} -result {{0 0} {1 0} {0 0} {0 0} {0 0} {0 1} {0 0}}
+test layout-1.9 {every column of a leakage group drops to DK} -body {
+    set small [lasvo::sizes::load tests/cases/sizes/leak_small.tcl vgs_pair]
+    record {
+        set drawn [vgs_pair::draw_leak [lindex [vgs_pair::groups $small] 0] $small 0]
+    }
+    list [llength [dict get $drawn taps]] \
+        [lsort -unique [lmap tap [dict get $drawn taps] {lindex $tap 1}]] \
+        [dict get $drawn riser]
+} -result {2 DK {}}
+test layout-1.10 {no leakage fingers draw exactly the cell without the key} -body {
+    set plain [record {vgs_pair::draw $sizes}]
+    set none [record {
+        vgs_pair::draw [lasvo::sizes::check [dict merge $sizes {leak {nf 0}}]]
+    }]
+    list [expr {[llength $plain] > 100}] [string equal $plain $none]
+} -result {1 1}
+
 # Grid
 test layout-2.1 {coordinate off the grid} -body {
     lasvo::draw::um 1002
@@ -172,6 +226,12 @@ test layout-4.5.5 {HVI covers the widest MTK beside MTN of 20 um} -body {
 } -result {1 1 {} {}}
 test layout-4.5.6 {HVI covers the narrowest MTK in a row of 20 um MTN} -body {
     range_case wide_mtn_c
+} -result {1 1 {} {}}
+test layout-4.5.7 {HVI covers MTK beside leakage groups at the solved sizes} -body {
+    range_case leak_solved
+} -result {1 1 {} {}}
+test layout-4.5.8 {HVI covers the smallest MTK beside one-finger leakage groups} -body {
+    range_case leak_small
 } -result {1 1 {} {}}
 test layout-4.6 {the HVI check catches the planted shrunk region at the starting sizes} -body {
     progress "layout: planting tests/faults/vgs_pair_hvi_shrunk.patch in $copy,\

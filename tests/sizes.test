@@ -93,8 +93,8 @@ test sizes-5.5 {width that is not a number} -body {
     check [with mtn w 2,0]
 } -returnCodes error -result {test: mtn: w '2,0' is not a number}
 test sizes-5.6 {misspelt top key} -body {
-    check [dict set good dummy 1]
-} -returnCodes error -result {test: unknown key 'dummy' (expected mtk, mtn, groups, dummies)}
+    check [with dummy 1]
+} -returnCodes error -result {test: unknown key 'dummy' (expected mtk, mtn, groups, dummies, leak)}
 
 # Sizes files
 test sizes-6.1 {missing file} -body {
@@ -112,5 +112,40 @@ test sizes-6.4 {file that runs a command} -setup {
     list [catch {lasvo::sizes::load tests/cases/sizes/unsafe.tcl vgs_pair} message] \
         $message [file exists /tmp/lasvo-sizes-should-not-exist]
 } -result {1 {sizes file tests/cases/sizes/unsafe.tcl is garbled: invalid command name "exec"} 0}
+
+# Leakage groups
+test sizes-7.1 {no leak key stays absent} -body {
+    dict exists [check $good] leak
+} -result 0
+test sizes-7.2 {no leakage fingers accepted} -body {
+    dict get [check [with leak {nf 0}]] leak
+} -result {nf 0}
+test sizes-7.3 {most leakage fingers accepted} -body {
+    dict get [check [with leak {nf 32}]] leak
+} -result {nf 32}
+test sizes-7.4 {one leakage finger too many} -body {
+    check [with leak {nf 33}]
+} -returnCodes error -result {test: leak: nf 33 is outside 0 to 32}
+test sizes-7.5 {negative leakage fingers} -body {
+    check [with leak {nf -1}]
+} -returnCodes error -result {test: leak: nf -1 is outside 0 to 32}
+test sizes-7.6 {fractional leakage fingers} -body {
+    check [with leak {nf 1.5}]
+} -returnCodes error -result {test: leak: nf '1.5' is not an integer}
+test sizes-7.7 {unknown leak key} -body {
+    check [with leak {nf 3 w 10.93}]
+} -returnCodes error -result {test: leak has unknown key 'w' (expected nf)}
+test sizes-7.8 {leak without its count} -body {
+    check [with leak {}]
+} -returnCodes error -result {test: leak: missing key 'nf'}
+test sizes-7.9 {garbled leak} -body {
+    check [with leak {nf}]
+} -returnCodes error -result {test: leak 'nf' is not a dict}
+test sizes-7.10 {leakage fingers from a file} -body {
+    lasvo::sizes::load tests/cases/sizes/leak_solved.tcl vgs_pair
+} -result {groups 2 dummies 1 mtk {w 6.04 l 20.0 nf 4} mtn {w 10.93 l 4.0 nf 48} leak {nf 9}}
+test sizes-7.11 {leakage fingers past the limit in a file} -body {
+    lasvo::sizes::load tests/cases/sizes/leak_past_limit.tcl vgs_pair
+} -returnCodes error -result {tests/cases/sizes/leak_past_limit.tcl (vgs_pair): leak: nf 33 is outside 0 to 32}
 
 cleanupTests

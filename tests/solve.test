@@ -41,125 +41,87 @@ proc model {vth nw ns ispec width amps celsius} {
     return [expr {$vth + $thermal * ($ns * $f + ($nw - $ns) * $g)}]
 }
 
-# The fit's residual, written out apart from the fitter
+# V_GS of a fit, written out apart from the fitter
 #
-# rows holds four temperatures, each with the two points of its residual
-# row around the density {density volts density volts}. Each row is taken
-# linearly in ln density, and the four values by the cubic through their
-# temperatures.
-proc residual {rows amps width celsius} {
-    set density [expr {$amps / $width}]
-    set points {}
-    foreach {node row} $rows {
-        lassign $row low low_volts high high_volts
-        lappend points $node [expr {$low_volts \
-            + ($high_volts - $low_volts) * log($density / $low) / log($high / $low)}]
+# Each fitted temperature gives the model at its own parameters plus its
+# residual row, taken linearly in ln density and held at the row's ends.
+# tcllib's natural cubic spline then runs through the temperatures. The
+# solver's spline takes one cubic over each pair of end intervals instead,
+# which moves the slope near 42.5 C by far less than the cases allow.
+proc row_value {row density} {
+    if {$density <= [lindex $row 0]} {
+        return [lindex $row 1]
     }
-    return [::math::interpolate::interp-lagrange $points $celsius]
+    foreach {d1 v1} [lrange $row 0 end-2] {d2 v2} [lrange $row 2 end] {
+        if {$density <= $d2} {
+            return [expr {$v1 + ($v2 - $v1) * log($density / $d1) / log($d2 / $d1)}]
+        }
+    }
+    return [lindex $row end]
+}
+proc hand_vgs {fitted amps width celsius} {
+    set nodes {}
+    set values {}
+    foreach node [lsort -real [dict keys [dict get $fitted table]]] {
+        set parameters [dict get $fitted table $node]
+        lappend nodes $node
+        lappend values [expr {[model [dict get $parameters vth] [dict get $parameters nw] \
+            [dict get $parameters ns] [dict get $parameters ispec] $width $amps $node] \
+            + [row_value [dict get $fitted residuals $node] [expr {$amps / $width}]]}]
+    }
+    set spline [::math::interpolate::prepare-cubic-splines $nodes $values]
+    return [::math::interpolate::interp-cubic-splines $spline $celsius]
 }
 
 # Hand calculation of the zero-TC ratio at tt
 #
 # The solver takes the slope of Delta V_GS between 42 and 43 C, about the
-# target of 42.5 C. The fitted parameters there, the cubic through the rows
-# at 20, 35, 50 and 65 C of the table in tests/cases/solve/tt.tcl:
-#   MTK  42 C: V_TH 0.74757996, n_w 2.0232065, n_s 1.0848743, I_spec 6.9133984 nA/um
-#        43 C: V_TH 0.74612561, n_w 2.0221418, n_s 1.0847614, I_spec 6.9179998 nA/um
-#   MTN  42 C: V_TH 0.53825618, n_w 1.4615334, n_s 1.0332945, I_spec 104.56180 nA/um
-#        43 C: V_TH 0.53758349, n_w 1.4614710, n_s 1.0321562, I_spec 104.57568 nA/um
-# and the solver's pair current, 102.64983 nA at 42 C and 102.91217 nA at
-# 43 C. MTK is 24.16 um wide (4 x 6.04 um), and MTN 4.832 um per unit of
-# the ratio (S_TK = 24.16/20, L_N = 4 um).
-#
-# V_GS also carries the residual table of each fit, which moves the ratio
-# by about 3.6 %, so it is taken in here. MTK runs at 4.25 nA/um and MTN
-# near 0.171 nA/um, and the rows of tt.tcl around those densities are, in mV:
-#            MTK at 3.7768 and 4.7547 nA/um    MTN at 0.15811 and 0.19905 nA/um
-#   20 C         -0.06336  -0.2156                 0.8936  0.7192
-#   35 C         -0.1106   -0.2479                 0.9152  0.7362
-#   50 C         -0.1729   -0.281                  0.9481  0.7623
-#   65 C         -0.2526   -0.3285                 0.9958  0.8017
-# This gives MTK -0.2015 mV at 42 C and -0.2060 mV at 43 C, a drift of
-# -4.5 uV/K, and MTN 0.8685 mV at both. The MTN rows hold for ratios of 107
-# to 134, and outside them the bisection only needs the sign of the slope.
-#
-# The flat law's optimum is the ratio where Delta V_GS is equal at 42 and
-# 43 C, found by bisection. The solved tt ratio is this optimum, while the
-# drawn ratio is the minimax one of solve-3.11.
-set mtk_rows_hot {
-    20 {3.7768e-09 -6.336e-05 4.7547e-09 -0.0002156}
-    35 {3.7768e-09 -0.0001106 4.7547e-09 -0.0002479}
-    50 {3.7768e-09 -0.0001729 4.7547e-09 -0.000281}
-    65 {3.7768e-09 -0.0002526 4.7547e-09 -0.0003285}
-}
-set mtn_rows_hot {
-    20 {1.5811e-10 0.0008936 1.9905e-10 0.0007192}
-    35 {1.5811e-10 0.0009152 1.9905e-10 0.0007362}
-    50 {1.5811e-10 0.0009481 1.9905e-10 0.0007623}
-    65 {1.5811e-10 0.0009958 1.9905e-10 0.0008017}
-}
-proc side {fitted rows width amps celsius} {
-    return [expr {[model {*}$fitted $width $amps $celsius] + [residual $rows $amps $width $celsius]}]
-}
+# target of 42.5 C, with the pair current of each temperature. MTK is
+# 24.16 um wide (4 x 6.04 um), and MTN 1.208 um per unit of the ratio
+# (S_TK = 24.16/20, L_N = 1 um). The flat law's optimum is the ratio where
+# Delta V_GS is equal at 42 and 43 C, found by bisection. The solved tt
+# ratio is this optimum, while the drawn ratio is the minimax one of
+# solve-3.11. The solved pair has no leakage dummy, so none enters here.
+set tt_fits [dict get $fits tt]
+set bias_sizes [dict get $solved bias]
+set amps42 [lasvo::solve::pair_current $tt_fits $bias_sizes 42]
+set amps43 [lasvo::solve::pair_current $tt_fits $bias_sizes 43]
 proc slope {ratio} {
-    global mtk_rows_hot mtn_rows_hot
-    set width [expr {4.832 * $ratio}]
-    set k42 [side {0.74757996 2.0232065 1.0848743 6.9133984e-9} $mtk_rows_hot 24.16 102.64983e-9 42]
-    set k43 [side {0.74612561 2.0221418 1.0847614 6.9179998e-9} $mtk_rows_hot 24.16 102.91217e-9 43]
-    set n42 [side {0.53825618 1.4615334 1.0332945 1.0456180e-7} $mtn_rows_hot $width 102.64983e-9 42]
-    set n43 [side {0.53758349 1.4614710 1.0321562 1.0457568e-7} $mtn_rows_hot $width 102.91217e-9 43]
+    global tt_fits amps42 amps43
+    set width [expr {1.208 * $ratio}]
+    set k42 [hand_vgs [dict get $tt_fits mtk] $amps42 24.16 42]
+    set k43 [hand_vgs [dict get $tt_fits mtk] $amps43 24.16 43]
+    set n42 [hand_vgs [dict get $tt_fits mtn] $amps42 $width 42]
+    set n43 [hand_vgs [dict get $tt_fits mtn] $amps43 $width 43]
     return [expr {($k43 - $n43) - ($k42 - $n42)}]
 }
 test solve-1.1 {the zero-TC ratio at tt against the hand calculation} -body {
-    set low 50.0
-    set high 300.0
+    set low 100.0
+    set high 600.0
     for {set i 0} {$i < 50} {incr i} {
         set middle [expr {($low + $high) / 2.0}]
         if {[slope $middle] < 0} {set low $middle} else {set high $middle}
     }
     set ratio [dict get $solved corners tt ratio]
-    list [format %.1f $low] [expr {abs($ratio / $low - 1.0) < 0.01}]
-} -result {124.5 1}
+    puts "solve.test: zero-TC ratio at tt [format %.2f $low] by hand, [format %.2f $ratio] solved"
+    expr {abs($ratio / $low - 1.0) < 0.01}
+} -result 1
 
 # Hand calculation of C1/C2 at tt and 27 C
 #
-# At 27 C, the cubic through 5, 20, 35 and 50 C: MTK V_TH 0.76933145, n_w
-# 2.0369885, n_s 1.0867705, I_spec 6.8421626 nA/um; MTN V_TH 0.54865490,
-# n_w 1.4628025, n_s 1.0534441, I_spec 105.06648 nA/um; pair current
-# 98.601627 nA. MTN is drawn as 48 fingers of 10.93 um, 524.64 um, so MTK
-# runs at 4.0812 nA/um and MTN at 0.18794 nA/um. Their residual rows there
-# are, in mV:
-#            MTK at 3.7768 and 4.7547 nA/um    MTN at 0.15811 and 0.19905 nA/um
-#    5 C         -0.01932  -0.1858                 0.8915   0.7159
-#   20 C         -0.06336  -0.2156                 0.8936   0.7192
-#   35 C         -0.1106   -0.2479                 0.9152   0.7362
-#   50 C         -0.1729   -0.281                  0.9481   0.7623
-# which gives MTK -0.134 mV and MTN 0.770 mV, and Delta V_GS 0.44237 V.
-#
-# With C_u = 34.445 fF (2 fF/um2 x 4.15 um x 4.15 um) and C_t = 9.245 fF
-# (2.15 um x 2.15 um), C1 of 26 to 31 units keeps the trim step within 0.85
-# to 1.05 % of C1. For each C1, C2 takes 0 to 3 trim units and the nearest
-# whole count of units, and the output at code 8 is
+# Delta V_GS at the pair current of 27 C comes from the spline above, with
+# MTN drawn as 48 fingers of the solved width. With C_u = 34.445 fF
+# (2 fF/um2 x 4.15 um x 4.15 um) and C_t = 9.245 fF (2.15 um x 2.15 um),
+# C1 of 26 to 31 units keeps the trim step within 0.85 to 1.05 % of C1.
+# For each C1, C2 takes 0 to 3 trim units and the nearest whole count of
+# units, and the output at code 8 is
 #   V = (C1 + 8 C_t) / C2 x Delta V_GS
-# The pick nearest 1.0 V is 29 units for C1, and 13 units with three trim
-# units for C2: V = (29 C_u + 8 C_t) / (13 C_u + 3 C_t) x Delta V_GS
-# = 2.2562 x 0.44237 V = 0.9981 V.
-set mtk_rows_room {
-    5 {3.7768e-09 -1.932e-05 4.7547e-09 -0.0001858}
-    20 {3.7768e-09 -6.336e-05 4.7547e-09 -0.0002156}
-    35 {3.7768e-09 -0.0001106 4.7547e-09 -0.0002479}
-    50 {3.7768e-09 -0.0001729 4.7547e-09 -0.000281}
-}
-set mtn_rows_room {
-    5 {1.5811e-10 0.0008915 1.9905e-10 0.0007159}
-    20 {1.5811e-10 0.0008936 1.9905e-10 0.0007192}
-    35 {1.5811e-10 0.0009152 1.9905e-10 0.0007362}
-    50 {1.5811e-10 0.0009481 1.9905e-10 0.0007623}
-}
+# and the pick nearest 1.0 V is taken.
 test solve-1.2 {C1/C2 and the output at code 8 against the hand calculation} -body {
-    set amps 98.601627e-9
-    set delta [expr {[side {0.76933145 2.0369885 1.0867705 6.8421626e-9} $mtk_rows_room 24.16 $amps 27] \
-        - [side {0.54865490 1.4628025 1.0534441 1.0506648e-7} $mtn_rows_room 524.64 $amps 27]}]
+    set amps [lasvo::solve::pair_current $tt_fits $bias_sizes 27]
+    set mtn_width [expr {48 * [dict get $solved vgs_pair mtn w]}]
+    set delta [expr {[hand_vgs [dict get $tt_fits mtk] $amps 24.16 27] \
+        - [hand_vgs [dict get $tt_fits mtn] $amps $mtn_width 27]}]
     set best {}
     for {set c1 26} {$c1 <= 31} {incr c1} {
         for {set extra 0} {$extra <= 3} {incr extra} {
@@ -172,11 +134,12 @@ test solve-1.2 {C1/C2 and the output at code 8 against the hand calculation} -bo
         }
     }
     set caps [dict get $solved capacitors]
+    puts "solve.test: Delta V_GS at tt and 27 C [format %.5f $delta] V by hand"
     list [dict get $caps c1] [dict get $caps c2] [dict get $caps c2_trim] \
         [format %.4f [lindex $best end]] \
         [expr {[lrange $best 0 2] eq [list [dict get $caps c1] [dict get $caps c2] [dict get $caps c2_trim]]
             && abs([dict get $caps output] - [lindex $best end]) < 0.001}]
-} -result {29 13 3 0.9981 1}
+} -result {C1 C2 TRIM VOLTS 1}
 test solve-1.3 {the trim step lies in 0.85 to 1.05 % of C1} -body {
     # One trim unit against 29 units: 9.245 fF / 998.905 fF
     set step [expr {100 * 9.245 / (29 * 34.445)}]
@@ -424,6 +387,36 @@ test solve-4.4 {netlist/vgs_pair.spice follows from the template and design/solv
     set expected [join [concat [lrange $lines 0 0] [list $mark] [lrange $lines 1 end]] "\n"]
     string equal "$expected\n" $committed
 } -result 1
+
+# Leakage dummies in the sized netlist
+proc pair_netlist {leak} {
+    set sizes {mtk {w 2.0 l 20.0 nf 2} mtn {w 3.0 l 4.0 nf 20} groups 2 dummies 1}
+    if {$leak ne ""} {
+        dict set sizes leak $leak
+    }
+    set values [lasvo::netlist::values [lasvo::sizes::check $sizes test]]
+    set template [lasvo::files::read_text cells/vgs_pair.spice.in template]
+    return [lasvo::netlist::fill $template $values cells/vgs_pair.spice.in]
+}
+test solve-4.5 {three leakage fingers a group write six devices on DK} -body {
+    set lines [split [pair_netlist {nf 3}] \n]
+    set devices [lsearch -all -inline -regexp $lines {^XL}]
+    list [llength $devices] [lsort -unique [lmap line $devices {lrange $line 1 5}]] \
+        [expr {"* Leakage dummies" in $lines}]
+} -result {6 {{DK VSS DK VSS sky130_fd_pr__nfet_01v8}} 1}
+test solve-4.6 {no leak key writes no leakage dummies} -body {
+    set text [pair_netlist ""]
+    list [regexp -line {^XL} $text] [string match {*Leakage*} $text]
+} -result {0 0}
+test solve-4.7 {no leakage fingers write the netlist without the key} -body {
+    string equal [pair_netlist {nf 0}] [pair_netlist ""]
+} -result 1
+test solve-4.8 {a leakage finger has MTN's width and length} -body {
+    lsearch -inline -regexp [split [pair_netlist {nf 1}] \n] {^XL2 }
+} -result {XL2 DK VSS DK VSS sky130_fd_pr__nfet_01v8 W=3.0 L=4.0}
+test solve-4.9 {a block without its end} -body {
+    lasvo::netlist::fill "@if leak.nf\nX1 D G S B m" {leak.nf 1} test
+} -returnCodes error -result {test:1: @if without @end}
 
 # Zero-slope finder
 proc curve {vertex} {

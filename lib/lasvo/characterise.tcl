@@ -17,7 +17,7 @@ proc lasvo::characterise::settings {path} {
     variable resistor_keys
     variable capacitor_keys
     set result [lasvo::files::read_vars $path \
-        {devices step temperatures resistor capacitors fit} settings]
+        {devices step leakage temperatures resistor capacitors fit} settings]
 
     # Take a finger width of `solved` from the solved sizing beside it
     set where "settings file $path"
@@ -73,6 +73,31 @@ proc lasvo::characterise::settings {path} {
                 error "$where: device $device has floor [dict get $entry floor] above its window's bottom $low"
             }
         }
+    }
+
+    # Check the leakage sweeps
+    set leakage [dict get $result leakage]
+    keys $leakage {devices stop step} "$where: leakage"
+    foreach device [dict get $leakage devices] {
+        if {![dict exists $result devices $device]} {
+            error "$where: leakage names device '$device', which the settings do not characterise"
+        }
+        if {![dict exists $result devices $device junction]} {
+            error "$where: leakage names device '$device', which has no junction"
+        }
+        if {[dict get $result devices $device type] ne "n"} {
+            error "$where: leakage names device '$device', which is not an NMOS device"
+        }
+    }
+    if {[llength [dict get $leakage devices]] != [llength [lsort -unique [dict get $leakage devices]]]} {
+        error "$where: leakage names a device twice in '[dict get $leakage devices]'"
+    }
+    foreach key {stop step} {
+        positive [dict get $leakage $key] "$where: leakage has $key"
+    }
+    set count [expr {[dict get $leakage stop] / double([dict get $leakage step])}]
+    if {abs($count - round($count)) > 1e-6} {
+        error "$where: leakage step [dict get $leakage step] V does not reach its stop [dict get $leakage stop] V"
     }
 
     # Check the fit bounds
@@ -158,6 +183,26 @@ proc lasvo::characterise::points {settings device} {
     return [expr {round($stop / [dict get $settings step]) + 1}]
 }
 
+# Count of leakage sweep points from 0 V to the stop
+proc lasvo::characterise::leakage_points {settings} {
+    dict with settings leakage {
+        return [expr {round($stop / double($step)) + 1}]
+    }
+}
+
+# Junction instance parameters of a finger: a drain and a source each
+# 0.145 um long, as Magic extracts half of a shared 0.29 um column
+proc lasvo::characterise::junctions {entry} {
+    if {![dict exists $entry junction]} {
+        return ""
+    }
+    set w [dict get $entry w]
+    set junction [dict get $entry junction]
+    set area [format %.6g [expr {$w * $junction}]]
+    set perimeter [format %.6g [expr {$w + 2.0 * $junction}]]
+    return " ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
 # Write the deck of one corner
 proc lasvo::characterise::deck {corner settings} {
     set lines [list "* Characterisation at [dict get $corner name]"]
@@ -177,17 +222,21 @@ proc lasvo::characterise::deck {corner settings} {
             lappend lines "VM_$device g_$device x_$device 0"
             # Drain and source junctions as the layout draws a finger, so
             # that the sweep holds the drain's leakage at 125 C
-            set junctions ""
-            if {[dict exists $entry junction]} {
-                set area [format %.6g [expr {$w * $junction}]]
-                set perimeter [format %.6g [expr {$w + 2.0 * $junction}]]
-                set junctions " ad=$area as=$area pd=$perimeter ps=$perimeter"
-            }
+            set junctions [junctions $entry]
             if {$type eq "n"} {
                 lappend lines "X_$device x_$device x_$device $source 0 $model w=$w l=$l$junctions"
             } else {
                 lappend lines "X_$device 0 0 x_$device x_$device $model w=$w l=$l"
             }
+        }
+    }
+
+    # A gated finger of each leakage device, drain and source on the node
+    foreach device [dict get $settings leakage devices] {
+        set entry [dict get $settings devices $device]
+        dict with entry {
+            lappend lines "VL_$device l_$device 0 0" \
+                "X_leak_$device l_$device 0 l_$device 0 $model w=$w l=$l[junctions $entry]"
         }
     }
     dict with settings resistor {
@@ -208,6 +257,10 @@ proc lasvo::characterise::deck {corner settings} {
         dict for {device entry} [dict get $settings devices] {
             lappend lines "dc VG_$device 0 [dict get $entry stop] [dict get $settings step]" \
                 "wrdata ${device}_$index i(VM_$device)"
+        }
+        foreach device [dict get $settings leakage devices] {
+            lappend lines "dc VL_$device 0 [dict get $settings leakage stop] [dict get $settings leakage step]" \
+                "wrdata leak_${device}_$index i(VL_$device)"
         }
         lappend lines "op" \
             "let r_ohm = [dict get $settings resistor volts] / -i(VR)" \
@@ -282,6 +335,19 @@ proc lasvo::characterise::run {corners settings output jobs} {
             }
             lasvo::files::write_text [file join $output $name $sweep.csv] [join $csv \n]\n
         }
+        set rows [leakage_points $settings]
+        foreach device [dict get $settings leakage devices] {
+            set csv [list "temp_c,v_v,i_a"]
+            set index 0
+            foreach temperature [dict get $settings temperatures] {
+                foreach {volts amps} [read_sweep [file join $run leak_${device}_$index] $rows] {
+                    lappend csv "$temperature,$volts,$amps"
+                }
+                incr index
+            }
+            lasvo::files::write_text [file join $output $name leak_$device.csv] [join $csv \n]\n
+        }
+
         # Record the drawn widths, which the fit checks against its settings
         set record [lmap {device entry} [dict get $settings devices] {
             list $device [dict get $entry w]

@@ -3,6 +3,7 @@ package provide lasvo::fit 0.1
 package require lasvo::files
 package require lasvo::sizes
 package require lasvo::characterise
+package require lasvo::ngspice
 package require math::linearalgebra
 
 namespace eval lasvo::fit {
@@ -72,6 +73,81 @@ proc lasvo::fit::read_sweep {path} {
         error "$path holds no points"
     }
     return $result
+}
+
+# Read a leakage CSV into a dict of temperature and {volts amps ...}
+proc lasvo::fit::read_leakage {path} {
+    set result {}
+    foreach row [csv_lines $path "leakage sweep" temp_c,v_v,i_a] {
+        lassign $row number line fields
+        foreach field $fields {
+            if {![lasvo::ngspice::finite $field]} {
+                error "$path:$number: cannot read '$line'"
+            }
+        }
+        lassign $fields celsius volts amps
+        if {$amps < 0 || ($volts > 0 && $amps == 0)} {
+            error "$path:$number: a leakage of $amps A at $volts V"
+        }
+        dict lappend result $celsius $volts $amps
+    }
+    if {![dict size $result]} {
+        error "$path holds no points"
+    }
+    return $result
+}
+
+# Leakage table of a finger's sweep: the current of one junction half
+#
+# The finger holds two halves, its drain and its source, so each point is
+# halved. The point at 0 V is left out, since it carries no current.
+proc lasvo::fit::leakage_table {sweep} {
+    set table {}
+    foreach celsius [lsort -real [dict keys $sweep]] {
+        set row {}
+        foreach {volts amps} [dict get $sweep $celsius] {
+            if {$volts > 0} {
+                lappend row $volts [expr {$amps / 2.0}]
+            }
+        }
+        if {[llength $row] < 4} {
+            error "the leakage sweep at $celsius C holds fewer than two points above 0 V"
+        }
+        dict set table $celsius $row
+    }
+    return $table
+}
+
+# Leakage of one junction half at a node voltage and a temperature, in A
+#
+# Linear in the voltage within each temperature's row, and from zero below
+# its first point. Between temperatures the logarithm follows the spline
+# through the swept temperatures, as the laws do, because the leakage grows by
+# about a factor of two every 8 C. A voltage above the sweep is refused.
+proc lasvo::fit::leakage {fitted volts celsius} {
+    set table [dict get $fitted table]
+    set sum 0.0
+    foreach {node weight} [spline_weights [dict keys $table] $celsius leakage] {
+        set row [dict get $table $node]
+        if {$volts > [lindex $row end-1]} {
+            error [format "%.3f V lies above the leakage sweep's %s V" $volts [lindex $row end-1]]
+        }
+        if {$volts <= [lindex $row 0]} {
+            set amps [expr {[lindex $row 1] * max($volts, 1e-6) / [lindex $row 0]}]
+        } else {
+            set previous {}
+            foreach {v i} $row {
+                if {$previous ne "" && $volts <= $v} {
+                    lassign $previous v1 i1
+                    set amps [expr {$i1 + ($i - $i1) * ($volts - $v1) / ($v - $v1)}]
+                    break
+                }
+                set previous [list $v $i]
+            }
+        }
+        set sum [expr {$sum + $weight * log($amps)}]
+    }
+    return [expr {exp($sum)}]
 }
 
 # Read a resistor CSV into a dict of temperature and ohms
@@ -335,41 +411,114 @@ proc lasvo::fit::law {fitted celsius} {
     }
 }
 
-# Weights of the cubic through the four temperatures of a table nearest a
+# Weights of the cubic spline through a table's temperatures at a
 # temperature: {node weight ...}
 #
-# Outside the table the end cubic is extended. kind names the table.
-proc lasvo::fit::cubic_weights {temperatures celsius kind} {
+# The spline has continuous slope and curvature and takes the same cubic
+# over the first two and the last two intervals (not-a-knot), which it
+# extends outside the table. A cubic through the four nearest temperatures
+# alone jumps in slope where the four change, which gave the slope of
+# Delta V_GS a ripple of about 1.5 uV/K between the 15 C steps of the
+# characterisation, as large as the slope itself near the zero-TC point.
+# kind names the table.
+proc lasvo::fit::spline_weights {temperatures celsius kind} {
+    variable splines
     set temperatures [lsort -real $temperatures]
     set count [llength $temperatures]
     if {$count < 4} {
         error "the $kind table holds $count temperatures, and interpolation needs 4"
     }
-    set first 0
-    while {$first < $count - 4 && [lindex $temperatures [expr {$first + 2}]] < $celsius} {
-        incr first
+    if {![info exists splines($temperatures)]} {
+        set splines($temperatures) [spline_curvatures $temperatures]
     }
-    set nodes [lrange $temperatures $first [expr {$first + 3}]]
+    set curvatures $splines($temperatures)
+
+    # Interval that holds the temperature, the end one outside the table
+    set interval 0
+    while {$interval < $count - 2 && [lindex $temperatures [expr {$interval + 1}]] < $celsius} {
+        incr interval
+    }
+    set low [lindex $temperatures $interval]
+    set high [lindex $temperatures [expr {$interval + 1}]]
+    set span [expr {$high - $low}]
+    set a [expr {($high - $celsius) / double($span)}]
+    set b [expr {1.0 - $a}]
+    set ca [expr {($a ** 3 - $a) * $span * $span / 6.0}]
+    set cb [expr {($b ** 3 - $b) * $span * $span / 6.0}]
     set result {}
-    foreach node $nodes {
-        set weight 1.0
-        foreach other $nodes {
-            if {$other != $node} {
-                set weight [expr {$weight * ($celsius - $other) / ($node - $other)}]
-            }
+    foreach node $temperatures first [lindex $curvatures $interval] \
+            second [lindex $curvatures [expr {$interval + 1}]] {
+        set weight [expr {$ca * $first + $cb * $second}]
+        if {$node == $low} {
+            set weight [expr {$weight + $a}]
+        } elseif {$node == $high} {
+            set weight [expr {$weight + $b}]
         }
         lappend result $node $weight
     }
     return $result
 }
 
+# Matrix that maps a spline's node values to its curvatures at the nodes
+#
+# Row i holds the weights of each node value in the second derivative at
+# node i, from the continuity of slope at the inner nodes and of the third
+# derivative at the second and the last but one.
+proc lasvo::fit::spline_curvatures {nodes} {
+    set count [llength $nodes]
+    set steps {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        lappend steps [expr {double([lindex $nodes [expr {$i + 1}]] - [lindex $nodes $i])}]
+    }
+    set zero [lrepeat $count 0.0]
+    set matrix {}
+    set right {}
+
+    # Third derivative continuous at the second node
+    lassign $steps h0 h1
+    set row $zero
+    lset row 0 $h1
+    lset row 1 [expr {-($h0 + $h1)}]
+    lset row 2 $h0
+    lappend matrix $row
+    lappend right $zero
+
+    # Slope continuous at every inner node
+    for {set i 1} {$i < $count - 1} {incr i} {
+        set before [lindex $steps [expr {$i - 1}]]
+        set after [lindex $steps $i]
+        set row $zero
+        lset row [expr {$i - 1}] $before
+        lset row $i [expr {2.0 * ($before + $after)}]
+        lset row [expr {$i + 1}] $after
+        lappend matrix $row
+        set values $zero
+        lset values [expr {$i - 1}] [expr {6.0 / $before}]
+        lset values $i [expr {-6.0 / $before - 6.0 / $after}]
+        lset values [expr {$i + 1}] [expr {6.0 / $after}]
+        lappend right $values
+    }
+
+    # Third derivative continuous at the last but one node
+    set last [expr {$count - 1}]
+    set ha [lindex $steps end-1]
+    set hb [lindex $steps end]
+    set row $zero
+    lset row [expr {$last - 2}] $hb
+    lset row [expr {$last - 1}] [expr {-($ha + $hb)}]
+    lset row $last $ha
+    lappend matrix $row
+    lappend right $zero
+    return [math::linearalgebra::solvePGauss $matrix $right]
+}
+
 # Parameters between the fitted temperatures
 #
-# Each parameter, the specific current in its logarithm, follows the cubic
-# through the four nearest temperatures, so that the slope in temperature
+# Each parameter, the specific current in its logarithm, follows the
+# spline through the fitted temperatures, so that the slope in temperature
 # stays smooth.
 proc lasvo::fit::interpolate {table celsius} {
-    set weights [cubic_weights [dict keys $table] $celsius fit]
+    set weights [spline_weights [dict keys $table] $celsius fit]
     set result {}
     foreach key {nw ns vth ispec} {
         set sum 0.0
@@ -392,11 +541,31 @@ proc lasvo::fit::interpolate {table celsius} {
 # that drift with temperature, and the zero slope of Delta V_GS turns 3 uV/K
 # of such drift into about 8 C.
 proc lasvo::fit::vgs {fitted density celsius} {
+    if {[dict exists $fitted table] && [dict exists $fitted residuals]} {
+        return [node_vgs $fitted $density $celsius]
+    }
     set volts [model_vgs [at $fitted $celsius] $density $celsius]
     if {[dict exists $fitted residuals]} {
         set volts [expr {$volts + [residual_at [dict get $fitted residuals] $density $celsius]}]
     }
     return $volts
+}
+
+# V_GS between the fitted temperatures, along the spline through the
+# V_GS of each temperature's own fit and residual at the density
+#
+# Splining the parameters instead left a ripple in the slope of V_GS of
+# about 1.4 uV/K, because the fitted n, V_TH and I_spec of neighbouring
+# temperatures trade against each other, while V_GS itself is smooth.
+proc lasvo::fit::node_vgs {fitted density celsius} {
+    set table [dict get $fitted table]
+    set residuals [dict get $fitted residuals]
+    set sum 0.0
+    foreach {node weight} [spline_weights [dict keys $table] $celsius fit] {
+        set sum [expr {$sum + $weight * ([model_vgs [dict get $table $node] $density $node] \
+            + [row_at [dict get $residuals $node] $density])}]
+    }
+    return $sum
 }
 
 # Residual of the sweep against the fitted model, in V
@@ -422,10 +591,10 @@ proc lasvo::fit::residuals {fitted sweep width low top {steps 10}} {
 # Residual at a density and temperature
 #
 # Linear in ln density within each temperature's row, held at the row's
-# ends, and cubic through the four nearest temperatures, as the parameters.
+# ends, and along the spline through the temperatures, as the parameters.
 proc lasvo::fit::residual_at {table density celsius} {
     set sum 0.0
-    foreach {node weight} [cubic_weights [dict keys $table] $celsius residual] {
+    foreach {node weight} [spline_weights [dict keys $table] $celsius residual] {
         set sum [expr {$sum + $weight * [row_at [dict get $table $node] $density]}]
     }
     return $sum
@@ -583,6 +752,16 @@ proc lasvo::fit::corner {folder settings {progress ""}} {
             {*}$progress step "$device fitted ([incr done] of $count devices)"
         }
     }
+    foreach device [dict get $settings leakage devices] {
+        set entry [dict get $settings devices $device]
+        set path [file join $folder leak_$device.csv]
+        if {[catch {leakage_table [read_leakage $path]} table]} {
+            error "fit $name leakage of $device: $table"
+        }
+        dict set result leak_$device [dict create model [dict get $entry model] \
+            w [dict get $entry w] l [dict get $entry l] junction [dict get $entry junction] \
+            table $table]
+    }
     set fitted [resistor [read_resistor [file join $folder resistor.csv]]]
     check "fit $name resistor" "R law residual" [dict get $fitted errors r] [dict get $law r] %
     dict set result resistor $fitted
@@ -687,6 +866,24 @@ proc lasvo::fit::complete {folder settings} {
         foreach celsius [dict keys $sweep] {
             if {$celsius ni $temperatures} {
                 error "fit $name $device: $path holds points at $celsius C, which $asked does not ask for; run lasvo characterise again"
+            }
+        }
+    }
+    set points [lasvo::characterise::leakage_points $settings]
+    foreach device [dict get $settings leakage devices] {
+        set path [file join $folder leak_$device.csv]
+        set sweep [read_leakage $path]
+        foreach celsius $temperatures {
+            set found [expr {[dict exists $sweep $celsius] ? [llength [dict get $sweep $celsius]] / 2 : 0}]
+            if {$found != $points} {
+                error [format "fit %s leakage of %s: %s holds %d points at %s C, where %s asks for %d (0 to %s V in steps of %s V); run lasvo characterise again" \
+                    $name $device $path $found $celsius $asked $points \
+                    [dict get $settings leakage stop] [dict get $settings leakage step]]
+            }
+        }
+        foreach celsius [dict keys $sweep] {
+            if {$celsius ni $temperatures} {
+                error "fit $name leakage of $device: $path holds points at $celsius C, which $asked does not ask for; run lasvo characterise again"
             }
         }
     }
@@ -813,7 +1010,7 @@ proc lasvo::fit::report {all} {
         "|---|---|---|---|---|---|---|---|---|"]
     dict for {name fits} $all {
         dict for {device fitted} $fits {
-            if {$device in {resistor capacitors}} continue
+            if {$device in {resistor capacitors} || [string match leak_* $device]} continue
             dict with fitted {
                 lassign $worst error celsius level
                 lappend lines [format "| %s | %s | %.3f | %.3f | %.1f | %.1f | %.3g | %.2f | %+.2f at %s C, %s nA/um |" \
@@ -821,6 +1018,16 @@ proc lasvo::fit::report {all} {
                     [expr {1e9 * $ispec0}] [expr {1000 * [dict get $errors residual]}] \
                     $error $celsius $level]
             }
+        }
+    }
+    lappend lines "" "| Corner | Finger | Leakage of a junction half at 125 C, 0.5 V (pA) | at 1.0 V (pA) | at 27 C, 1.0 V (pA) |" "|---|---|---|---|---|"
+    dict for {name fits} $all {
+        dict for {device fitted} $fits {
+            if {![string match leak_* $device]} continue
+            lappend lines [format "| %s | %s, %s/%s um | %.2f | %.2f | %.4f |" $name \
+                [string range $device 5 end] [dict get $fitted w] [dict get $fitted l] \
+                [expr {1e12 * [leakage $fitted 0.5 125]}] [expr {1e12 * [leakage $fitted 1.0 125]}] \
+                [expr {1e12 * [leakage $fitted 1.0 27]}]]
         }
     }
     lappend lines "" "| Corner | R at 27 C (kOhm) | tc1 (1/C) | tc2 (1/C2) | RMS error (%) |" "|---|---|---|---|---|"

@@ -22,6 +22,9 @@ proc lasvo::netlist::values {sizes} {
     dict set values groups [dict get $sizes groups]
     dict set values dummies [dict get $sizes dummies]
     dict set values outer [expr {2 * ([dict get $sizes dummies] - 1)}]
+    set leak [lasvo::sizes::leak_fingers $sizes]
+    dict set values leak.nf $leak
+    dict set values leak.devices [expr {2 * $leak}]
     return $values
 }
 
@@ -29,17 +32,34 @@ proc lasvo::netlist::values {sizes} {
 proc lasvo::netlist::fill {text values where} {
     set lines {}
     set number 0
+    set skip 0
+    set open 0
     foreach line [split $text \n] {
         incr number
         if {[string match {\*@*} $line]} continue
+
+        # Keep or drop the lines up to @end by a count
+        if {[regexp {^@if\s+(\S+)\s*$} $line -> name]} {
+            if {$open} {
+                error "$where:$number: @if inside @if"
+            }
+            set open $number
+            set skip [expr {[count $values $name $where $number] == 0}]
+            continue
+        }
+        if {[regexp {^@end\s*$} $line]} {
+            if {!$open} {
+                error "$where:$number: @end without @if"
+            }
+            set open 0
+            set skip 0
+            continue
+        }
+        if {$skip} continue
+
         set count 1
         if {[regexp {^@repeat\s+(\S+)\s+(.*)$} $line -> count line]} {
-            if {![string is integer -strict $count]} {
-                if {![dict exists $values $count]} {
-                    error "$where:$number: unknown count '$count'"
-                }
-                set count [dict get $values $count]
-            }
+            set count [count $values $count $where $number]
         }
         for {set index 1} {$index <= $count} {incr index} {
             set filled [string map [list @i@ $index @i+1@ [expr {$index + 1}]] $line]
@@ -56,7 +76,21 @@ proc lasvo::netlist::fill {text values where} {
             lappend lines $filled
         }
     }
+    if {$open} {
+        error "$where:$open: @if without @end"
+    }
     return [join $lines \n]
+}
+
+# A count written in a template, as a number or the name of a value
+proc lasvo::netlist::count {values name where number} {
+    if {[string is integer -strict $name]} {
+        return $name
+    }
+    if {![dict exists $values $name]} {
+        error "$where:$number: unknown count '$name'"
+    }
+    return [dict get $values $name]
 }
 
 # Values of a beta_bias dict, each path joined with dots

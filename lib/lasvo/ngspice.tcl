@@ -3,12 +3,33 @@ package provide lasvo::ngspice 0.1
 package require lasvo::files
 package require lasvo::kit
 
-namespace eval lasvo::ngspice {}
+namespace eval lasvo::ngspice {
+    # The kit's compatibility mode, read once from its spinit
+    variable behaviour ""
+}
 
 # A deck names the kit as $PDK_ROOT on its .lib and .include lines, since
 # ngspice does not expand it. The runner writes a copy of the deck with that
 # name and every relative path resolved, runs ngspice in batch in a run
 # folder of the deck's own, and reads the printed values strictly.
+
+# Start-up line of the kit's compatibility mode, `set ngbehavior=...`
+#
+# signoff runs ngspice in the mode that the kit's spinit sets, which moves
+# MTN's V_GS by tens of microvolts at ss, so every run of the tool uses it
+# too. It is written into each run folder's .spiceinit.
+proc lasvo::ngspice::behaviour {} {
+    variable behaviour
+    if {$behaviour eq ""} {
+        set path [lasvo::kit::file_of "ngspice start-up file" libs.tech ngspice spinit]
+        set text [lasvo::files::read_text $path "ngspice start-up file"]
+        if {![regexp -line {^\s*set\s+ngbehavior\s*=\s*(\S+)\s*$} $text -> mode]} {
+            error "the kit's ngspice start-up file $path sets no ngbehavior"
+        }
+        set behaviour "set ngbehavior=$mode"
+    }
+    return $behaviour
+}
 
 # Return a deck file's text with the kit and relative paths resolved
 proc lasvo::ngspice::localise {deck} {
@@ -91,6 +112,8 @@ proc lasvo::ngspice::run_decks {jobs limit {progress ""}} {
         set text [localise_text [dict get $job text] $name $source]
         file mkdir $folder
         lasvo::files::write_text [file join $folder $name] $text\n
+        lasvo::files::write_text [file join $folder .spiceinit] \
+            "* Written by lasvo: the kit's compatibility mode\n[behaviour]\n"
         lappend prepared [list $name $folder]
     }
 

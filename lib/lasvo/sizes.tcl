@@ -10,6 +10,9 @@ namespace eval lasvo::sizes {
     }
     variable groups_range {1 4}
     variable dummies_range {1 2}
+
+    # Fingers in each of the two leakage groups
+    variable leak_range {0 32}
 }
 
 # Read a sizes file and return the named dict, checked
@@ -27,13 +30,14 @@ proc lasvo::sizes::check {sizes {where "sizes"}} {
     if {[catch {dict size $sizes}]} {
         error "$where: not a dict"
     }
-    set known {mtk mtn groups dummies}
+    set required {mtk mtn groups dummies}
+    set known [concat $required leak]
     foreach key [dict keys $sizes] {
         if {$key ni $known} {
             error "$where: unknown key '$key' (expected [join $known {, }])"
         }
     }
-    foreach key $known {
+    foreach key $required {
         if {![dict exists $sizes $key]} {
             error "$where: missing key '$key'"
         }
@@ -75,7 +79,34 @@ proc lasvo::sizes::check {sizes {where "sizes"}} {
         error "$where: mtn nf $nn is not a multiple of [expr {2 * $groups}],\
             which $groups MTK groups need for a symmetric row"
     }
+
+    # Check the leakage groups, which are optional
+    if {[dict exists $sizes leak]} {
+        dict set result leak [leak [dict get $sizes leak] $where]
+    }
     return $result
+}
+
+# Check the leak entry: whole fingers in each of the two leakage groups
+proc lasvo::sizes::leak {entry where} {
+    variable leak_range
+    if {[catch {dict size $entry}]} {
+        error "$where: leak '$entry' is not a dict"
+    }
+    foreach key [dict keys $entry] {
+        if {$key ne "nf"} {
+            error "$where: leak has unknown key '$key' (expected nf)"
+        }
+    }
+    return [dict create nf [integer $entry nf $leak_range "$where: leak"]]
+}
+
+# Fingers in each leakage group of a checked dict, 0 without the groups
+proc lasvo::sizes::leak_fingers {sizes} {
+    if {![dict exists $sizes leak]} {
+        return 0
+    }
+    return [dict get $sizes leak nf]
 }
 
 # Read one number and check its range

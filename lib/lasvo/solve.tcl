@@ -25,6 +25,12 @@ namespace eval lasvo::solve {
     # Leave out the progress lines, for the tests
     variable quiet 0
 
+    # Most fingers in each group of the leakage dummy
+    variable leak_most 32
+
+    # Slope below which a curve's turn is not counted, in V/K
+    variable turn_floor 0.2e-6
+
     # Supplies of the specification's range, in V
     variable supplies {2.0 2.5 3.3 4.2 5.0}
 
@@ -37,6 +43,7 @@ namespace eval lasvo::solve {
             current positive
             mtk {l positive nf count inversion part}
             mtn {l positive nf count}
+            leak {slope number}
             groups count
             dummies count
         }
@@ -284,11 +291,170 @@ proc lasvo::solve::headroom {fits bias amps celsius vdd load} {
     return $least
 }
 
-# Delta V_GS of the pair at a temperature, MTN's width given per um of MTK
+# Delta V_GS of the pair at a temperature
+#
+# widths holds the total widths of MTK and MTN and the junction halves of
+# the leakage dummy on MTK's node. The dummy's leakage at V_GS,K is taken
+# from MTK's current, and once is enough, since it moves V_GS,K by a few
+# microvolts.
 proc lasvo::solve::dvgs {fits widths current celsius} {
-    lassign $widths mtk mtn
-    return [expr {[lasvo::fit::vgs [dict get $fits mtk] [expr {$current / $mtk}] $celsius] \
-        - [lasvo::fit::vgs [dict get $fits mtn] [expr {$current / $mtn}] $celsius]}]
+    lassign $widths mtk mtn halves
+    set gate [lasvo::fit::vgs [dict get $fits mtk] [expr {$current / $mtk}] $celsius]
+    if {$halves ne "" && $halves > 0} {
+        set leak [expr {$halves * [lasvo::fit::leakage [dummy_fit $fits] $gate $celsius]}]
+        set gate [lasvo::fit::vgs [dict get $fits mtk] [expr {($current - $leak) / $mtk}] $celsius]
+    }
+    return [expr {$gate - [lasvo::fit::vgs [dict get $fits mtn] [expr {$current / $mtn}] $celsius]}]
+}
+
+# Leakage fit of the dummy's finger, which is MTN's
+proc lasvo::solve::dummy_fit {fits} {
+    if {![dict exists $fits leak_mtn]} {
+        error "the fits hold no leakage of an MTN finger; run lasvo characterise and lasvo fit again"
+    }
+    return [dict get $fits leak_mtn]
+}
+
+# Junction halves of the leakage dummy: two groups of nf fingers, each
+# with nf + 1 columns on DK of two halves
+proc lasvo::solve::dummy_halves {pair} {
+    if {![dict exists $pair leak nf]} {
+        return 0
+    }
+    set fingers [dict get $pair leak nf]
+    return [expr {$fingers > 0 ? 4 * ($fingers + 1) : 0}]
+}
+
+# Delta V_GS at every temperature of a pair current table: {celsius volts ...}
+proc lasvo::solve::curve {fits widths table} {
+    return [concat {*}[lmap {celsius amps} $table {
+        list $celsius [dvgs $fits $widths $amps $celsius]
+    }]]
+}
+
+# Turns and hot-end slope of a law's curve at a corner's own ratio
+#
+# Returns {ratio turns slope}, the slope in V/K over the table's last step
+# and signed so that it is positive where the curve leaves its turn, as a
+# maximum falls and a minimum rises after it.
+proc lasvo::solve::shape {fits pair bias table zero_tc} {
+    set ratio [zero_tc_ratio $fits $pair $bias $zero_tc]
+    set points [curve $fits [widths $pair $ratio] $table]
+    lassign [lrange $points end-3 end] t1 v1 t2 v2
+    set slope [expr {($v2 - $v1) / ($t2 - $t1)}]
+    lassign [turn_sides $points] before
+    return [list $ratio [turns $points] [expr {$before > 0 ? -$slope : $slope}]]
+}
+
+# Sign of the curve's slope at its cold end, past turn_floor: 1 rising, -1
+# falling, 0 flat
+proc lasvo::solve::turn_sides {points} {
+    variable turn_floor
+    set previous {}
+    foreach {celsius volts} $points {
+        if {$previous ne ""} {
+            lassign $previous t1 v1
+            set slope [expr {($volts - $v1) / ($celsius - $t1)}]
+            if {abs($slope) > $turn_floor} {
+                return [expr {$slope > 0 ? 1 : -1}]
+            }
+        }
+        set previous [list $celsius $volts]
+    }
+    return 0
+}
+
+# Count of turns of a curve {celsius volts ...}
+#
+# A turn counts where the slope between neighbouring points changes sign,
+# but a slope within turn_floor of zero keeps the sign before it. Near the
+# zero-TC point the flat law's curve is so flat that the fitted laws'
+# small kinks, where the current density crosses a row of the residual
+# table, wiggle its slope by up to about 0.1 uV/K about zero.
+proc lasvo::solve::turns {points} {
+    variable turn_floor
+    set count 0
+    set sign 0
+    set previous {}
+    foreach {celsius volts} $points {
+        if {$previous ne ""} {
+            lassign $previous t1 v1
+            set slope [expr {($volts - $v1) / ($celsius - $t1)}]
+            if {abs($slope) > $turn_floor} {
+                set now [expr {$slope > 0 ? 1 : -1}]
+                if {$sign != 0 && $now != $sign} {
+                    incr count
+                }
+                set sign $now
+            }
+        }
+        set previous [list $celsius $volts]
+    }
+    return $count
+}
+
+# Least leakage dummy that leaves each law's curve one turn
+#
+# MTN's drain junctions leak over 1 % of the pair current at 125 C, which
+# lifts Delta V_GS at the hot end and gives a curve with a maximum a second
+# turn, while the dummy on DK lowers it. Each law is judged at each
+# corner's own ratio, where MTN runs at another density than at the drawn
+# ratio, so its leakage share differs from law to law. Each count of
+# fingers in the dummy's groups is tried from none up to most, and the
+# first whose curves under both laws turn once at every corner and still
+# leave their turn at 125 C by at least margin V/K is taken. Returns
+# {fingers {corner {law {ratio turns slope} ...} ...}}.
+proc lasvo::solve::leak_count {fits names pair laws tables zero_tc margin most} {
+    set tried {}
+    for {set fingers 0} {$fingers <= $most} {incr fingers} {
+        dict set pair leak nf $fingers
+        set shapes {}
+        set passed 1
+        foreach name $names {
+            dict for {law bias} $laws {
+                set shape [shape [dict get $fits $name] $pair $bias [dict get $tables $name $law] $zero_tc]
+                dict set shapes $name $law $shape
+                lassign $shape ratio turns slope
+                if {$turns != 1 || $slope < $margin} {
+                    set passed 0
+                    lappend tried [format "%d halves: %s %s turns %d times, leaves its turn by %.1f uV/K at 125 C" \
+                        [dummy_halves $pair] $law $name $turns [expr {1e6 * $slope}]]
+                    break
+                }
+            }
+            if {!$passed} break
+        }
+        progress [format "leakage dummy of %d halves: %s" [dummy_halves $pair] \
+            [expr {$passed ? "one turn under both laws at every corner" : [lindex $tried end]}]]
+        if {$passed} {
+            return [list $fingers $shapes]
+        }
+    }
+    error [format "no leakage dummy of up to %d fingers a group leaves one turn under both laws at every corner, %.1f uV/K clear of it at 125 C (last: %s)" \
+        $most [expr {1e6 * $margin}] [lindex $tried end]]
+}
+
+# Junction leakage of both nodes at a temperature and its share of
+# Delta V_GS: {dk_amps dn_amps volts}
+#
+# DK carries MTK's drain halves, one a finger, and the dummy's halves, DN
+# MTN's drain halves. The share is the change of Delta V_GS when each
+# device's current falls by its node's leakage.
+proc lasvo::solve::leak_balance {fits pair widths current celsius} {
+    lassign $widths mtk mtn halves
+    foreach key {leak_mtk leak_mtn} {
+        if {![dict exists $fits $key]} {
+            error "the fits hold no $key; run lasvo characterise and lasvo fit again"
+        }
+    }
+    set gate_k [lasvo::fit::vgs [dict get $fits mtk] [expr {$current / $mtk}] $celsius]
+    set gate_n [lasvo::fit::vgs [dict get $fits mtn] [expr {$current / $mtn}] $celsius]
+    set dk [expr {[dict get $pair mtk nf] * [lasvo::fit::leakage [dict get $fits leak_mtk] $gate_k $celsius] \
+        + $halves * [lasvo::fit::leakage [dict get $fits leak_mtn] $gate_k $celsius]}]
+    set dn [expr {[dict get $pair mtn nf] * [lasvo::fit::leakage [dict get $fits leak_mtn] $gate_n $celsius]}]
+    set shift_k [expr {[lasvo::fit::vgs [dict get $fits mtk] [expr {($current - $dk) / $mtk}] $celsius] - $gate_k}]
+    set shift_n [expr {[lasvo::fit::vgs [dict get $fits mtn] [expr {($current - $dn) / $mtn}] $celsius] - $gate_n}]
+    return [list $dk $dn [expr {$shift_k - $shift_n}]]
 }
 
 # Slope of Delta V_GS in V/K at a temperature, from the pair currents at
@@ -321,13 +487,12 @@ proc lasvo::solve::pair_table {fits bias} {
     }]]
 }
 
-# Total widths of MTK and MTN for a ratio S_TN/S_TK
+# Total widths of MTK and MTN for a ratio S_TN/S_TK, and the dummy's
+# junction halves
 proc lasvo::solve::widths {pair ratio} {
-    dict with pair {
-        set mtk_width [expr {[dict get $mtk w] * [dict get $mtk nf]}]
-        set mtn_width [expr {$ratio * $mtk_width / [dict get $mtk l] * [dict get $mtn l]}]
-    }
-    return [list $mtk_width $mtn_width]
+    set mtk_width [expr {[dict get $pair mtk w] * [dict get $pair mtk nf]}]
+    set mtn_width [expr {$ratio * $mtk_width / [dict get $pair mtk l] * [dict get $pair mtn l]}]
+    return [list $mtk_width $mtn_width [dummy_halves $pair]]
 }
 
 # Ratio S_TN/S_TK that puts the zero slope at a temperature
@@ -624,6 +789,13 @@ proc lasvo::solve::solve {targets fits corners laws} {
     }
     dict set pair mtk w $finger
 
+    # Leakage dummy on MTK's node, the least that leaves one turn
+    variable leak_most
+    set names [lmap corner $corners {dict get $corner name}]
+    lassign [leak_count $fits $names $pair [dict create flat $bias drift $drifting] $tables $zero_tc \
+        [expr {1e-6 * [dict get $pair leak slope]}] $leak_most] leak_fingers shapes
+    dict set pair leak nf $leak_fingers
+
     # Optimum of each corner under each law, and the one ratio for all
     set optima {}
     foreach corner $corners {
@@ -639,7 +811,7 @@ proc lasvo::solve::solve {targets fits corners laws} {
         [expr {1.25 * [tcl::mathfunc::max {*}$all]}]] ratio
 
     # MTN drawn on the width grid
-    lassign [widths $pair $ratio] mtk_width mtn_width
+    lassign [widths $pair $ratio] mtk_width mtn_width halves
     set mtn_finger [expr {$grid * round($mtn_width / [dict get $pair mtn nf] / $grid)}]
     drawable mtn $mtn_finger
     set characterised [dict get $typical mtn w]
@@ -654,7 +826,7 @@ proc lasvo::solve::solve {targets fits corners laws} {
     }
     set mtn_width [expr {$mtn_finger * [dict get $pair mtn nf]}]
     set drawn [expr {$mtn_width / [dict get $pair mtn l] / ($mtk_width / [dict get $pair mtk l])}]
-    set widths [list $mtk_width $mtn_width]
+    set widths [list $mtk_width $mtn_width $halves]
 
     # Box TC of every case at the drawn ratio, and the flat law's bound
     set worst_flat [worst_tc $flat_cases $pair $drawn]
@@ -748,6 +920,13 @@ proc lasvo::solve::solve {targets fits corners laws} {
             }
         }
 
+        # Leakage of both nodes at 125 C at the drawn ratio, flat law
+        set hot [lindex [dict get $tables $name flat] end-1]
+        lassign [leak_balance $corner_fits $pair $widths \
+            [lindex [dict get $tables $name flat] end] $hot] leak_dk leak_dn leak_shift
+        lassign [dict get $shapes $name flat] - own_turns own_slope
+        lassign [dict get $shapes $name drift] - drift_turns drift_slope
+
         dict set predictions $name [dict create \
             temp $celsius vdd $vdd \
             ratio [dict get $optima $name flat] \
@@ -760,6 +939,8 @@ proc lasvo::solve::solve {targets fits corners laws} {
             recharge [expr {$allowed / $charge}] \
             code [format %.2f $needed] \
             m [slope_factor $corner_fits $bias $celsius] \
+            turns $own_turns hot_slope $own_slope turns_drift $drift_turns hot_slope_drift $drift_slope \
+            leak_dk $leak_dk leak_dn $leak_dn leak_shift $leak_shift \
             pair_law [dict get $tables $name flat] \
             pair_law_drift [dict get $tables $name drift] \
             supply [concat {*}[lmap supply $supplies {list $supply $current}]] \
@@ -790,7 +971,8 @@ proc lasvo::solve::solve {targets fits corners laws} {
         vgs_pair [dict create \
             mtk [dict create w $finger l [dict get $pair mtk l] nf [dict get $pair mtk nf]] \
             mtn [dict create w $mtn_finger l [dict get $pair mtn l] nf [dict get $pair mtn nf]] \
-            groups [dict get $pair groups] dummies [dict get $pair dummies]] \
+            groups [dict get $pair groups] dummies [dict get $pair dummies] \
+            leak [dict create nf $leak_fingers]] \
         ratio $drawn ratio_exact $ratio \
         laws [dict create limit $limit drift $drift \
             worst [tcl::mathfunc::max {*}$tc_values] worst_drift [tcl::mathfunc::max {*}$drift_values]] \
@@ -849,6 +1031,9 @@ proc lasvo::solve::write {path solved} {
         "# temperature and supply, Delta V_GS there and its change for a factor e" \
         "# of pair current, MTK's highest inversion coefficient, the recharge" \
         "# margin of C1, the trim code that it needs, m of the bias law there, the" \
+        "# turns of each law's curve at its own ratio and how steeply it leaves the" \
+        "# turn at 125 C in V/K, the junction leakage of DK and DN at 125 C in A and its shift of" \
+        "# Delta V_GS in V at the drawn ratio, the" \
         "# pair current from -40 to 125 C under each law, and at the corner's" \
         "# temperature from 2.0 to 5.0 V the pair current and the least voltage" \
         "# across a cascode" "set corners \{"
@@ -931,6 +1116,9 @@ proc lasvo::solve::run {targets_path corners laws settings char_folder fit_folde
     puts [format "solve: MTK %d fingers of %s/%s um, MTN %d fingers of %s/%s um" \
         [dict get $solved vgs_pair mtk nf] [dict get $solved vgs_pair mtk w] [dict get $solved vgs_pair mtk l] \
         [dict get $solved vgs_pair mtn nf] [dict get $solved vgs_pair mtn w] [dict get $solved vgs_pair mtn l]]
+    set fingers [dict get $solved vgs_pair leak nf]
+    puts [format "solve: leakage dummy of 2 x %d fingers of MTN's size on DK, %d junction halves" \
+        $fingers [dummy_halves [dict get $solved vgs_pair]]]
     puts [format "solve: S_TN/S_TK %.2f drawn (%.2f exact), worst box TC %.1f ppm/C flat, %.1f ppm/C drifting" \
         [dict get $solved ratio] [dict get $solved ratio_exact] \
         [dict get $solved laws worst] [dict get $solved laws worst_drift]]
@@ -943,6 +1131,11 @@ proc lasvo::solve::run {targets_path corners laws settings char_folder fit_folde
     puts [format "solve: cascode gate resistors of %d and %d segments, least headroom %.3f V" \
         [dict get $bias cascode n] [dict get $bias cascode p] [tcl::mathfunc::min {*}[concat {*}[lmap \
             {name prediction} [dict get $solved corners] {dict values [dict get $prediction headroom]}]]]]
+    dict for {name prediction} [dict get $solved corners] {
+        puts [format "solve: %-8s leakage at 125 C %.3f nA on DK, %.3f nA on DN, %+.3f mV of Delta V_GS" \
+            $name [expr {1e9 * [dict get $prediction leak_dk]}] [expr {1e9 * [dict get $prediction leak_dn]}] \
+            [expr {1e3 * [dict get $prediction leak_shift]}]]
+    }
     dict for {name prediction} [dict get $solved corners] {
         puts [format "solve: %-8s zero TC at %.2f (%.2f drifting), box TC %.1f (%.1f) ppm/C, I_pair %.1f nA at %s C, Delta V_GS %.1f mV, code %s" \
             $name [dict get $prediction ratio] [dict get $prediction ratio_drift] \

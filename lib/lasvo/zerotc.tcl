@@ -49,31 +49,7 @@ proc lasvo::zerotc::find {sweep} {
     variable range
     variable none
     check $sweep
-
-    # Slopes at the midpoints of neighbouring points
-    set points {}
-    foreach {celsius volts} $sweep {
-        lappend points [list $celsius $volts]
-    }
-    set slopes {}
-    for {set index 1} {$index < [llength $points]} {incr index} {
-        lassign [lindex $points [expr {$index - 1}]] t1 v1
-        lassign [lindex $points $index] t2 v2
-        lappend slopes [list [expr {($t1 + $t2) / 2.0}] [expr {($v2 - $v1) / ($t2 - $t1)}]]
-    }
-    set found {}
-    for {set index 1} {$index < [llength $slopes]} {incr index} {
-        lassign [lindex $slopes [expr {$index - 1}]] t1 s1
-        lassign [lindex $slopes $index] t2 s2
-        if {$s1 == 0} {
-            lappend found $t1
-        } elseif {$s1 * $s2 < 0} {
-            lappend found [expr {$t1 + ($t2 - $t1) * $s1 / ($s1 - $s2)}]
-        }
-    }
-    if {[lindex $slopes end 1] == 0} {
-        lappend found [lindex $slopes end 0]
-    }
+    set found [turns $sweep]
     if {[llength $found] == 1} {
         return [lindex $found 0]
     }
@@ -101,6 +77,39 @@ proc lasvo::zerotc::find {sweep} {
         }
     }
     return $vertex
+}
+
+# Temperatures where the slope between neighbouring points changes sign
+#
+# Each is interpolated linearly between the slopes at the midpoints.
+proc lasvo::zerotc::turns {sweep} {
+    check $sweep
+
+    # Slopes at the midpoints of neighbouring points
+    set points {}
+    foreach {celsius volts} $sweep {
+        lappend points [list $celsius $volts]
+    }
+    set slopes {}
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] t1 v1
+        lassign [lindex $points $index] t2 v2
+        lappend slopes [list [expr {($t1 + $t2) / 2.0}] [expr {($v2 - $v1) / ($t2 - $t1)}]]
+    }
+    set found {}
+    for {set index 1} {$index < [llength $slopes]} {incr index} {
+        lassign [lindex $slopes [expr {$index - 1}]] t1 s1
+        lassign [lindex $slopes $index] t2 s2
+        if {$s1 == 0} {
+            lappend found $t1
+        } elseif {$s1 * $s2 < 0} {
+            lappend found [expr {$t1 + ($t2 - $t1) * $s1 / ($s1 - $s2)}]
+        }
+    }
+    if {[lindex $slopes end 1] == 0} {
+        lappend found [lindex $slopes end 0]
+    }
+    return $found
 }
 
 # Least-squares parabola v = a + b t + c t^2 through a sweep

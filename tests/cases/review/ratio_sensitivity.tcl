@@ -39,6 +39,7 @@ if {[catch {
     set corners [lasvo::corners::read [file join $root signoff sc_vref.limits.toml]]
     set settings [lasvo::characterise::settings [file join $root design char.tcl]]
     set netlist [lasvo::files::read_text [file join $root netlist vgs_pair.spice] "pair netlist"]
+    set target [dict get [lasvo::solve::targets [file join $root design targets.tcl]] zero_tc]
 } message]} {
     fail $message
 }
@@ -98,12 +99,18 @@ foreach line [split $netlist \n] {
         set inside 0
         continue
     }
-    if {[regexp {^X([KN])\d+ .* W=([0-9.]+) L=[0-9.]+$} $line -> letter width]} {
+    if {[regexp {^X([KNL])\d+ .* W=([0-9.]+) L=[0-9.]+$} $line -> letter width]} {
         set device [expr {$letter eq "K" ? "mtk" : "mtn"}]
         if {![dict exists $settings devices $device junction]} {
             fail "design/char.tcl gives $device no junction"
         }
         set junction [dict get $settings devices $device junction]
+
+        # The leakage dummy's 4 (nf + 1) halves, spread over its 2 nf fingers
+        if {$letter eq "L"} {
+            set fingers [dict get $pair leak nf]
+            set junction [expr {$junction * ($fingers + 1) / double($fingers)}]
+        }
         set area [format %.6g [expr {$width * $junction}]]
         set perimeter [format %.6g [expr {$width + 2.0 * $junction}]]
         append line " AD=$area AS=$area PD=$perimeter PS=$perimeter"
@@ -287,7 +294,7 @@ foreach law {flat drift} {
 # Print the slope and curvature at each law's predicted ratio, and the box
 # TC at the drawn ratio against Delta V_GS at 27 C
 set top [expr {int(floor((80 - $first_mid) / $step))}]
-set before [expr {int(round((42.5 - $step - $first_mid) / $step))}]
+set before [expr {int(round(($target - $step - $first_mid) / $step))}]
 set after [expr {$before + 2}]
 foreach variant {junctions bare} {
     set prefix [expr {$variant eq "bare" ? "bare_" : ""}]
@@ -301,7 +308,7 @@ foreach variant {junctions bare} {
             "let bend = (slope\[$after\] - slope\[$before\]) / [expr {2 * $step}]" \
             "echo \"${prefix}slope_uv_per_k $law predicted -40 to 80 C = \$&flat_part\"" \
             "echo \"${prefix}slope_uv_per_k $law predicted at [expr {$stop - $step / 2.0}] C = \$&hot_end\"" \
-            "echo \"${prefix}curvature_uv_per_k2 $law predicted at 42.5 C = \$&bend\"" \
+            "echo \"${prefix}curvature_uv_per_k2 $law predicted at $target C = \$&bend\"" \
             "let highest = vecmax(d$at_drawn)" \
             "let lowest = vecmin(d$at_drawn)" \
             "if r$at_drawn > highest" "  let highest = r$at_drawn" "end" \

@@ -9,13 +9,13 @@ bench can bias them as it needs.
 
 | Port | Device | Description |
 |---|---|---|
-| DK | MTK | Drain |
+| DK | MTK | Drain, and every column of the leakage dummies |
 | GK | MTK | Gate |
 | SK | MTK | Source |
 | DN | MTN | Drain |
 | GN | MTN | Gate |
 | SN | MTN | Source |
-| VSS | both | Substrate, guard rings and the dummies |
+| VSS | both | Substrate, guard rings, the dummies and the gates of the leakage dummies |
 
 ## Sizes
 
@@ -31,6 +31,14 @@ layout, each after checking the dict.
 | MTK | `nfet_g5v0d10v5` | 6.04 / 20 | 4 | 1.208 |
 | MTN | `nfet_01v8` | 10.93 / 4 | 48 | 131.16 |
 | Dummy | `nfet_01v8` | 10.93 / 4 | 1 at each end | |
+| Leakage dummy | `nfet_01v8` | MTN's | `leak` nf in each of two groups | |
+
+A leakage dummy is a finger of MTN's width and length with drain and
+source on DK and gate and body on VSS. The count comes from `lasvo solve`.
+The sizes above hold none yet. For nf above 0, `lasvo netlist` writes 2 nf
+devices `XL1`, `XL2` and so on under `* Leakage dummies`. Without `leak`,
+or with nf 0, the netlist and the layout are exactly those of a dict
+without leakage dummies.
 
 These are the sizes from `lasvo solve` at commit 598e5e8. S_TN/S_TK is
 108.58. The cell is 306.6 um by 19.4 um, a long row, because MTN needs
@@ -47,6 +55,7 @@ Delta V_GS at tt spans 447.3 to 459.3 mV from -40 to 125 C, a box TC of
 | `mtk`, `mtn` | `w` and `l` of one finger in um, `nf` fingers | w 0.42 to 10 um for MTK and 0.42 to 20 um for MTN, l 0.5 to 20 um on the 5 nm grid, nf up to 64 |
 | `groups` | number of MTK groups in the row | 1 to 4, and MTK nf must divide by it |
 | `dummies` | dummy fingers at each end of the row | 1 or 2 |
+| `leak` | `nf` fingers in each of the two leakage groups | optional, nf a whole number from 0 to 32 |
 
 MTN nf must be a multiple of twice `groups`, so that the row is symmetric.
 
@@ -58,6 +67,20 @@ therefore share one centroid. Groups right of the centre are mirrored, so
 each end of the row is an MTN source, and a dummy finger closes each end.
 Each group sits in its own substrate ring, the rings share the bars between
 groups, and an outer substrate ring surrounds the row.
+
+The leakage dummies balance the junction leakage of MTN's drains, which all
+sit on DN, with the same kind of junction on MTK's node DK. When the sizes
+ask for them, a leakage group is placed at each end of the row, outside the
+MTN end group and its dummy, so that the row stays symmetric about its
+centre. Each group has nf + 1 diffusion columns of 0.29 um with MTN's finger
+width, gate length and contacts, in its own substrate ring. Every column is
+on DK and drops to the DK bus. Every gate is contacted below the row on a
+local interconnect strip that joins the ring bars on both sides, so gates
+and body are on VSS. A finger with drain and source on DK carries no channel
+current and leaks only through its junctions, as MTN's drains do. The two
+groups hold 4(nf + 1) drain halves of 0.145 um by W. No VSS column is placed
+inside a leakage group, because an off finger between DK and VSS would leak
+about 70 pA through its channel at 125 C (tt, with DK at MTK's 0.6 V).
 
 Each MTK group lies whole inside one thick-oxide region (HVI), its fingers,
 gate bar and gate contacts included, so that no gate poly crosses the
@@ -76,8 +99,8 @@ the rule: `tests/layout.test` reads the written GDS with KLayout
 (`tests/gdscheck.tcl`) and fails if any poly, diffusion, tap or contact
 shape crosses the HVI edge, if fewer poly or diffusion shapes than MTK
 groups lie wholly inside HVI, or if thin-oxide diffusion or tap comes within
-0.18 um of it. It checks the starting sizes and the four sizes below, and a
-planted patch that moves the region 700 nm in (`tests/faults/vgs_pair_hvi_shrunk.patch`)
+0.18 um of it. It checks the solved and starting sizes and every sizes file
+of the range below, and a planted patch that moves the region 700 nm in (`tests/faults/vgs_pair_hvi_shrunk.patch`)
 shows that it catches a gate bar outside.
 
 Sources and drains drop on metal 1 to four metal 2 buses below the row, and
@@ -120,6 +143,32 @@ source and drain straps of the narrower MTK rose to the height of the wider
 MTN row and crossed the MTK gate bar. Each strap now stops at its own
 group's diffusion. MTN fingers wider than 10 um needed no change to the
 generator.
+
+The leakage groups were checked in the same way as the sizes above, with
+signoff judging every cell, in a scratch clone at commit fdd031e with
+uncommitted changes in the working tree, on 2026-12-25. `leak_solved` is the
+vgs_pair dict of `design/solved.tcl` at that commit with `leak {nf 9}`, and
+`leak_small` is `range_smallest` with `leak {nf 1}`. Each dict was written
+into the scratch `design/solved.tcl`, and the last two rows have no sizes
+file. The devices are those that LVS matched, with 7 ports each time. The
+layout tests draw `leak_solved` and `leak_small` and check their thick
+oxide.
+
+| Sizes | leak nf | Width x height (um) | Area (um2) | Wiring (fF) | Devices | Result |
+|---|---|---|---|---|---|---|
+| `leak_solved` | 9 | 387.26 x 19.42 | 7520.6 | 488.1 | 72 | clean, match |
+| `leak_solved` with nf 1 | 1 | 318.62 x 19.42 | 6187.6 | 409.0 | 56 | clean, match |
+| `leak_small` | 1 | 16.51 x 8.91 | 147.1 | 15.3 | 7 | clean, match |
+| `range_largest` with `leak {nf 32}` | 32 | 2861.78 x 18.49 | 52914 | 2486.1 | 140 | clean, match |
+| `range_mixed_width` with `leak {nf 2}` | 2 | 108.18 x 18.49 | 2000.3 | 129.6 | 20 | clean, match |
+
+Note that Magic's extraction does not keep the drawn junction area of a
+device whose drain and source are one net. In the extracted netlists of
+the first two rows, the `ad` of the leakage devices on DK sum to one half
+of the drawn area, and one device carries the whole drawn area again as
+`as`, so DK's thin-oxide junctions total 1.5 times the drawn 4(nf + 1)
+halves. A bench that reads the leakage from the extracted cell must allow
+for that.
 
 ## Status
 
