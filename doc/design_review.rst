@@ -395,3 +395,64 @@ they concern.
        their checksums (``input-1.*`` the sweeps, ``input-2.*`` the
        targets and settings), and holds each limit of the targets just
        inside and just past (``input-3.*``).
+
+Review of the weak-inversion pair
+---------------------------------
+
+Runs outside the project at commit fdd031e, with the zerotc bench's own
+current tables, looked for the cause of the flat law's missed zero-TC
+placement and at the tool's simulator settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 36 8 32
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, and covering test or run
+   * - A11
+     - MTN's junction leakage gives the flat-law curve a second turn
+     - At the flat law's predicted ratio Delta V_GS had a maximum at 36 to
+       47 C and a minimum at 48 to 95 C, and the finder gave 999 at all
+       five corners. The 48 MTN fingers of 10.93/4 um leaked 1.61 nA at
+       125 C (1.3 to 1.5 % of the pair current), which lowered V_GS,N by
+       0.737 mV at 125 C at tt.
+     - high
+     - Built. The characterisation sweeps each finger's junction leakage
+       and the solver sizes a leakage dummy on DK from it. At 4 um no count
+       left both laws one turn (see T4), so MTN is drawn at 1 um, where its
+       drains leak 0.93 nA at 125 C and the solver needs no dummy. The
+       extracted pair of commit d7deb91 places the zero slope within
+       1.61 C of 42.5 C at every corner under the flat law and within
+       1.12 C under the drifting law (``zero_tc_placement`` and
+       ``zero_tc_placement_drift``). ``tests/leakage.test`` holds a
+       simulated finger's leakage to a hand calculation from the kit's
+       junction parameters.
+   * - A14
+     - The tool characterised in another simulator mode than signoff judges in
+     - signoff sets ``ngbehavior=hsa``, the tool's own runs did not. At
+       ss_cold the mode lowered MTN's V_GS by 31 to 38 uV and moved MTK by
+       less than 1 uV, and pair_tc at ss_cold was 42.41 ppm/C with it and
+       42.50 without.
+     - medium
+     - Built. Every ngspice run of the tool writes the kit's mode, read from
+       its spinit, into the run folder's ``.spiceinit``.
+       ``tests/mode.test`` compares one V_GS point of MTN at ss_cold from
+       the tool's run folder with ``signoff sim`` (0.06 uV apart) and shows
+       that a run without the mode differs by 30.4 uV.
+   * - T4
+     - A dummy balanced at equal currents leaves two turns at two corners
+     - The bench judges each predicted ratio by scaling MTN's current, so
+       MTN's leakage share there differs from the drawn ratio's. With 32
+       drain halves ss_cold kept turns at 45 and 95 C and fs_hot at 40 and
+       85 C.
+     - high
+     - Built. The solver takes the fewest dummy fingers that leave the
+       curve of each law one turn at every corner's own ratio, at least
+       3 uV/K clear of it at 125 C (``tests/solve.test``, ``solve-6.*``).
+       With MTN at 4 um, 40 halves placed the flat law at every corner but
+       gave the drifting law a second turn at every corner, and the scan
+       found no count for both, which led to MTN at 1 um (attempts 2 and
+       3 in the sizing guide's "Attempts at the zero-TC placement").

@@ -130,8 +130,8 @@ test input-2.6 {a misspelt name of a targets variable is named with its file} -b
     run_with design/targets.tcl {set zero_tc 42.5} {set zero_tcc 42.5} solve
 } -match glob -result {1 {lasvo: targets file */design/targets.tcl sets no 'zero_tc'} 1}
 test input-2.7 {a pair length other than the characterised one is refused before anything is written} -body {
-    run_with design/targets.tcl {mtn {l 4.0 nf 48}} {mtn {l 4.5 nf 48}} solve
-} -match glob -result {1 {lasvo: targets file */design/targets.tcl: pair.mtn.l is 4.5 um, but */design/char.tcl characterises mtn at 4.0 um} 1}
+    run_with design/targets.tcl {mtn {l 1.0 nf 48}} {mtn {l 1.5 nf 48}} solve
+} -match glob -result {1 {lasvo: targets file */design/targets.tcl: pair.mtn.l is 1.5 um, but */design/char.tcl characterises mtn at 1.0 um} 1}
 test input-2.8 {a capacitor that is not characterised is refused} -body {
     run_with design/targets.tcl {trim trim} {trim trimm} solve
 } -match glob -result {1 {lasvo: targets file */design/targets.tcl: capacitors.trim is 'trimm', which */design/char.tcl does not characterise (it has unit, trim)} 1}
@@ -168,10 +168,10 @@ test input-3.10 {a K of 1 is refused} -body {
     lasvo::solve::targets [targets_with {k {4 8}} {k {1 8}}]
 } -returnCodes error -match glob -result {targets file *targets.tcl: bias.k holds 1, and the beta multiplier needs a K of at least 2}
 test input-3.11 {a pair entry that is not a dict is refused} -body {
-    lasvo::solve::targets [targets_with {mtn {l 4.0 nf 48}} {mtn {l 4.0 nf}}]
-} -returnCodes error -match glob -result {targets file *targets.tcl: pair.mtn is 'l 4.0 nf', not a dict of l, nf}
+    lasvo::solve::targets [targets_with {mtn {l 1.0 nf 48}} {mtn {l 1.0 nf}}]
+} -returnCodes error -match glob -result {targets file *targets.tcl: pair.mtn is 'l 1.0 nf', not a dict of l, nf}
 test input-3.12 {MTN with one finger more than the generator draws is refused with the file} -body {
-    lasvo::solve::targets [targets_with {mtn {l 4.0 nf 48}} {mtn {l 4.0 nf 65}}]
+    lasvo::solve::targets [targets_with {mtn {l 1.0 nf 48}} {mtn {l 1.0 nf 65}}]
 } -returnCodes error -match glob -result {targets file *targets.tcl: MTN has 65 fingers, outside the drawn range of 2 to 64}
 test input-3.13 {an inversion coefficient above 1 is refused} -body {
     lasvo::solve::targets [targets_with {inversion 0.3} {inversion 1.01}]

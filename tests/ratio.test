@@ -170,10 +170,11 @@ test ratio-3.4 {zero slope under the drifting law for 1 % about the drawn ratio,
 test ratio-3.5 {zero slope under the flat law for 1 % about the drawn ratio, within 30 %} -body {
     compare $values $model "c_per_pct flat drawn" 0.3
 } -result 1
-test ratio-3.6 {no single zero slope under the flat law at its predicted ratio, in the deck and the model} -body {
-    list [figure $values "turns flat predicted x1.00"] [dict get $values "zero_c flat predicted x1.00"] \
-        [dict get $model "zero_c flat predicted x1.00"]
-} -result {2 999 999}
+test ratio-3.6 {one zero slope under the flat law at its predicted ratio, in the deck and the model} -body {
+    set simulated [figure $values "zero_c flat predicted x1.00"]
+    set predicted [figure $model "zero_c flat predicted x1.00"]
+    list [figure $values "turns flat predicted x1.00"] [same_zero $simulated $predicted 3.0]
+} -result {1 1}
 test ratio-3.7 {every zero-slope temperature within 3 C of the model's, or none in both} -body {
     set misses {}
     dict for {name predicted} $model {
@@ -190,9 +191,9 @@ test ratio-3.7 {every zero-slope temperature within 3 C of the model's, or none 
     }
     set misses
 } -result {}
-test ratio-3.8 {the flat law's figure per % about its predicted ratio is refused as having no zero slope} -body {
-    figure $values "c_per_pct flat predicted"
-} -returnCodes error -result {the deck found no single zero slope for 'c_per_pct flat predicted' (999)}
+test ratio-3.8 {zero slope under the flat law for 1 % about its prediction, within 30 %} -body {
+    compare $values $model "c_per_pct flat predicted" 0.3
+} -result 1
 test ratio-3.9 {box TC at the drawn ratio within 0.5 ppm/C of the model's under each law} -body {
     lmap law {flat drift} {
         set name "box_ppm $law drawn"

@@ -139,13 +139,13 @@ test solve-1.2 {C1/C2 and the output at code 8 against the hand calculation} -bo
         [format %.4f [lindex $best end]] \
         [expr {[lrange $best 0 2] eq [list [dict get $caps c1] [dict get $caps c2] [dict get $caps c2_trim]]
             && abs([dict get $caps output] - [lindex $best end]) < 0.001}]
-} -result {C1 C2 TRIM VOLTS 1}
+} -result {26 12 1 1.0017 1}
 test solve-1.3 {the trim step lies in 0.85 to 1.05 % of C1} -body {
-    # One trim unit against 29 units: 9.245 fF / 998.905 fF
-    set step [expr {100 * 9.245 / (29 * 34.445)}]
+    # One trim unit against 26 units: 9.245 fF / 895.57 fF
+    set step [expr {100 * 9.245 / (26 * 34.445)}]
     list [format %.3f $step] [expr {$step >= 0.85 && $step <= 1.05}] \
         [expr {abs([dict get $solved capacitors step_pct] - $step) < 1e-4}]
-} -result {0.926 1 1}
+} -result {1.032 1 1}
 
 # Hand calculation of I_B at tt and 27 C
 #
@@ -224,7 +224,7 @@ test solve-3.3 {a three-bit trim cannot hold code 8} -body {
     set short $targets
     dict set short capacitors bits 3
     lasvo::solve::solve $short $fits $corners $laws
-} -returnCodes error -result {the trim cannot reach 1.000 V at tt: it needs code 8.22, outside 0 to 7}
+} -returnCodes error -result {the trim cannot reach 1.000 V at tt: it needs code 7.82, outside 0 to 7}
 test solve-3.4 {MTN with one finger more than the generator draws is refused} -body {
     set many $targets
     dict set many pair mtn nf 65
@@ -258,16 +258,16 @@ test solve-3.5.2 {a current density inside the fitted range passes} -body {
     lasvo::solve::fitted_range mtn 499.9 0.3 500 "tt and 27 C"
 } -result {}
 
-# MTN comes to 10.935 um on the grid, and the fit at 10.93 um lies within
-# 0.5 % of that and is drawn as is. 10.99 um, 0.5005 % wide of 10.935 um,
+# MTN comes to 6.065 um on the grid, and the fit at 6.075 um lies within
+# 0.5 % of that and is drawn as is. 6.096 um, 0.51 % wide of 6.065 um,
 # lies just past the tolerance.
 test solve-3.6 {MTN characterised at another width is refused} -body {
-    puts "solve.test: solving with MTN characterised at 10.99 um"
+    puts "solve.test: solving with MTN characterised at 6.096 um"
     set other $fits
-    dict set other tt mtn w 10.99
+    dict set other tt mtn w 6.096
     catch {lasvo::solve::solve $targets $other $corners $laws} message options
     list [dict get $options -errorcode] $message
-} -result {{LASVO WIDTH mtn 10.935} {MTN fingers of 10.935 um were characterised at 10.990 um; characterise them at the drawn width}}
+} -result {{LASVO WIDTH mtn 6.065} {MTN fingers of 6.065 um were characterised at 6.096 um; characterise them at the drawn width}}
 test solve-3.7 {garbled targets} -body {
     set path [file join $scratch targets.tcl]
     set channel [open $path w]
@@ -282,13 +282,13 @@ test solve-3.8 {a flat-law worst box TC 1 % below the limit passes} -body {
     set wide $laws
     dict set wide limit [expr {1.01 * $worst}]
     dict get [lasvo::solve::solve $targets $fits $corners $wide] vgs_pair mtn w
-} -result 10.93
+} -result 6.075
 test solve-3.8.1 {a flat-law worst box TC 1 % above the limit is refused} -body {
     puts "solve.test: solving with the tc limit 1 % below the worst box TC"
     set narrow $laws
     dict set narrow limit [expr {0.99 * $worst}]
     lasvo::solve::solve $targets $fits $corners $narrow
-} -returnCodes error -match glob -result {the best single ratio, 108.58, leaves a predicted box TC of 42.3 ppm/C under the flat resistor, beyond the tc row's 41.89* ppm/C}
+} -returnCodes error -match glob -result {the best single ratio, 241.39, leaves a predicted box TC of 46.9 ppm/C under the flat resistor, beyond the tc row's 46.44* ppm/C}
 
 # MTK needs 6.0332 um at sf_cold and 125 C under the drifting law, 6.035 um
 # on the grid, and takes a characterised width from 6.035 to 6.065 um, so
@@ -359,10 +359,85 @@ test solve-3.11 {the drawn ratio lies between the least and greatest of the ten 
     set drawn [dict get $solved ratio]
     list [format %.2f $least] [format %.2f $drawn] [format %.2f $greatest] \
         [expr {$least < $drawn && $drawn < $greatest}]
-} -result {94.54 108.58 130.18 1}
+} -result {204.72 241.39 292.79 1}
 test solve-3.12 {laws without a limit are refused} -body {
     lasvo::solve::solve $targets $fits $corners [dict remove $laws limit]
 } -returnCodes error -result {key "limit" not known in dictionary}
+
+# Turns of a curve and the leakage dummy
+proc ramp {slopes} {
+    set volts 0.0
+    set points [list 0 $volts]
+    set celsius 0
+    foreach slope $slopes {
+        incr celsius 5
+        set volts [expr {$volts + 5 * $slope * 1e-6}]
+        lappend points $celsius $volts
+    }
+    return $points
+}
+test solve-6.1 {a maximum is one turn} -body {
+    lasvo::solve::turns [ramp {3 2 1 -1 -2 -3}]
+} -result 1
+test solve-6.2 {a wiggle within 0.2 uV/K of zero keeps the sign before it} -body {
+    lasvo::solve::turns [ramp {3 1 0.1 -0.1 0.1 -0.1 -1 -3}]
+} -result 1
+test solve-6.3 {a slope just past 0.2 uV/K each way counts} -body {
+    lasvo::solve::turns [ramp {3 0.21 -0.21 0.21 -3}]
+} -result 3
+test solve-6.4 {a maximum and a minimum are two turns, in either order} -body {
+    list [lasvo::solve::turns [ramp {2 -1 -2 1 3}]] [lasvo::solve::turns [ramp {-2 1 2 -1 -3}]]
+} -result {2 2}
+test solve-6.5 {a curve that never turns} -body {
+    lasvo::solve::turns [ramp {3 2 1 0.5}]
+} -result 0
+test solve-6.6 {the dummy's halves: two groups of nf fingers with nf + 1 columns} -body {
+    lmap fingers {0 1 9} {lasvo::solve::dummy_halves [dict create leak [dict create nf $fingers]]}
+} -result {0 8 40}
+test solve-6.7 {no leak key is no dummy} -body {
+    lasvo::solve::dummy_halves {mtk {w 1 l 1 nf 1}}
+} -result 0
+test solve-6.8 {the solved pair needs no dummy and leaves each turn by at least 3 uV/K} -body {
+    set least {}
+    dict for {name prediction} [dict get $solved corners] {
+        foreach key {hot_slope hot_slope_drift} turns {turns turns_drift} {
+            lappend least [dict get $prediction $turns]
+            set least [lreplace $least end end [expr {[lindex $least end] == 1 && [dict get $prediction $key] >= 3e-6}]]
+        }
+    }
+    list [dict get $solved vgs_pair leak nf] [lsort -unique $least]
+} -result {0 1}
+
+# A margin just past the least that the solved pair leaves its turn by
+set margins {}
+dict for {name prediction} [dict get $solved corners] {
+    lappend margins [dict get $prediction hot_slope] [dict get $prediction hot_slope_drift]
+}
+set least_margin [tcl::mathfunc::min {*}$margins]
+proc count_with {margin most} {
+    set saved $lasvo::solve::leak_most
+    set lasvo::solve::leak_most $most
+    set names [lmap corner $::corners {dict get $corner name}]
+    set tables {}
+    set bias [dict get $::solved bias]
+    set drifting [dict merge $bias [dict create drift {-1.47e-3 2.7e-6}]]
+    dict for {name prediction} [dict get $::solved corners] {
+        dict set tables $name flat [dict get $prediction pair_law]
+        dict set tables $name drift [dict get $prediction pair_law_drift]
+    }
+    try {
+        return [lindex [lasvo::solve::leak_count $::fits $names [dict get $::solved vgs_pair] \
+            [dict create flat $bias drift $drifting] $tables 42.5 $margin $most] 0]
+    } finally {
+        set lasvo::solve::leak_most $saved
+    }
+}
+test solve-6.9 {a margin just below the least slope takes no dummy} -body {
+    count_with [expr {0.999 * $least_margin}] 0
+} -result 0
+test solve-6.10 {a margin just past it finds no count within the most fingers} -body {
+    count_with [expr {1.001 * $least_margin}] 0
+} -returnCodes error -match glob -result {no leakage dummy of up to 0 fingers a group leaves one turn under both laws at every corner, * uV/K clear of it at 125 C (last: 0 halves: *)}
 
 # Sized netlist
 set values [lasvo::netlist::values [lasvo::sizes::load design/solved.tcl vgs_pair]]

@@ -54,14 +54,15 @@ built yet.
 
 | Cell | Contents | DRC | LVS | Area | Wiring capacitance |
 |---|---|---|---|---|---|
-| `vgs_pair` | MTK and MTN, interdigitated in one row, see [doc/vgs_pair.md](doc/vgs_pair.md) | clean | match | 5954.9 um2 | 392.0 fF |
+| `vgs_pair` | MTK and MTN, interdigitated in one row, see [doc/vgs_pair.md](doc/vgs_pair.md) | clean | match | 2281.5 um2 | 212.9 fF |
 | `beta_bias` | Cascoded beta-multiplier bias with its start-up, see [doc/beta_bias.md](doc/beta_bias.md) | clean | match | 12682 um2 | 909.9 fF |
 | `cap_array` | C1, C2, C_SPL and trim capacitors | not built yet | | | |
 | `clock_gen` | Divider by two and non-overlapping phases, see [doc/clock_gen.md](doc/clock_gen.md) | clean | match | 874.7 um2 | 133.2 fF |
 | `sc_vref` | The whole reference | not built yet | | | |
 
-The figures of `vgs_pair` and `beta_bias` are those of `signoff run
-signoff/sc_vref.toml` (signoff 1.6c) on 2026-12-25 at commit 598e5e8, each
+The figures of `vgs_pair` are those of `signoff run signoff/sc_vref.toml`
+(signoff 1.6c) on 2026-12-25 at commit d7deb91, and those of `beta_bias`
+of the same command at commit 598e5e8, each
 on the layout drawn from the solved sizes of `design/solved.tcl`. The figures of
 `clock_gen` are from the same command on 2026-12-25 at commit 02319e2. The wiring capacitance is the sum of the
 capacitors that Magic extracts between the cell's nets.

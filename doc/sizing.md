@@ -88,13 +88,13 @@ solver takes the highest coefficient over every corner, both laws and
 most 0.3. The highest lies at 125 C under the drifting law, 0.300 at
 sf_cold with 162.5 nA and 0.299 at ff_hot with 162.4 nA. In weak inversion
 Delta V_GS moves by about (n_K - n_N) U_T for each factor e of the pair
-current, 17.6 mV at tt and 27 C against 39.7 mV for the earlier MTK of two
+current, 18.2 mV at tt and 27 C against 39.7 mV for the earlier MTK of two
 2/20 um fingers, so the bias's supply dependence, its prediction error and
 the resistor's drift all reach the output less than half as strongly.
 
 The ratio S_TN/S_TK is then found at every corner under both laws, where
 the slope of Delta V_GS = V_GS,K - V_GS,N vanishes at 42.5 C, by bisection
-in ln ratio. These ten optima span 94.5 to 130.2. For any ratio the solver
+in ln ratio. These ten optima span 204.7 to 292.8. For any ratio the solver
 predicts the box TC of Delta V_GS over -40 to 125 C, (max - min) over
 Delta V_GS at 27 C and 165 C, in each of the ten cases, and it draws the one
 ratio that minimises the worst of the ten, by a scan in ln ratio and a
@@ -103,10 +103,17 @@ golden-section search. MTN's finger width follows from that ratio on the
 row's bound is refused. The worst under the drifting law is printed and
 written beside it.
 
-Each V_GS comes from the fitted model at the device's current density, with
-the fitted parameters taken between the characterised temperatures by cubic
-interpolation, plus the sweep's own residual against the model (see
-"Offset of the zero-TC prediction" below).
+Each V_GS comes from the fitted model at the device's current density plus
+the sweep's own residual against the model (see "Offset of the zero-TC
+prediction" below), taken at each characterised temperature and carried
+between them along a cubic spline through those V_GS values, with one
+cubic over each pair of end intervals (not-a-knot). Splining the fitted
+parameters instead, or taking a cubic through the four nearest
+temperatures, left a ripple of about 1.5 uV/K in the slope of Delta V_GS
+between the 15 C steps, because the fitted n, V_TH and I_spec of
+neighbouring temperatures trade against each other while V_GS itself is
+smooth. Near the zero slope that ripple is as large as the slope, so the
+count of the curve's turns could not be read from the model before.
 
 The models are binned in width, and a finger of 2.47 um has a V_GS that
 differs from a 2 um finger at the same current density by 0.6 to 1.4 mV
@@ -115,6 +122,55 @@ characterised within 0.5 % of the widths they draw. Where they were not, it
 characterises and fits every corner again at the new widths, up to six
 rounds. `design/char.tcl` takes both widths from `design/solved.tcl`, so
 that a fresh `make` starts at the committed widths and needs one round.
+
+### Junction leakage and the leakage dummy
+
+MTN's drain junctions leak into DN and lift Delta V_GS at the hot end. At
+the earlier length of 4 um, 48 fingers of 10.93 um leaked 1.6 nA at 125 C,
+1.3 to 1.5 % of the pair current, and gave the flat law's curve a second
+turn (see "Attempts at the zero-TC placement"). The characterisation
+therefore sweeps one gated finger of each device with its drain and source
+on one node and its gate and body on VSS, from 0 to 1.5 V at every
+temperature, and the fit keeps the current of one junction half (half of a
+shared 0.29 um column) against the node voltage, linear in the voltage and
+along the spline in temperature in its logarithm. The sweep runs at
+ngspice's default gmin, as every bench does, so 1 pA per volt of each
+junction's current is gmin's. That is the whole of it at 27 C and about
+3 % at 125 C. `tests/leakage.test` holds the simulated finger to a hand
+calculation from the kit's junction parameters (68.45 pA for a finger at
+1.0 V and 125 C, 96 % through the bottom area, with gmin set to 1e-18 in
+that deck).
+
+The pair can carry a leakage dummy on DK: two groups of gated MTN-sized
+fingers, one at each end of the row, with every column on DK, so that it
+leaks as MTN's drains do while carrying no channel current. The solver
+takes the dummy's leakage at V_GS,K out of MTK's current and sizes the
+count as the fewest fingers for which the curve of each law, at every
+corner's own ratio, has one turn and still leaves it by at least 3 uV/K
+at 125 C (`leak.slope` in `design/targets.tcl`). A turn counts only where
+the slope passes 0.2 uV/K on both sides, since the spline of the fits
+still wiggles the slope by up to about 0.1 uV/K where the current density
+crosses a row of the residual table. Both laws must pass because the
+zerotc bench judges each law at its own ratio with MTN's current scaled
+by the drawn ratio over it, so MTN's leakage share differs between the
+laws (see the attempts below). With MTN at 1 um the count is none.
+
+The solver writes each corner's junction leakage at 125 C at the drawn
+ratio under the flat law, on DK (MTK's four drain halves and the dummy) and
+on DN (MTN's 48 drain halves), with its shift of Delta V_GS, into
+`design/solved.tcl`:
+
+| Corner | DK (nA) | DN (nA) | Shift of Delta V_GS (mV) | Flat law: turns, clear of the turn at 125 C (uV/K) | Drifting law: turns, clear (uV/K) |
+|---|---|---|---|---|---|
+| tt | 0.048 | 0.932 | +0.353 | 1, 36.7 | 1, 34.5 |
+| ss_cold | 0.048 | 0.937 | +0.410 | 1, 44.3 | 1, 39.8 |
+| ff_hot | 0.048 | 0.929 | +0.296 | 1, 29.3 | 1, 30.0 |
+| sf_cold | 0.048 | 0.923 | +0.293 | 1, 26.1 | 1, 27.7 |
+| fs_hot | 0.048 | 0.941 | +0.413 | 1, 47.0 | 1, 42.0 |
+
+The residual difference is DK's leakage less DN's, -0.88 to -0.89 nA at
+every corner, which lifts Delta V_GS by 0.29 to 0.41 mV at 125 C. It bends
+each curve upwards at the hot end, away from its single turn.
 
 ## Capacitors and checks
 
@@ -144,36 +200,43 @@ rejected it for that reason.
 
 ## Solved sizing
 
-From `bin/lasvo solve` at commit 598e5e8 on 2026-12-25. MTK and MTN were
-characterised at the widths below, and the solve needed no further round.
+From `make all` (`bin/lasvo solve` after a fresh characterisation and
+fit) at commit d7deb91 on 2026-12-25. The solve started from MTN's earlier
+width and length and needed three rounds to settle at the widths below.
 
 | Quantity | Value |
 |---|---|
 | MTK | 4 fingers of 6.04/20 um |
-| MTN | 48 fingers of 10.93/4 um |
-| S_TN/S_TK drawn | 108.58 |
-| Worst predicted box TC, flat law | 42.3 ppm/C (ss_cold) |
-| Worst predicted box TC, drifting law | 42.1 ppm/C (ff_hot) |
-| C1 | 29 units (999 fF) |
-| C2 | 13 units and 3 trim units (476 fF) |
-| Trim step | 0.926 % of C1 |
-| Output at tt, 27 C, code 8 | 0.9981 V |
+| MTN | 48 fingers of 6.075/1 um |
+| Leakage dummy | none |
+| S_TN/S_TK drawn | 241.39 |
+| Worst predicted box TC, flat law | 46.9 ppm/C (fs_hot) |
+| Worst predicted box TC, drifting law | 47.9 ppm/C (sf_cold) |
+| C1 | 26 units (896 fF) |
+| C2 | 12 units and 1 trim unit (423 fF) |
+| Trim step | 1.032 % of C1 |
+| Output at tt, 27 C, code 8 | 1.0017 V |
 | K, R | 4, 2.21 MOhm in 3 segments of `res_xhigh_po` 0.35/100 um |
 | M1, M2 | 5 and 20 fingers of `nfet_g5v0d10v5` 2/8 um |
 | Core current at tt, 27 C, mirror | 24.65 nA, 4 |
 
-| Corner | Zero-TC ratio, flat | Zero-TC ratio, drifting | Box TC at 108.58, flat (ppm/C) | Box TC at 108.58, drifting (ppm/C) | I_pair at the corner (nA) | Delta V_GS (mV) | Change for a factor e of I_pair (mV) | Highest inversion coefficient of MTK | Trim code needed | Recharge margin |
+| Corner | Zero-TC ratio, flat | Zero-TC ratio, drifting | Box TC at 241.39, flat (ppm/C) | Box TC at 241.39, drifting (ppm/C) | I_pair at the corner (nA) | Delta V_GS (mV) | Change for a factor e of I_pair (mV) | Highest inversion coefficient of MTK | Trim code needed | Recharge margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 124.47 | 100.24 | 31.8 | 27.2 | 98.6 | 442.4 | 17.63 | 0.256 | 8.22 | 3.33 |
-| ss_cold | 130.18 | 104.59 | 42.3 | 17.3 | 68.5 | 445.8 | 13.74 | 0.223 | 7.33 | 2.30 |
-| ff_hot | 117.47 | 94.54 | 18.0 | 42.1 | 142.6 | 440.0 | 21.99 | 0.299 | 8.84 | 4.85 |
-| sf_cold | 119.41 | 95.95 | 22.5 | 38.7 | 92.1 | 429.8 | 13.78 | 0.300 | 11.64 | 3.20 |
-| fs_hot | 128.48 | 103.28 | 38.1 | 20.4 | 104.3 | 454.6 | 20.69 | 0.222 | 5.09 | 3.43 |
+| tt | 277.02 | 219.52 | 35.0 | 32.1 | 98.6 | 436.6 | 18.25 | 0.256 | 7.82 | 3.66 |
+| ss_cold | 289.72 | 229.39 | 45.0 | 25.0 | 68.5 | 439.5 | 14.13 | 0.223 | 7.13 | 2.52 |
+| ff_hot | 261.51 | 206.79 | 22.1 | 44.5 | 142.6 | 435.9 | 23.33 | 0.299 | 7.99 | 5.30 |
+| sf_cold | 258.95 | 204.72 | 19.8 | 47.9 | 92.1 | 426.3 | 14.18 | 0.300 | 10.36 | 3.50 |
+| fs_hot | 292.79 | 232.01 | 46.9 | 23.1 | 104.3 | 447.1 | 22.02 | 0.222 | 5.36 | 3.78 |
 
 I_pair, Delta V_GS and its change are at the corner's own temperature and
-supply. The drifting law moves each optimum to about 0.80 times the flat
-one. The spread of the flat optima over the corners, 117 to 130, comes from
-the bias, whose temperature law bends with the supply.
+supply. The drifting law moves each optimum to about 0.79 times the flat
+one. The spread of the flat optima over the corners, 259 to 293, comes
+from the bias, whose temperature law bends with the supply. MTN runs at
+0.34 nA/um at tt and 27 C, inside its fit window, where at 4 um it ran
+below it.
+
+The trim step of 1.032 % lies inside the targets' 0.85 to 1.05 %, but
+above the plan's proposal of about 0.95 % of C1 (`planned:case:trim_reach`).
 
 ## Zero-TC placement
 
@@ -199,35 +262,69 @@ distance from 42.5 C as `error_c` (flat law, the specification's row
 `zero_tc_placement_drift`), and the box TC at the drawn ratio as `tc_ppm`
 and `tc_drift_ppm` (own rows `pair_tc` and `pair_tc_drift`).
 
-From `signoff run signoff/sc_vref.toml` at commit 598e5e8 on 2026-12-25,
-on the extracted pair:
+From `signoff run signoff/sc_vref.toml` (signoff 1.6c) at commit d7deb91
+on 2026-12-25, on the extracted pair, with the predicted figure in
+parentheses:
 
-| Corner | error_drift_c (C) | error_c (C) | tc_ppm, simulated (predicted) | tc_drift_ppm, simulated (predicted) |
+| Corner | error_c (C) | error_drift_c (C) | tc_ppm, simulated (predicted) | tc_drift_ppm, simulated (predicted) |
 |---|---|---|---|---|
-| tt | 1.2 | 999 | 31.9 (31.8) | 27.1 (27.2) |
-| ss_cold | 2.4 | 999 | 42.4 (42.3) | 17.2 (17.3) |
-| ff_hot | 6.2 | 999 | 18.1 (18.0) | 41.9 (42.1) |
-| sf_cold | 0.1 | 999 | 22.6 (22.5) | 38.6 (38.7) |
-| fs_hot | 2.4 | 999 | 38.2 (38.1) | 20.2 (20.4) |
+| tt | 0.99 | 0.76 | 35.1 (35.0) | 32.1 (32.1) |
+| ss_cold | 0.66 | 0.39 | 45.1 (45.0) | 24.9 (25.0) |
+| ff_hot | 1.61 | 1.12 | 22.1 (22.1) | 44.4 (44.5) |
+| sf_cold | 0.49 | 0.44 | 19.8 (19.8) | 47.8 (47.9) |
+| fs_hot | 0.45 | 0.66 | 47.0 (46.9) | 23.1 (23.1) |
 
-The predicted box TC agrees with the extracted pair within 0.21 ppm/C in all
-ten cases, and the drifting law's zero slope lands within 6.2 C of 42.5 C.
-The flat law's row `zero_tc_placement` is missed at all five corners and
-stands in `signoff/pending`. Under the flat resistor the weak-inversion
-pair's Delta V_GS bends little from -40 to 80 C. At tt and the predicted
-ratio its slope stays within 3.1 uV/K of zero over that range and rises to
-40 uV/K at 125 C, where the drains' junction leakage takes a growing share
-of the current. Near 42.5 C its curvature lies between -0.09 and
-0.00 uV/K2 over the corners (-0.035 uV/K2 at tt), against +0.03 to +0.10
-uV/K2 under the drifting law. At the predicted ratio the curve of
-every corner changes slope sign twice, first between 33 and 44 C and again
-between 54 and 98 C, and its parabola over the whole sweep bends less than
-the points scatter about it, so the finder gives 999 at all five corners.
-The earlier sizing of commit 2aa1da7 had its flat-law zero slope placed at
-ss_cold alone, 1.8 C from the target. At the drawn ratio the flat law's
-curve at tt has a box TC of 31.9 ppm/C. Under the drifting law the zero
-slope at tt moves about 21 C for 1 % of ratio about the predicted ratio
-(see "Sensitivities" below).
+Both laws place their zero slope within 1.61 C of 42.5 C at every corner,
+and the predicted box TC agrees with the extracted pair within 0.1 ppm/C
+in all ten cases. The row `zero_tc_placement` holds. The box TC at the
+drawn ratio is worse than with MTN at 4 um (worst 47.0 against 42.4 ppm/C
+under the flat law, 47.8 against 41.9 ppm/C under the drifting law),
+because the drains' leakage no longer turns the hot end of the flat law's
+curve back up at the drawn ratio. Both stay within the own rows' 100 ppm/C.
+
+## Attempts at the zero-TC placement
+
+| Attempt | Commit | What changed | error_c at tt, ss_cold, ff_hot, sf_cold, fs_hot (C) | error_drift_c (C) | Worst box TC, flat and drifting (ppm/C) |
+|---|---|---|---|---|---|
+| 1 | 598e5e8 | MTK in weak inversion, MTN 48 x 10.93/4 um, no dummy | 999 at all five | 1.2, 2.4, 6.2, 0.1, 2.4 | 42.4, 41.9 |
+| 2 | none, a working tree before d7deb91 | leakage dummy of 2 x 9 fingers (40 halves) on DK, MTN 48 x 11.3/4 um | 4.2, 3.6, 3.3, 0.5, 5.4 | 999 at all five | 45.6, 41.5 |
+| 3 | d7deb91 | MTN at 1 um, 48 x 6.075/1 um, the solver's dummy count none | 0.99, 0.66, 1.61, 0.49, 0.45 | 0.76, 0.39, 1.12, 0.44, 0.66 | 47.0, 47.8 |
+
+Attempt 1 is the run of the extracted pair of commit 598e5e8 by `signoff
+run`. Its flat law's curve turned twice at every corner, first at 33 to
+44 C and again at 54 to 98 C, because MTN's drains leaked 1.3 to 1.5 % of
+the pair current at 125 C.
+
+Attempt 2 was run outside CI in a scratch copy of the working tree before
+commit d7deb91, with MTN at 4 um, where the solver, then judging the flat
+law alone, took 40 halves. Its
+`signoff run` extracted the dummy wrongly: Magic gives one gated finger
+whose drain and source share DK the whole node's thin diffusion as its
+source (65.5 um2 and 463.6 um of perimeter) on top of every finger's own
+drain half. That is 1.5 times the drawn area, and through the model's
+perimeter rule, which takes one gate width off a source's perimeter, about
+450 um of sidewall that the layout does not have. At 125 C the extracted
+dummy leaked 2.9 nA against about 1.4 nA drawn. The figures of the table
+are from the zerotc bench run on that extracted pair with each dummy
+finger's source set to its drain's area and perimeter, as drawn. The
+flat law then placed its zero slope at every corner, but the drifting
+law's curve turned twice at every corner, a minimum near 45 C and a
+maximum near 80 C at tt. The bench judges the flat law at about 1.1 times
+the drawn ratio and the drifting law at about 0.9 times, so MTN's
+leakage share under the drifting law is about 20 % smaller than under the
+flat one. A dummy large enough to turn the flat law's hot end down turns
+the drifting law's hot end down as well. The solver's scan of the counts
+under both laws, in the same copy, found none that leaves both curves one
+turn at every corner: the flat law at ss_cold needed 40 halves, while the
+drifting law at ff_hot and sf_cold turned twice from 24 halves. At 2 um
+the scan also found none.
+
+Attempt 3 draws MTN at 1 um. Its fingers are 6.075 um wide against
+11.3 um, so its 48 drain halves leak 0.93 nA at 125 C, and at its own
+density (0.34 nA/um at tt and 27 C, four times that of 4 um) the pair's
+curves bend enough that the leakage no longer adds a turn under either
+law. The solver's scan stops at no dummy. The cell shrinks from 5955 to
+2282 um2.
 
 ## Sensitivities
 
@@ -253,77 +350,39 @@ so the deck adds those that the characterisation gives each finger (0.145
 um of diffusion on either side, from `design/char.tcl`). The bare
 schematic pair runs beside it at 1.00 times each ratio.
 
-From `lasvo review ratio_sensitivity` on 2026-12-25, with the deck as
-committed beside this section and the sizing of commit c6a0bcf (30 s on
-one core), with the model's figure in parentheses:
+From `lasvo review ratio_sensitivity` on 2026-12-25 in a scratch copy of
+commit d7deb91, with the deck as committed beside this section (one core
+for each corner), simulated:
 
-| Law and ratio | Zero slope at 0.99 times (C) | At 1.00 times (C) | At 1.01 times (C) | Change for +1 % of ratio (C) |
+| Law and ratio at tt | Zero slope at 0.99 times (C) | At 1.00 times (C) | At 1.01 times (C) | Change for +1 % of ratio (C) |
 |---|---|---|---|---|
-| Drifting, predicted 100.24 | 65.6 (67.1) | 43.7 (42.5) | 24.4 (22.5) | -20.6 (-22.3) |
-| Drifting, drawn 108.58 | -40.2 (-40.1) | -50.8 (-50.7) | -61.2 (-61.0) | -10.5 (-10.5) |
-| Flat, drawn 108.58 | 114.1 (113.2) | 113.2 (112.1) | 112.3 (111.0) | -0.93 (-1.10) |
-| Flat, predicted 124.47 | none (none) | none (none) | -33.8 (-33.8) | none |
+| Drifting, predicted 219.52 | 47.7 | 43.2 | 38.9 | -4.42 |
+| Drifting, drawn 241.39 | 6.1 | 1.9 | -2.2 | -4.14 |
+| Flat, drawn 241.39 | 106.2 | 104.3 | 102.3 | -1.98 |
+| Flat, predicted 277.02 | 50.8 | 43.5 | 36.1 | -7.36 |
 
-Under the drifting law the zero slope at tt moves 20.6 C for 1 % of ratio
-about the predicted ratio, +21.9 C for the step down and -19.3 C for the
-step up (+24.6 and -20.1 C in the model). A secant over 10 % of ratio
-gives far less, 6.7 C per % between 43.7 C at 100.24 and 111.1 C at 90.21
-in the zerotc run above, because the zero-slope temperature levels off as
-it nears 125 C. At the drawn ratio the drifting law's slope keeps one sign
-from -40 to 125 C, and the figures are the vertex of the parabola through
-the sweep, which the finder extends below -40 C.
+With MTN at 1 um the zero slope moves 4.4 C for 1 % of ratio under the
+drifting law at tt, against 20.6 C with MTN at 4 um, and 7.4 C under the
+flat law, which had no single zero slope before. The same decks, written
+for the other corners with `tclsh tests/cases/review/ratio_sensitivity.tcl
+CORNER` and run in the same copy, gave:
 
-Under the flat law at the drawn ratio the slope changes sign once, near
-113 C, where the drains' junction leakage turns the curve up. That zero
-moves 0.9 C for 1 % of ratio (1.1 C in the model). At the flat law's
-predicted ratio the slope changes sign twice, at 40.7 and 81.9 C, and at
-0.99 times at 13.8 and 88.8 C. The two turns close in as the ratio rises
-and are gone at 1.01 times, where the slope keeps one sign and the finder
-takes the parabola's vertex at -33.8 C, below the sweep. With two turns
-the parabola bends less than the points scatter about it, so no zero slope
-is defined at 0.99 and 1.00 times, and no change per % is given about the
-flat law's predicted ratio. The lower turn, the one that would sit at
-42.5 C, moves 26.9 C from 0.99 to 1.00 times.
+| Corner | Change for a factor e of I_pair (mV) | Drifting law about its predicted ratio (C per +1 %) | Flat law about its predicted ratio (C per +1 %) | Flat law about the drawn ratio (C per +1 %) |
+|---|---|---|---|---|
+| tt | 18.24 | -4.42 | -7.36 | -1.98 |
+| ss_cold | 14.11 | -4.26 | -6.90 | -1.42 |
+| ff_hot | 23.33 | -4.47 | -8.22 | -3.87 |
+| sf_cold | 14.18 | -4.76 | -9.08 | -4.50 |
+| fs_hot | 22.01 | -4.07 | -6.37 | -1.34 |
 
-The same run confirms at tt the box TCs and the slopes that "Zero-TC
-placement" gives for the extracted pair.
-
-| Figure at tt | Simulated | Model |
-|---|---|---|
-| Change of Delta V_GS for a factor e of I_pair at 27 C | 17.61 mV | 17.63 mV |
-| Box TC at the drawn ratio, flat law | 31.9 ppm/C | 31.8 ppm/C |
-| Box TC at the drawn ratio, drifting law | 27.1 ppm/C | 27.2 ppm/C |
-| Largest slope from -40 to 80 C at the flat law's predicted ratio | 3.08 uV/K | 3.47 uV/K |
-| Slope from 120 to 125 C at the flat law's predicted ratio | 39.8 uV/K | 37.5 uV/K |
-
-The deck was also written for the other four corners with
-`tclsh tests/cases/review/ratio_sensitivity.tcl CORNER`, which writes
-`ratio_sensitivity_CORNER.sp` beside it, and run with
-`lasvo review ratio_sensitivity_CORNER` in a scratch clone with the same
-sizing on the same day. The change per factor e is taken at the corner's
-own temperature and pair current, as in the table of the solved sizing.
-
-| Corner | Change for a factor e of I_pair (mV) | Drifting law about its predicted ratio (C per +1 %) | Flat law about the drawn ratio (C per +1 %) |
-|---|---|---|---|
-| tt | 17.61 (17.63) | -20.6 (-22.3) | -0.93 (-1.10) |
-| ss_cold | 13.73 (13.74) | -17.9 (-19.2) | -0.81 (-0.95) |
-| ff_hot | 21.99 (21.99) | -30.5 (-16.2) | -1.33 (-1.40) |
-| sf_cold | 13.77 (13.78) | -36.7 (-36.0) | -1.21 (-1.28) |
-| fs_hot | 20.69 (20.69) | -16.0 (-14.3) | -1.01 (-0.91) |
-
-The model's change per factor e agrees with the schematic pair within
-0.1 % at every corner, and its change per % of ratio within 16 %, except
-under the drifting law at ff_hot, where it gives about half the simulated
-shift. `tests/ratio.test` holds the figures of tt to the model.
-
-Without junctions the schematic pair departs from the fits and from the
-extracted pair at the hot end. In the same run at tt the bare pair's
-slope from 120 to 125 C at the flat law's predicted ratio is -5.6 uV/K
-against 39.8 uV/K, its box TC at the drawn ratio is 39.0 and 19.3 ppm/C
-under the flat and the drifting law against 31.9 and 27.1 ppm/C, and the
-drifting law's curve at its predicted ratio turns at 44.4 and 112.1 C, so
-that the finder places its zero slope at 62.2 C against 43.7 C. A
-simulation of the schematic pair over temperature must add the junctions.
+`tests/ratio.test` runs the tt deck and holds it to the model: the change
+per factor e within 1 %, the changes per % within 30 %, every zero slope
+within 3 C and the box TCs within 0.5 ppm/C. The bare schematic pair of
+the deck, without junctions, places the zero slope of each law at its
+predicted ratio at tt within 0.2 C of the pair with them, since MTN's
+drains now leak under 1 % of its current at 125 C. At the drawn ratio the
+flat law's zero slope lies beyond the sweep, at 104.3 C with the junctions
+and 144.8 C without, so a schematic run over temperature still needs them.
 
 ## Offset of the zero-TC prediction
 

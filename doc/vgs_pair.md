@@ -29,8 +29,8 @@ layout, each after checking the dict.
 | Device | Type | Finger W/L (um) | Fingers | S = W/L |
 |---|---|---|---|---|
 | MTK | `nfet_g5v0d10v5` | 6.04 / 20 | 4 | 1.208 |
-| MTN | `nfet_01v8` | 10.93 / 4 | 48 | 131.16 |
-| Dummy | `nfet_01v8` | 10.93 / 4 | 1 at each end | |
+| MTN | `nfet_01v8` | 6.075 / 1 | 48 | 291.6 |
+| Dummy | `nfet_01v8` | 6.075 / 1 | 1 at each end | |
 | Leakage dummy | `nfet_01v8` | MTN's | `leak` nf in each of two groups | |
 
 A leakage dummy is a finger of MTN's width and length with drain and
@@ -40,10 +40,12 @@ devices `XL1`, `XL2` and so on under `* Leakage dummies`. Without `leak`,
 or with nf 0, the netlist and the layout are exactly those of a dict
 without leakage dummies.
 
-These are the sizes from `lasvo solve` at commit 598e5e8. S_TN/S_TK is
-108.58. The cell is 306.6 um by 19.4 um, a long row, because MTN needs
-525 um of width at L = 4 um to sit near 0.2 nA/um beside an MTK in weak
-inversion. The starting sizes of `tests/cases/sizes/start_sizes.tcl` (MTN 20
+These are the sizes from `lasvo solve` at commit d7deb91, which needs no
+leakage dummy (`leak {nf 0}`). S_TN/S_TK is 241.39. MTN was 48 fingers of
+10.93/4 um before, a row of 306.6 um; at 1 um its fingers are 6.075 um
+wide and its drains leak half as much, so that the zero slope is placed
+under both resistor laws without a dummy (see [sizing.md](sizing.md)).
+The cell is 2281.5 um2. The starting sizes of `tests/cases/sizes/start_sizes.tcl` (MTN 20
 fingers of 2/4 um, a ratio of 50) remain for the layout and sizes tests.
 That ratio was far from zero TC: with 100 nA at 27 C following a PTAT law,
 Delta V_GS at tt spans 447.3 to 459.3 mV from -40 to 125 C, a box TC of
@@ -178,8 +180,8 @@ for that.
 | Layout | `layout/vgs_pair.tcl` |
 | DRC | clean in Magic and KLayout through signoff; thick oxide over each MTK group checked by `tests/layout.test` |
 | LVS | 54 devices and 7 ports match |
-| Extraction | 392.0 fF of wiring |
-| Simulation | `zerotc` bench: box TC of Delta V_GS 18.1 to 42.4 ppm/C under the flat resistor and 17.2 to 41.9 ppm/C under the drifting one, and the drifting law's zero slope within 0.1 to 6.2 C of 42.5 C. The flat law's zero slope is placed at no corner (see [sizing.md](sizing.md)) |
+| Extraction | 212.9 fF of wiring |
+| Simulation | `zerotc` bench: the zero slope within 0.45 to 1.61 C of 42.5 C under the flat resistor and 0.39 to 1.12 C under the drifting one, and box TC of Delta V_GS 19.8 to 47.0 ppm/C and 23.1 to 47.8 ppm/C (see [sizing.md](sizing.md)) |
 
 The LVS, extraction and simulation figures are from `signoff run
-signoff/sc_vref.toml` (signoff 1.6c) at commit 598e5e8 on 2026-12-25.
+signoff/sc_vref.toml` (signoff 1.6c) at commit d7deb91 on 2026-12-25.
