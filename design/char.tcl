@@ -7,8 +7,8 @@
 # NMOS pair of 8 um and a PMOS mirror of 20 um, the longest in the models.
 # MTK and MTN carry the junctions of a finger of vgs_pair, whose shared
 # 0.29 um diffusion columns give each finger a drain and a source 0.145 um
-# long. At 125 C the drain's leakage of the wide MTN takes about 1 % of its
-# current, which moved Delta V_GS by 0.7 mV in the extracted pair.
+# long. At 125 C the drain's leakage of MTN takes about 0.8 % of its
+# current.
 # Every device is diode-connected with its source and body on the rail, as
 # MTK and MTN are in the reference, and swept in V_GS (V_SG for the PMOS)
 # from 0 V to its stop. bias_nb is the bias NMOS with its source 0.1 V
@@ -20,9 +20,9 @@
 # local slope of ln I_D against V_GS is flat within a few per cent at every
 # temperature. Its bottom, above the junction leakage, is where the fit
 # starts. The PMOS of 20 um reaches moderate inversion near 1 nA/um, so its
-# window is lower. MTN runs near 0.2 nA/um once MTK is in weak inversion,
-# below its window, and near 0.09 nA/um at ss, -40 C and 2.0 V. Its floor,
-# 0.05 nA/um, is the least density that the solver may use. Below the
+# window is lower. MTN at 1 um runs near 0.34 nA/um at tt and 27 C, at the
+# bottom of its window, and below it at the cold end. Its floor, 0.05
+# nA/um, is the least density that the solver may use. Below the
 # window V_GS rests on the sweep's residual against the fit, which is tabled
 # from the floor to the top, so the sweep itself sets V_GS there, drain
 # term included, as it does for the diode-connected MTN of the pair. The residual is the largest RMS error of V_GS, in mV, that

@@ -20,11 +20,19 @@ Every device is one finger, diode-connected with its source and body on the
 rail, as MTK and MTN are in the reference. The gate is swept in steps of
 5 mV at each temperature from -40 to 125 C in steps of 15 C. The MIM units
 of the capacitor array are measured at 27 C from their admittance at 1 kHz.
+One more finger of MTK and of MTN, gated off with its drain and source on
+one node, is swept from 0 to 1.5 V in steps of 50 mV at each temperature
+for its junction leakage (see [sizing.md](sizing.md)).
+
+Every run folder holds a `.spiceinit` with the kit's compatibility mode
+(`set ngbehavior=hsa`, read from the kit's ngspice start-up file), which
+signoff also sets. Without it MTN's V_GS at ss_cold came out about 30 uV
+higher than in signoff's runs (`tests/mode.test`).
 
 | Device | Model | W/L (um) | Sweep (V) | Window (nA/um) | Fit up to (nA/um) |
 |---|---|---|---|---|---|
 | `mtk` | `nfet_g5v0d10v5` | from `design/solved.tcl` (6.04) / 20 | 0 to 3.0 | 0.3 to 3 | 1500 |
-| `mtn` | `nfet_01v8` | from `design/solved.tcl` (10.93) / 4 | 0 to 1.8 | 0.3 to 3, floor 0.05 | 500 |
+| `mtn` | `nfet_01v8` | from `design/solved.tcl` (6.075) / 1 | 0 to 1.8 | 0.3 to 3, floor 0.05 | 500 |
 | `bias_n` | `nfet_g5v0d10v5` | 2 / 8 | 0 to 3.0 | 0.3 to 3 | 500 |
 | `bias_nb` | `nfet_g5v0d10v5`, source 0.1 V above the body | 2 / 8 | 0 to 3.0 | 0.3 to 3 | 500 |
 | `bias_p` | `pfet_g5v0d10v5` | 2 / 20 | 0 to 3.0 (V_SG) | 0.02 to 0.2 | 1500 |
@@ -44,26 +52,27 @@ width (see [sizing.md](sizing.md)), and `lasvo characterise` records them
 in `build/char/CORNER/widths.tcl`. `lasvo fit` refuses sweeps whose widths
 differ from the settings. MTK and MTN also carry the drain and source
 junctions of a drawn finger, 0.145 um of diffusion each side (half of the
-shared 0.29 um column), because at 125 C the drain leakage of the wide MTN
-takes about 1 % of its current. The window is the subthreshold region, where the
+shared 0.29 um column), because at 125 C the drain leakage of MTN takes
+about 0.8 % of its current. The window is the subthreshold region, where the
 local slope of ln I_D against V_GS is flat within a few per cent at every
 temperature. Below it the junction leakage bends the curve, so the fit
 starts at its bottom. The NMOS fits stop at 500 nA/um, well above the
 operating points, so that the model spends its freedom where the zero-TC
 solution needs it. MTK's fit runs to 1500 nA/um, which holds its V_GS
 within the 5 mV bound at 1000 nA/um for its wider finger. MTN runs near
-0.2 nA/um in the weak-inversion sizing, below its window, down to
-0.12 nA/um at ss_cold and fs_hot. Its floor of 0.05 nA/um is the least
-density that the solver may use there.
+0.34 nA/um at tt and 27 C at 1 um, at the bottom of its window, and below
+it at the cold end. Its floor of 0.05 nA/um is the least density that the
+solver may use there.
 
 The fitted model leaves a residual of a few tenths of a millivolt at a given
 density, and that residual drifts with temperature by about 3 uV/K, which
 the zero-slope temperature of Delta V_GS turns into about 8 C. `lasvo fit`
 therefore tables each sweep's residual against the model, at ten densities
 a decade from the window's bottom (or the floor) to the top, and the solver
-adds it to the model's V_GS, linearly in ln density and cubically in
-temperature. At the fitted temperatures the solver's V_GS is then the
-sweep's own.
+adds it to the model's V_GS, linearly in ln density. Between the fitted
+temperatures the solver follows a cubic spline through each temperature's
+V_GS. At the fitted temperatures the solver's V_GS is then the sweep's
+own.
 
 ## Model
 
