@@ -346,22 +346,25 @@ proc lasvo::solve::shape {fits pair bias table zero_tc} {
     return [list $ratio [turns $points] [expr {$before > 0 ? -$slope : $slope}]]
 }
 
-# Sign of the curve's slope at its cold end, past turn_floor: 1 rising, -1
-# falling, 0 flat
-proc lasvo::solve::turn_sides {points} {
+# Signs of a curve's slopes between neighbouring points, {celsius volts
+# ...}, leaving out each slope within turn_floor of zero: 1 rising, -1
+# falling
+proc lasvo::solve::slope_signs {points} {
     variable turn_floor
-    set previous {}
-    foreach {celsius volts} $points {
-        if {$previous ne ""} {
-            lassign $previous t1 v1
-            set slope [expr {($volts - $v1) / ($celsius - $t1)}]
-            if {abs($slope) > $turn_floor} {
-                return [expr {$slope > 0 ? 1 : -1}]
-            }
+    set signs {}
+    foreach {t1 v1} [lrange $points 0 end-2] {t2 v2} [lrange $points 2 end] {
+        set slope [expr {($v2 - $v1) / ($t2 - $t1)}]
+        if {abs($slope) > $turn_floor} {
+            lappend signs [expr {$slope > 0 ? 1 : -1}]
         }
-        set previous [list $celsius $volts]
     }
-    return 0
+    return $signs
+}
+
+# Sign of the curve's slope at its cold end, past turn_floor, or 0 if flat
+proc lasvo::solve::turn_sides {points} {
+    set signs [slope_signs $points]
+    return [expr {[llength $signs] ? [lindex $signs 0] : 0}]
 }
 
 # Count of turns of a curve {celsius volts ...}
@@ -372,23 +375,12 @@ proc lasvo::solve::turn_sides {points} {
 # small kinks, where the current density crosses a row of the residual
 # table, wiggle its slope by up to about 0.1 uV/K about zero.
 proc lasvo::solve::turns {points} {
-    variable turn_floor
+    set signs [slope_signs $points]
     set count 0
-    set sign 0
-    set previous {}
-    foreach {celsius volts} $points {
-        if {$previous ne ""} {
-            lassign $previous t1 v1
-            set slope [expr {($volts - $v1) / ($celsius - $t1)}]
-            if {abs($slope) > $turn_floor} {
-                set now [expr {$slope > 0 ? 1 : -1}]
-                if {$sign != 0 && $now != $sign} {
-                    incr count
-                }
-                set sign $now
-            }
+    foreach before [lrange $signs 0 end-1] after [lrange $signs 1 end] {
+        if {$before != $after} {
+            incr count
         }
-        set previous [list $celsius $volts]
     }
     return $count
 }
