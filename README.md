@@ -8,14 +8,17 @@ beta-multiplier bias, trim, clock generator, layout and hand-over views.
 The output of the reference is the difference between the gate-source
 voltages of two diode-connected NMOS devices in subthreshold, a thick-oxide
 `nfet_g5v0d10v5` (MTK) and a thin-oxide `nfet_01v8` (MTN), scaled by a
-switched-capacitor amplifier. Lasvo characterises the devices, fits their
-laws and solves the sizing for 1.0 V with a zero slope at 42.5 C. The first
-cell in the repository is that pair, `vgs_pair`, and the second its bias,
-the beta multiplier `beta_bias`. The netlists and Magic Tcl layouts of both
-follow the solved sizes. The third is the clock
-generator `clock_gen`, which divides the external 10 kHz clock by two into
-the switch phases. Its layout generator reads the sizes from its
-hand-written netlist.
+switched-capacitor amplifier. Lasvo characterises the devices and fits
+their laws. At every corner it solves the ratio S_TN/S_TK that puts the
+zero slope at 42.5 C, and then draws the one ratio that keeps the worst box
+TC over the corners and both resistor laws lowest, with the capacitors sized
+for 1.0 V. The drawn pair's zero slope therefore lies away from 42.5 C
+(see the sizing guide, Sensitivities). The first cell in the repository is
+that pair, `vgs_pair`, and the second its bias, the beta multiplier
+`beta_bias`. The netlists and Magic Tcl layouts of both follow the solved
+sizes. The third is the clock generator `clock_gen`, which divides the
+external 10 kHz clock by two into the switch phases. Its layout generator
+reads the sizes from its hand-written netlist.
 
 ![Layout of vgs_pair](doc/vgs_pair.png)
 
