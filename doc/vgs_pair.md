@@ -181,7 +181,7 @@ for that.
 | DRC | clean in Magic and KLayout through signoff; thick oxide over each MTK group checked by `tests/layout.test` |
 | LVS | 54 devices and 7 ports match |
 | Extraction | 212.9 fF of wiring |
-| Simulation | `zerotc` bench: the zero slope at each corner's predicted ratio within 0.45 to 1.61 C of 42.5 C under the flat resistor and 0.39 to 1.12 C under the drifting one, and box TC of Delta V_GS 19.8 to 47.0 ppm/C and 23.1 to 47.8 ppm/C (see [sizing.md](sizing.md)). At the drawn ratio the zero slope lies at 104.3 C (flat) and 1.9 C (drifting) at tt (sizing guide, Sensitivities) |
+| Simulation | `zerotc` bench: the zero slope at each corner's predicted ratio within 0.45 to 1.61 C of 42.5 C under the flat resistor and 0.39 to 1.12 C under the drifting one, and box TC of Delta V_GS 19.8 to 47.0 ppm/C and 23.1 to 47.8 ppm/C (see [sizing.md](sizing.md)). At the drawn ratio the zero slope lies at 104.3 C (flat) and 1.9 C (drifting) at tt, from `lasvo review ratio_sensitivity` at commit d7deb91 on 2026-12-25 (sizing guide, Sensitivities), not from signoff |
 
 The LVS, extraction and simulation figures are from `signoff run
 signoff/sc_vref.toml` (signoff 1.6c) at commit d7deb91 on 2026-12-25.
